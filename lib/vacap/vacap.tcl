@@ -1,0 +1,126 @@
+# vacap: input-pin capacitance of sky130_fd_sc_hd against ngspice.
+# One namespace; each command's usage is declared next to its proc, keyword
+# arguments are parsed up front, and the work is done in small procs in the
+# part files sourced below.
+
+package require Tcl 8.6
+
+namespace eval vacap {
+  variable lib_dir [file dirname [file normalize [info script]]]
+  variable root [file dirname [file dirname $lib_dir]]
+  variable cmd_args [dict create]
+}
+
+################################################################
+# Command registry and argument parsing (after OpenSTA's Tcl layer).
+
+proc vacap::define_cmd_args { cmd usage } {
+  variable cmd_args
+  dict set cmd_args $cmd $usage
+}
+
+proc vacap::cmd_usage { cmd } {
+  variable cmd_args
+  return "usage: vacap $cmd [dict get $cmd_args $cmd]"
+}
+
+# Keyword arguments: keys take a value, flags do not. What is left in
+# args_var is the positional arguments. An unknown -key is an error.
+proc vacap::parse_key_args { cmd args_var keys_var keys {flags_var ""} {flags {}} } {
+  upvar 1 $args_var args
+  upvar 1 $keys_var key_values
+  if { $flags_var ne "" } {
+    upvar 1 $flags_var flag_present
+  }
+  set key_values [dict create]
+  set flag_present [dict create]
+  set rest {}
+  while { [llength $args] > 0 } {
+    set arg [lindex $args 0]
+    if { [lsearch -exact $keys $arg] >= 0 } {
+      if { [llength $args] < 2 } {
+        error "$cmd: $arg needs a value"
+      }
+      dict set key_values $arg [lindex $args 1]
+      set args [lrange $args 2 end]
+    } elseif { [lsearch -exact $flags $arg] >= 0 } {
+      dict set flag_present $arg 1
+      set args [lrange $args 1 end]
+    } elseif { [string match -* $arg] && ![string is double -strict $arg] } {
+      error "$cmd: unknown option $arg"
+    } else {
+      lappend rest $arg
+      set args [lrange $args 1 end]
+    }
+  }
+  set args $rest
+}
+
+proc vacap::check_argc { cmd args_list min max } {
+  set n [llength $args_list]
+  if { $n < $min || ($max >= 0 && $n > $max) } {
+    error [cmd_usage $cmd]
+  }
+}
+
+################################################################
+# Small shared helpers.
+
+proc vacap::read_text { path } {
+  if { ![file readable $path] } {
+    error "vacap: no such file $path"
+  }
+  set f [open $path r]
+  if { [string match *.gz $path] } {
+    zlib push gunzip $f
+  }
+  set text [read $f]
+  close $f
+  return $text
+}
+
+# Write through a temporary file, so that make never sees half a target.
+proc vacap::write_text { path text } {
+  file mkdir [file dirname $path]
+  set tmp $path.tmp[pid]
+  set f [open $tmp w]
+  puts -nonewline $f $text
+  close $f
+  file rename -force $tmp $path
+}
+
+# Numbers in keys and indices: six significant digits, one spelling.
+proc vacap::fmt { x } {
+  return [format %.6g $x]
+}
+
+proc vacap::main { argv } {
+  variable cmd_args
+  if { [llength $argv] == 0 || [lindex $argv 0] in {help -h --help} } {
+    puts "vacap: input-pin capacitance of sky130_fd_sc_hd against ngspice"
+    foreach cmd [lsort [dict keys $cmd_args]] {
+      puts "  [cmd_usage $cmd]"
+    }
+    return 0
+  }
+  set cmd [lindex $argv 0]
+  if { ![dict exists $cmd_args $cmd] } {
+    puts stderr "vacap: unknown command $cmd (vacap help lists them)"
+    return 2
+  }
+  if { [catch {cmd_[string map {- _} $cmd] {*}[lrange $argv 1 end]} result opts] } {
+    puts stderr $result
+    return 1
+  }
+  return 0
+}
+
+foreach part {
+  config liberty_read func arcs netlist interp grid deck ngspice_log
+  liberty_write maxcap_check pending
+} {
+  source [file join $vacap::lib_dir $part.tcl]
+}
+unset part
+
+package provide vacap 0.1

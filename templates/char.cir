@@ -1,0 +1,32 @@
+* vacap: CELL at CORNER, KIND netlist
+* Written by vacap deck (lib/vacap/deck.tcl) from templates/char.cir.
+* The models are loaded once. The control block measures the input
+* capacitance (method 1) and max_capacitance, then runs each stage of the
+* delay and slew tables that `vacap plan` writes from the measurements so
+* far. Every figure is a `vacap: KEY = VALUE` line in vacap.log.
+
+.lib "MODELS" SECTION
+.include "NETLIST"
+.option scale=1e-6
+* Gear integration with a tight truncation error: against a 0.05 ps step,
+* ngspice's defaults missed a 25 ps output transition by up to 19 %
+* (reports/run-first-cells.md, transient accuracy).
+.option method=gear trtol=0.15 reltol=1e-4
+.temp TEMP
+
+SUPPLIES
+INPUTS
+XDUT PORTS CELL
+LOADS
+
+.control
+set num_threads=1
+SAVES
+let vc_ntran = 0
+CAPACITANCE
+MAXCAP
+STAGES
+echo "vacap: transients = $&vc_ntran" >> vacap.log
+quit
+.endc
+.end

@@ -1,0 +1,41 @@
+*ng_script
+* One point of table ID, side state STATE: input EDGE, output OUTEDGE.
+* Slew index $sl (ns, lower-to-upper over the derate) and load $ld (pF)
+* come from the stage that sources this script. Delay from the input's to
+* the output's threshold crossing; transition between the output's slew
+* thresholds. Where the output has not finished by tstop, tstop doubles
+* (at most RETRIES runs, by count).
+SIDES
+let vc_ramp = $sl * RAMP_PER_NS
+let vc_cl = $ld * 1e-12
+let vc_tstop = TD + vc_ramp + SETTLE_S + SETTLE_PER_F * vc_cl
+let vc_dd = 0
+let vc_tt = 0
+let vc_try = 0
+while vc_try < RETRIES
+  let vc_tstep = vc_tstop / STEPS
+  alter CLOAD = $&vc_cl
+  alter @SRC[pulse] = [ V1 V2 TD $&vc_ramp $&vc_ramp 1 2 ]
+  tran $&vc_tstep $&vc_tstop
+  let const.vc_ntran = const.vc_ntran + 1
+  let vc_d = -1e30
+  let vc_t = -1e30
+  meas tran vc_d trig v(INNODE) val=VIN EDGE=1 targ v(OUTNODE) val=VOUT OUTEDGE=1
+  meas tran vc_t trig v(OUTNODE) val=VT1 OUTEDGE=1 targ v(OUTNODE) val=VT2 OUTEDGE=1
+  let const.vc_dd = vc_d
+  let const.vc_tt = vc_t
+  destroy all
+  if (vc_dd > -1e29) & (vc_tt > -1e29)
+    let vc_try = RETRIES + 1
+  else
+    let vc_try = vc_try + 1
+    let vc_tstop = 2 * vc_tstop
+  end
+end
+if vc_try > RETRIES
+  echo "vacap: delay/ID/STATE/$sl/$ld = $&vc_dd" >> vacap.log
+  echo "vacap: transition/ID/STATE/$sl/$ld = $&vc_tt" >> vacap.log
+else
+  echo "vacap: delay/ID/STATE/$sl/$ld = NOT_MEASURED" >> vacap.log
+  echo "vacap: transition/ID/STATE/$sl/$ld = NOT_MEASURED" >> vacap.log
+end

@@ -1,0 +1,66 @@
+# make test: the tcltest suite, the pending list's own check, the CI sample
+# (plain, tt_025C_1v80) built afresh, max_capacitance against direct runs,
+# and signoff run on signoff/sample_plain.toml, whole. Every step runs even
+# after a failure; the list of unmet figures is printed; the last line
+# counts the tests and steps that passed and failed, and the exit status is
+# non-zero when one failed.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set started [clock milliseconds]
+set passed 0
+set failed 0
+set failures {}
+
+proc step { name args } {
+  global passed failed failures
+  puts "==== step: $name"
+  set status [catch {exec {*}$args >@stdout 2>@stderr} message]
+  if { $status } {
+    incr failed
+    lappend failures $name
+    puts "==== step $name FAILED: $message"
+  } else {
+    incr passed
+    puts "==== step $name passed"
+  }
+  return [expr {!$status}]
+}
+
+# The tcltest suite counts its tests; its own last line carries them.
+puts "==== step: tcltest suite"
+set status [catch {exec [info nameofexecutable] tests/all.tcl 2>@stderr} output]
+puts $output
+if { [regexp {tests: (\d+) passed, (\d+) failed} $output -> p f] } {
+  incr passed $p
+  incr failed $f
+} else {
+  incr failed
+}
+if { $status } {
+  lappend failures "tcltest suite"
+  puts "==== step tcltest suite FAILED"
+}
+
+step "pending list" tclsh bin/vacap pending-check signoff/pending
+
+set jobs [string trim [exec nproc]]
+file delete -force build/run/plain/tt_025C_1v80 build/plain/tt_025C_1v80 \
+  build/plain/lib/tt_025C_1v80.lib build/maxcap_check
+if { [step "CI sample, built afresh" make -j$jobs sample] } {
+  step "max_capacitance against direct runs" make maxcap-check
+} else {
+  incr failed
+  lappend failures "max_capacitance against direct runs (no library)"
+}
+step "signoff run signoff/sample_plain.toml" signoff run signoff/sample_plain.toml
+
+puts "==== signoff/pending (figures not met, and parts of the brief not built yet):"
+puts [string trimright [read [set f [open signoff/pending]]][close $f]]
+if { [llength $failures] > 0 } {
+  puts "failed: [join $failures {; }]"
+}
+puts [format "make test: %.0f s wall on %s cores" [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]
+puts "$passed passed, $failed failed"
+exit [expr {[llength $failures] > 0}]

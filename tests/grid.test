@@ -1,0 +1,146 @@
+# Grids, screening of side states, and refinement of the delay and slew
+# tables (architecture, section 6).
+source [file join [file dirname [info script]] common.tcl]
+
+test grid-miss-just-past-5pct {a centre 5.01 % off a 1 ns value misses} -body {
+  vacap::grid::is_miss 1.0 1.0501
+} -result 1
+
+test grid-miss-just-inside-5pct {a centre 4.99 % off a 1 ns value passes} -body {
+  vacap::grid::is_miss 1.0 1.0499
+} -result 0
+
+test grid-miss-just-past-2ps {2.01 ps off a 10 ps value misses} -body {
+  vacap::grid::is_miss 0.010 0.01201
+} -result 1
+
+test grid-miss-just-inside-2ps {1.99 ps off a 10 ps value passes (20 %, yet within 2 ps)} -body {
+  vacap::grid::is_miss 0.010 0.01199
+} -result 0
+
+test grid-initial-axes {7 by 7 geometric from 10 ps and 0.5 fF} -body {
+  vacap::grid::initial_axes 1.5 0.15
+} -result {{0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} {0.0005 0.00129367 0.00334716 0.00866025 0.022407 0.0579746 0.15}}
+
+# A log of one table, filled as the deck would fill it: each round's needed
+# points from fn (slew load state -> {delay transition} in ns).
+proc fill_table { id states fn cmax } {
+  set log [dict create]
+  for { set stage 1 } { $stage <= 4 } { incr stage } {
+    set t [vacap::grid::refine $log $id $states 1.5 $cmax]
+    if { [dict get $t status] ne "need" } {
+      return [list $t $stage]
+    }
+    foreach item [dict get $t need] {
+      lassign $item state s l
+      lassign [{*}$fn $s $l $state] d tr
+      dict set log [vacap::grid::key delay $id $state $s $l] [expr {$d * 1e-9}]
+      dict set log [vacap::grid::key transition $id $state $s $l] [expr {$tr * 1e-9}]
+    }
+  }
+  return [list [vacap::grid::refine $log $id $states 1.5 $cmax] 5]
+}
+
+proc plane { s l state } {
+  return [list [expr {0.02 + 0.3 * $s + 5.0 * $l}] [expr {0.01 + 0.1 * $s + 8.0 * $l}]]
+}
+
+test grid-refine-plane {a plane passes at its first grid, in two stages} -body {
+  lassign [fill_table A/Y/negative_unate/rise - plane 0.15] t stages
+  list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] $stages
+} -result {ok 0 7 2}
+
+proc bend { s l state } {
+  # curved in slew: the 7 by 7 grid misses between slews
+  set d [expr {0.02 + 0.1 * $s * $s + 3.0 * $l}]
+  return [list $d $d]
+}
+
+test grid-refine-bend {a curved table gains points in one round and then passes} -body {
+  lassign [fill_table A/Y/negative_unate/rise - bend 0.15] t stages
+  list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] [llength [dict get $t loads]] $stages
+} -result {ok 1 9 12 3}
+
+proc steep { s l state } {
+  # curved in load: two rounds of insertion
+  set d [expr {0.02 + 0.1 * $s + 60.0 * $l * $l}]
+  return [list $d $d]
+}
+
+test grid-refine-two-rounds {a steeper curve needs both rounds and then passes} -body {
+  lassign [fill_table A/Y/negative_unate/rise - steep 0.15] t stages
+  list [dict get $t status] [dict get $t rounds] $stages
+} -result {ok 2 4}
+
+proc rough { s l state } {
+  # a value that interpolation can never follow: a cusp at every load
+  set k [expr {log($l / 0.0005) * 40.0}]
+  set d [expr {0.05 + 0.05 * abs(sin($k))}]
+  return [list $d $d]
+}
+
+test grid-refine-stops-missing {refinement that still misses after its last round leaves the table missing} -body {
+  lassign [fill_table A/Y/negative_unate/rise - rough 0.15] t stages
+  list [dict get $t status] [expr {[llength [dict get $t slews]] <= 13 && [llength [dict get $t loads]] <= 13}] \
+    [string match "refinement *" [dict get $t reason]] [expr {[llength [dict get $t misses]] > 0}]
+} -result {miss 1 1 1}
+
+proc two_states { order s l state } {
+  # X:1 is slower in delay and transition everywhere when order is 1,
+  # X:0 when order is 0
+  set base [expr {0.02 + 0.1 * $s + 5.0 * $l}]
+  set slow [expr {($state eq "X:1") == $order}]
+  set k [expr {$slow ? 1.2 : 1.0}]
+  return [list [expr {$base * $k}] [expr {(0.01 + 2.0 * $l) * $k}]]
+}
+
+test grid-screen-slowest-first {screening keeps the slower state: X slower} -body {
+  lassign [fill_table A/Y/negative_unate/rise {X:1 X:0} {two_states 1} 0.15] t
+  dict get $t states
+} -result X:1
+
+test grid-screen-slowest-second {screening keeps the slower state: the other order} -body {
+  lassign [fill_table A/Y/negative_unate/rise {X:1 X:0} {two_states 0} 0.15] t
+  dict get $t states
+} -result X:0
+
+proc crossing { s l state } {
+  # X slower at light loads, Y at heavy ones: both are kept, and the table
+  # is their pointwise maximum
+  set x [expr {0.03 + 2.0 * $l}]
+  set y [expr {0.02 + 4.0 * $l}]
+  set d [expr {$state eq "X:1" ? $x : $y}]
+  return [list $d $d]
+}
+
+test grid-screen-both-kept-max {states slowest at different corners are both kept; the table holds the maximum} -body {
+  lassign [fill_table A/Y/negative_unate/rise {X:1 X:0} crossing 0.15] t
+  set loads [dict get $t loads]
+  set row [lindex [dict get $t delay] 0]
+  list [dict get $t states] [format %.6f [lindex $row 0]] [format %.6f [lindex $row end]]
+} -result {{X:1 X:0} 0.031000 0.620000}
+
+test grid-not-measured {a point that failed leaves the table NOT_MEASURED} -body {
+  set id A/Y/negative_unate/rise
+  set log [dict create]
+  set t [vacap::grid::refine $log $id - 1.5 0.15]
+  foreach item [dict get $t need] {
+    lassign $item state s l
+    dict set log [vacap::grid::key delay $id $state $s $l] 1e-11
+    dict set log [vacap::grid::key transition $id $state $s $l] 1e-11
+  }
+  lassign [lindex [dict get $t need] 3] state s l
+  dict set log [vacap::grid::key delay $id $state $s $l] NOT_MEASURED
+  set t [vacap::grid::refine $log $id - 1.5 0.15]
+  list [dict get $t status] [dict get $t reason]
+} -result {not_measured {point delay/A/Y/negative_unate/rise/-/0.01/0.00866025 NOT_MEASURED}}
+
+test grid-insert-cap {insertion stops at 13 points an axis} -body {
+  set slews [vacap::grid::geometric 0.01 1.5 12]
+  set loads [vacap::grid::geometric 0.0005 0.15 13]
+  set misses {{0 0 3.0} {5 5 2.0}}
+  lassign [vacap::grid::insert $slews $loads $misses] s l
+  list [llength $s] [llength $l] [expr {[vacap::grid::midpoint {*}[lrange $slews 0 1]] in $s}]
+} -result {13 13 1}
+
+cleanupTests

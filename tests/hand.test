@@ -1,0 +1,82 @@
+# Hand calculations, each in ngspice, tight enough to catch a factor of 2
+# or a swapped edge: method 1 on an ideal capacitor; the ramp that a header
+# with slew_derate_from_library 0.75 gives; max_capacitance against a
+# direct run at that load.
+source [file join [file dirname [info script]] common.tcl]
+
+set tt_facts [vacap::liberty::header_facts [vacap::liberty::read_header \
+  [vacap::config::kit_file lib sky130_fd_sc_hd__tt_025C_1v80.lib]]]
+
+# A run of a made-up cell cap5f (tests/cases/cap5f.spice): an ideal 5 fF
+# capacitor on A.
+proc cap5f_run {} {
+  set netlist [case_file cap5f.spice]
+  set arcs [dict create inputs A outputs Y functions {Y A} \
+              pins {A {states - switch {} hold -}} groups {}]
+  return [dict create cell cap5f corner [vacap::config::corner tt_025C_1v80] kind plain \
+            netlist $netlist ports [vacap::netlist::ports $netlist cap5f] \
+            header sky130_fd_sc_hd__tt_025C_1v80.lib facts $::tt_facts arcs $arcs \
+            vdd 1.80 cap_slew [vacap::config::cap_slew] models [vacap::config::kit_file models]]
+}
+
+test hand-cap-5fF {method 1 on an ideal 5 fF capacitor gives 5 fF within 0.5 %, both edges} -body {
+  set dir [test_dir hand-cap-5fF]
+  vacap::deck::write $dir [cap5f_run] capacitance
+  set log [run_ngspice $dir char.cir]
+  set rise [expr {[vacap::ngspice_log::value $log cap/A/rise/-] * 1e15}]
+  set fall [expr {[vacap::ngspice_log::value $log cap/A/fall/-] * 1e15}]
+  list [within_pct $rise 5.0 0.5] [within_pct $fall 5.0 0.5]
+} -result {1 1}
+
+# The input ramp through the point template, read back on the input itself
+# (OUTNODE = INNODE): its lower-to-upper time is what the deck drives.
+proc ramp_transition { facts index } {
+  set index [vacap::fmt $index]
+  set dir [test_dir hand-ramp-[string map {. _} [dict get $facts slew_derate_from_library]]]
+  set run [dict replace [cap5f_run] facts $facts]
+  vacap::deck::write $dir $run {}
+  set group [dict create pin A output Y sense positive_unate states -]
+  set table [dict create id A/Y/positive_unate/rise group $group edge rise cmax 0.1]
+  set mapping [vacap::deck::point_mapping $run $table -]
+  dict set mapping OUTNODE a
+  write_case $dir point.cir [vacap::deck::fill [vacap::deck::template point.cir] $mapping]
+  set text [vacap::read_text [file join $dir char.cir]]
+  set text [string map [list "quit\n" "set sl = $index\nforeach ld 0.001\n  source point.cir\nend\nquit\n"] $text]
+  write_case $dir char.cir $text
+  set log [run_ngspice $dir char.cir]
+  return [expr {[vacap::ngspice_log::value $log transition/A/Y/positive_unate/rise/-/$index/0.001] * 1e9}]
+}
+
+test hand-derate-075 {derate 0.75: an index of 1 ns ramps 0.75 ns from 20 to 80 %} -body {
+  set facts [vacap::liberty::header_facts [vacap::liberty::read_file \
+    [fixture_file sky130_fd_sc_hdll__tt_025C_1v80.header.lib]]]
+  # hand calculation: lower-to-upper time = index x derate = 1.0 x 0.75
+  within_pct [ramp_transition $facts 1.0] 0.75 0.5
+} -result 1
+
+test hand-derate-100 {derate 1.0 (hd): an index of 1 ns ramps 1 ns from 20 to 80 %} -body {
+  within_pct [ramp_transition $::tt_facts 1.0] 1.0 0.5
+} -result 1
+
+test hand-maxcap-direct {inv_1's max_capacitance: a direct run at that load gives max_transition within 1 %} -body {
+  set dir [test_dir hand-maxcap]
+  vacap::cmd_netlist inv_1 -out [file join $dir inv_1.spice]
+  vacap::cmd_arcs inv_1 -out [file join $dir inv_1.tcl]
+  set run [vacap::deck::run_facts sky130_fd_sc_hd__inv_1 tt_025C_1v80 plain \
+             [file join $dir inv_1.spice] [file join $dir inv_1.tcl]]
+  vacap::deck::write $dir $run maxcap
+  set log [run_ngspice $dir char.cir]
+  set cmax [dict get [vacap::deck::max_capacitance $run $log] Y]
+  set cells [dict create sky130_fd_sc_hd__inv_1 [dict create arcs [dict get $run arcs] \
+    netlist [file join $dir inv_1.spice] max_capacitance [dict create Y $cmax]]]
+  lassign [vacap::maxcap_check::deck plain tt_025C_1v80 $cells] text facts
+  set check [file join $dir check]
+  file mkdir $check
+  write_case $check check.cir $text
+  write_case $check .spiceinit [vacap::read_text [vacap::config::kit_file spinit]]
+  set direct [run_ngspice $check check.cir]
+  lassign [vacap::maxcap_check::judge $cells $direct $facts] failures lines
+  list $failures [expr {$cmax > 0.05 && $cmax < 0.5}]
+} -result {0 1}
+
+cleanupTests
