@@ -6,6 +6,15 @@
 # Nothing is defaulted: a query for an attribute that is not there fails.
 
 namespace eval vacap::liberty {
+  # The header attributes that time a table: read from the shipped header,
+  # written unchanged into vacap's.
+  variable timing_keys {
+    input_threshold_pct_rise input_threshold_pct_fall
+    output_threshold_pct_rise output_threshold_pct_fall
+    slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+    slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    slew_derate_from_library default_max_transition
+  }
   # Comments, line continuations, strings, punctuation, words.
   variable token_re {/\*(?:[^*]|\*+[^*/])*\*+/|\\\r?\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"\\]+|\S}
 }
@@ -325,14 +334,8 @@ proc vacap::liberty::header_facts { library } {
   }
   lassign [cattr $library capacitive_load_unit] value unit
   dict set facts capacitive_load_unit [list $value $unit]
-  foreach key {
-    input_threshold_pct_rise input_threshold_pct_fall
-    output_threshold_pct_rise output_threshold_pct_fall
-    slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-    slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-    slew_derate_from_library default_max_transition
-    nom_process nom_temperature nom_voltage
-  } {
+  variable timing_keys
+  foreach key [concat $timing_keys {nom_process nom_temperature nom_voltage}] {
     dict set facts $key [number $library $key]
   }
   set op_name [attr $library default_operating_conditions]

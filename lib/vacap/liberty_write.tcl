@@ -244,13 +244,7 @@ proc vacap::liberty_write::header_text { kind corner facts header_file } {
     "  voltage_unit : \"[dict get $facts voltage_unit]\";" \
     "  current_unit : \"[dict get $facts current_unit]\";" \
     "  capacitive_load_unit (1, \"pf\");"
-  foreach key {
-    input_threshold_pct_rise input_threshold_pct_fall
-    output_threshold_pct_rise output_threshold_pct_fall
-    slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-    slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-    slew_derate_from_library default_max_transition
-  } {
+  foreach key $vacap::liberty::timing_keys {
     lappend lines "  $key : [num [dict get $facts $key]];"
   }
   lappend lines "  nom_process : 1;" \

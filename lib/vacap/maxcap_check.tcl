@@ -162,7 +162,7 @@ proc vacap::maxcap_check::judge { cells log facts } {
         incr failures
       }
       lappend lines [format "%s %s %s: max_capacitance %s pF, slowest transition %s ns (%s) against max_transition %s ns, %s %% (bound %s %%)" \
-        $result $short $out $cload [vacap::fmt_or $value] $arc $limit [vacap::fmt_or $err] $vacap::maxcap_check::bound_pct]
+        $result $short $out $cload [vacap::fmt_or $value] $arc [vacap::fmt_or $limit] [vacap::fmt_or $err] $vacap::maxcap_check::bound_pct]
     }
   }
   return [list $failures $lines]

@@ -1,0 +1,85 @@
+# vacap
+
+vacap tells automotive designers where the input-pin capacitance in the
+shipped sky130_fd_sc_hd Liberty is wrong enough to matter at hot corners, and
+by how much. It characterises the cells itself with ngspice 45 in batch mode,
+writes Liberty that OpenSTA and Yosys read, and proves every written number
+against direct transistor-level runs. The plan is "vacap: architecture"; its
+review is "vacap: design review of the plan" (docs/review.md is the project's
+table of that review).
+
+## Two commands
+
+    make            # the main job: every built cell at every corner, and signoff
+    make test       # the tests: tcltest suite, the CI sample afresh, signoff on it
+
+`make -j$(nproc)` runs one ngspice a job. Each ngspice run can be sent
+elsewhere with a prefix, e.g. `make LAUNCH='srun -n1 -c1'`; it is empty by
+default. `.ci/run` installs what CI needs and runs `make test` with an empty
+HOME.
+
+## What it needs
+
+- ngspice 45 (batch mode, one thread a run), Tcl 8.6 with tcltest, GNU make,
+  GNU time (`/usr/bin/time`, for each run's CPU seconds and memory).
+- The kit sky130A under `$PDK_ROOT`: sky130_fd_sc_hd's SPICE, LEF and Liberty,
+  and the models of libs.tech/combined.
+- `signoff`, the project's sign-off command. It reads the written Liberty with
+  OpenSTA and Yosys and simulates it again in ngspice. Only a last line of
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed
+  stands on signoff/pending, which is not a sign-off.
+- OpenSTA (`sta`), Yosys and Magic 8.3, which `.ci/run` checks for; Magic is
+  used from the extraction part on (signoff/pending, vacap:build:).
+
+## What it writes
+
+| output | what it is |
+|---|---|
+| `build/netlists/plain/CELL.spice` | the cell's subcircuit, copied from the kit's SPICE |
+| `build/arcs/CELL.tcl` | for each input pin: every side state, those that switch an output (with the sense) and those that hold every output, from the shipped function only |
+| `build/run/KIND/CORNER/CELL/char.cir` | the one ngspice control script of a cell, corner and netlist kind; `stageN.cir` and `sN_M.cir` are the stages that `vacap plan` writes while it runs |
+| `build/run/KIND/CORNER/CELL/vacap.log` | every measured figure, `vacap: KEY = VALUE`, and nothing else |
+| `build/run/KIND/CORNER/CELL/meas.tcl` | the figures of the cell as the Liberty writer reads them |
+| `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
+| `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, the cells under one header |
+| `build/maxcap_check/` | the direct runs at each written max_capacitance |
+| `build/signoff/NAME/` | signoff's report and the decks it ran |
+| `samples/vacap_hd_plain_tt_025C_1v80.lib` | the CI sample's library, committed; signoff checks that it equals the one just built |
+| `reports/` | short reports, each naming the run that made it |
+
+A cell is written only when every figure was measured and every table passed
+its refinement; otherwise it is left out of that library, and the merge fails
+unless signoff/pending lists it with its measured error.
+
+## The method, in short
+
+- Capacitance (method 1): an ideal ramp of 100 ps from the lower to the upper
+  slew threshold drives the pin, the output carries the smallest load index;
+  the charge between the threshold crossings over the swing between them.
+  `rise_capacitance` and `fall_capacitance` are the largest over every side
+  state; `capacitance` is their mean, the kit's convention.
+- One timing group per input, output and sense, with no `when`. Each table is
+  the slowest allowed side state at each point: states are screened at the
+  four corners and the centre of the first grid, those slowest at any of them
+  are run in full, and the pointwise maximum is written.
+- Index: 7 by 7 geometric (10 ps to default_max_transition, 0.5 fF to
+  max_capacitance), then at most two rounds of refinement at the centre of
+  every cell (the arithmetic midpoint in both axes), at most 13 points an
+  axis. The centres after the last insertion are run too; a table that still
+  misses 5 % and 2 ps there leaves its cell out.
+- max_capacitance: the load at which the output transition at the largest
+  slew index reaches default_max_transition, by bisection limited by count;
+  `make maxcap-check` runs each written value directly and holds it to 1 %.
+- Units, thresholds, slew_derate_from_library and default_max_transition are
+  read from the shipped header of the corner (ss_100C_1v60's for
+  ss_125C_1v60, which the kit does not ship). The lower-to-upper time of a
+  ramp is the index times the derate; a written transition is the measured
+  time over the derate.
+
+## Layout
+
+`bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
+(the Tcl package, one file a part), `templates/` (ngspice templates),
+`config/` (cells and corners), `signoff/` (configurations, locked limits,
+pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
+taken from the kit).

@@ -1,0 +1,45 @@
+# vacap: the review table
+
+One row per finding of "vacap: design review of the plan", then the cases of
+the second review of the plan, then what building the first cells found.
+Each row names the test or run that guards the finding now, or the row of
+signoff/pending that holds it until its part is built. A test named here is
+a tcltest case of tests/ (`make unit`); a run is named by its report.
+
+## The design review
+
+| id | finding, in short | guarded by | status |
+|---|---|---|---|
+| O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method` | open: method 2 not built |
+| O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | test `arcs-xnor3-no-hold` (every side state of xnor3_1 switches X); pending `vacap:build:miller` | open: the Miller report is not built; the enumerator already reports no holding state |
+| O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
+| O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean`; signoff `arcs` capacitance items in reports/run-first-cells.md | built |
+| O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | pending `vacap:build:timed_paths` | open |
+| L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | pending `vacap:cell:ebufn_8`, `vacap:fault:ebufn_driver_on`; test `arcs-three-state-refused` keeps a three-state output out until then | open |
+| L2 | A readback of the written Liberty against method 2. | pending `vacap:build:readback` | open |
+| L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
+| L4 | A Miller-proof miss only made a value NOT_MEASURED; the proof must re-derive the Boolean difference. | pending `vacap:build:miller`, `vacap:fault:side_inputs_non_sensitising` | open |
+| L5 | The corner proof: BSIM4 has no `temp`, `process` is 1.0 at tt and ss, a miss only set a verdict. | pending `vacap:build:corner_proof` | open |
+| B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain (reports/run-first-cells.md); pending `vacap:build:sample_extracted` for the extracted corners | built for plain tt_025C_1v80; extracted open |
+| B2 | mux4_2's deck as planned: 6,704 transients. | transients and CPU seconds of every run in reports/run-first-cells.md; pending `vacap:cell:mux4_2` | open: mux4_2 not built |
+| B3 | The doubled-length fault must rebuild only nand4b_2's plain path. | pending `vacap:fault:doubled_length` | open |
+| B4 | Fanout ladders grow as N squared; the flip is found in OpenSTA alone. | pending `vacap:build:sta_study` | open |
+| B5 | Each `tran` kept its plot; `destroy all` each iteration and `save` only what is measured. | templates/cap.cir, maxcap.cir and point.cir end each run with `destroy all`; the deck saves the pins' nodes and sources only; every run's largest memory (79 MB, flat from inv_1 to xnor3_1) in reports/run-first-cells.md | built |
+
+## The second review of the plan
+
+Cases read from the plan and the specification, without simulation; each
+was checked on the built method where it could be.
+
+| case | what it said | guarded by | status |
+|---|---|---|---|
+| S1 | A table that still misses 5 % or 2 ps when refinement stops is written anyway. It held for the plan: refinement stopped by count and nothing checked the centres of the last insertion. | The deck runs one more stage after the second insertion, the centres of the new cells; `grid::refine` returns a miss when any centre still misses, and the cell is left out with its worst centre (test `grid-refine-stops-missing`; tests `merge-left-out-unlisted` and `merge-left-out-listed` for the list) | fixed |
+| S2 | The fanout study changes the drivers' library too, so a flip need not come from pin capacitance. It holds for the plan as written. | the rule stands in pending `vacap:build:sta_study`: drivers bound to the kit's library in both runs, only the loads changed, each instance's library shown in the report | not built yet |
+| S3 | The budgets omitted the second round of refinement, and the main job passed 30 minutes at 0.63 s a transient. It held for the plan's figures; the transient itself was the lever. | measured: transients and CPU of every run, both rounds included, in reports/run-first-cells.md | plain measured; extracted NOT_MEASURED until issue 3 |
+
+## Found while building the first cells
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F1 | The plan's refinement checked the geometric centre of each cell; signoff's between-points check runs at the arithmetic midpoint (slew 1075 ps between 650.7 and 1500 ps), where linear interpolation errs most. xnor3_1 C to X (tt_025C_1v80) passed every geometric centre and missed signoff's arithmetic one by 9.8 %. | the centre of a cell is its arithmetic midpoint in both axes | signoff `arcs` between-points items on sample_plain and hd_plain |
+| F2 | ngspice's default integration, with a step of tstop / 200, missed a 25 ps output transition of xnor3_1 by up to 19 % (3.97 ps) against a 0.05 ps step; gear with trtol 0.15 and reltol 1e-4 missed by 1.7 % (0.38 ps) at the same step. | the deck sets `.option method=gear trtol=0.15 reltol=1e-4` | reports/run-first-cells.md, transient accuracy; signoff `arcs` |
