@@ -45,7 +45,9 @@ if { $status } {
 
 step "pending list" tclsh bin/vacap pending-check signoff/pending
 
-set jobs [string trim [exec nproc]]
+# nproc counts the cores this process may use; make exports OMP_NUM_THREADS=1,
+# which nproc would report instead.
+set jobs [string trim [exec env -u OMP_NUM_THREADS nproc]]
 file delete -force build/run/plain/tt_025C_1v80 build/plain/tt_025C_1v80 \
   build/plain/lib/tt_025C_1v80.lib build/maxcap_check
 if { [step "CI sample, built afresh" make -j$jobs sample] } {
@@ -61,6 +63,6 @@ puts [string trimright [read [set f [open signoff/pending]]][close $f]]
 if { [llength $failures] > 0 } {
   puts "failed: [join $failures {; }]"
 }
-puts [format "make test: %.0f s wall on %s cores" [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]
+puts [format "make test: %.0f s wall, make -j%s" [expr {([clock milliseconds] - $started) / 1000.0}] $jobs]
 puts "$passed passed, $failed failed"
 exit [expr {[llength $failures] > 0}]

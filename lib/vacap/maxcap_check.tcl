@@ -99,7 +99,7 @@ proc vacap::maxcap_check::deck { kind corner cells } {
     lappend saves "v(n[lindex $m 0]_[lindex $m 1])"
   }
   lappend lines "save [join $saves]" \
-    "tran [vacap::deck::num [expr {$target / 1000}]] [vacap::deck::num $tstop]"
+    "tran [vacap::deck::num [expr {$target / 100}]] [vacap::deck::num $tstop]"
   foreach m $meas {
     lassign $m n out oedge vt1 vt2 key
     lappend lines "let t$n = -1e30" \
