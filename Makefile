@@ -26,7 +26,7 @@ cell = $(word 3,$(subst /, ,$1))
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample signoff test unit maxcap-check clean
+.PHONY: all libraries sample relib-sample signoff test unit maxcap-check clean
 all: libraries signoff
 
 build/netlists/plain/%.spice: $(SOURCES)
@@ -65,6 +65,14 @@ SAMPLE_LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/$(k)/l
 
 libraries: $(LIBRARIES)
 sample: $(SAMPLE_LIBRARIES)
+
+# The sample's libraries written again from the measurements already in
+# build/run, with no simulation: the build of a fault planted in the writer.
+relib-sample:
+	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(CELLS),\
+	  $(VACAP) liberty build/run/$(k)/$(c)/$(x)/meas.tcl -out build/$(k)/$(c)/cells/$(x).lib &&)))true
+	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),\
+	  $(VACAP) merge $(k) $(c) -out build/$(k)/lib/$(c).lib $(foreach x,$(CELLS),build/$(k)/$(c)/cells/$(x).lib) &&))true
 
 # max_capacitance of every written output against a direct run at that load.
 maxcap-check: $(SAMPLE_LIBRARIES)

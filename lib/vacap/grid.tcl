@@ -34,12 +34,11 @@ proc vacap::grid::geometric { lo hi n } {
   return $axis
 }
 
-# The centre of an interval: its arithmetic midpoint, where the error of
-# linear interpolation on a curved table is largest, and where signoff's
-# between-points check simulates (seen in its reports: slew 1075 ps between
-# 650.7 and 1500 ps). The plan's geometric midpoint passed every centre of
-# xnor3_1 C to X at tt_025C_1v80 while signoff missed the arithmetic one by
-# 9.8 % (reports/run-first-cells.md).
+# The centre of an interval: its arithmetic midpoint. There the error of
+# linear interpolation on a table of even curvature is largest, and there
+# signoff's between-points check simulates (each between item of its
+# reports so far, e.g. slew 1075 ps between 650.7 and 1500 ps). The plan
+# named the geometric midpoint, which lies nearer the lower end.
 proc vacap::grid::midpoint { a b } {
   return [vacap::fmt [expr {($a + $b) / 2.0}]]
 }

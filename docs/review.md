@@ -41,5 +41,5 @@ was checked on the built method where it could be.
 
 | id | what was measured | what changed | guarded by |
 |---|---|---|---|
-| F1 | The plan's refinement checked the geometric centre of each cell; signoff's between-points check runs at the arithmetic midpoint (slew 1075 ps between 650.7 and 1500 ps), where linear interpolation errs most. xnor3_1 C to X (tt_025C_1v80) passed every geometric centre and missed signoff's arithmetic one by 9.8 %. | the centre of a cell is its arithmetic midpoint in both axes | signoff `arcs` between-points items on sample_plain and hd_plain |
-| F2 | ngspice's default integration, with a step of tstop / 200, missed a 25 ps output transition of xnor3_1 by up to 19 % (3.97 ps) against a 0.05 ps step; gear with trtol 0.15 and reltol 1e-4 missed by 1.7 % (0.38 ps) at the same step. | the deck sets `.option method=gear trtol=0.15 reltol=1e-4` | reports/run-first-cells.md, transient accuracy; signoff `arcs` |
+| F1 | signoff's between-points check simulates the arithmetic midpoint of a cell (each between item of its reports, e.g. slew 1075 ps between 650.7 and 1500 ps); the plan's refinement checked the geometric midpoint, nearer the lower end, where linear interpolation errs less on a table of even curvature. Whether a table passed at every geometric centre and missed at an arithmetic one was not compared: NOT_MEASURED. | the centre of a cell is its arithmetic midpoint in both axes | signoff `arcs` between-points items on sample_plain and hd_plain |
+| F2 | signoff's first run on the five cells missed one item: xnor3_1 C to X, output rising, at slew 1075 ps and 0.8909 fF, table 27.4 ps against ngspice 24.96 ps (+9.8 %). vacap's own point there read 26.65 ps; the same point at a 0.05 ps step reads 24.80 ps, so vacap's simulation, not the index, was wrong. Over 48 points of that arc, ngspice's default integration at a step of tstop / 200 missed the 0.05 ps reference by up to 19 % (3.97 ps) in transition; gear with trtol 0.15 and reltol 1e-4 at the same step by 1.7 % (0.38 ps). | the deck sets `.option method=gear trtol=0.15 reltol=1e-4`; signoff then passed all 123 arcs items | reports/run-first-cells.md, transient accuracy; signoff `arcs` |
