@@ -13,7 +13,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method` | open: method 2 not built |
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | test `arcs-xnor3-no-hold` (every side state of xnor3_1 switches X); pending `vacap:build:miller` | open: the Miller report is not built; the enumerator already reports no holding state |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
-| O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean`; signoff `arcs` capacitance items in reports/run-first-cells.md | built |
+| O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so | built |
 | O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | pending `vacap:build:timed_paths` | open |
 | L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | pending `vacap:cell:ebufn_8`, `vacap:fault:ebufn_driver_on`; test `arcs-three-state-refused` keeps a three-state output out until then | open |
 | L2 | A readback of the written Liberty against method 2. | pending `vacap:build:readback` | open |
@@ -24,7 +24,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | B2 | mux4_2's deck as planned: 6,704 transients. | transients and CPU seconds of every run in reports/run-first-cells.md; pending `vacap:cell:mux4_2` | open: mux4_2 not built |
 | B3 | The doubled-length fault must rebuild only nand4b_2's plain path. | pending `vacap:fault:doubled_length` | open |
 | B4 | Fanout ladders grow as N squared; the flip is found in OpenSTA alone. | pending `vacap:build:sta_study` | open |
-| B5 | Each `tran` kept its plot; `destroy all` each iteration and `save` only what is measured. | templates/cap.cir, maxcap.cir and point.cir end each run with `destroy all`; the deck saves the pins' nodes and sources only; every run's largest memory (79 MB, flat from inv_1 to xnor3_1) in reports/run-first-cells.md | built |
+| B5 | Each `tran` kept its plot; `destroy all` each iteration and `save` only what is measured. | templates/cap.cir, maxcap.cir and point.cir end each run with `destroy all`; the deck saves the pins' nodes and sources only; every run's largest memory (77 to 78 MB, flat from inv_1 to xnor3_1, run A of reports/run-first-cells.md) | built |
 
 ## The second review of the plan
 
