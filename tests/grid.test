@@ -120,6 +120,31 @@ test grid-screen-both-kept-max {states slowest at different corners are both kep
   list [dict get $t states] [format %.6f [lindex $row 0]] [format %.6f [lindex $row end]]
 } -result {{X:1 X:0} 0.031000 0.620000}
 
+proc bump { s l state } {
+  # Y is slower than X only inside the table, away from its four corners
+  # and its centre, where screening looks
+  set x [expr {0.05 + 0.1 * $s + 3.0 * $l}]
+  set y [expr {$x + ($l > 0.002 && $l < 0.006 ? 0.01 : -0.01)}]
+  set d [expr {$state eq "X:1" ? $x : $y}]
+  return [list $d $d]
+}
+
+# A weakness of screening (finding B1 keeps it for the budget): a state
+# slower only between the points that screening runs is not characterised,
+# and the table lies below the slowest state there. Listed as a miss on
+# signoff/pending (vacap:test:grid-screen-interior-slower).
+test grid-screen-interior-slower {the table holds the slowest state at every grid point} -body {
+  lassign [fill_table A/Y/negative_unate/rise {X:1 X:0} bump 0.15] t
+  set worst 0
+  foreach s [dict get $t slews] row [dict get $t delay] {
+    foreach l [dict get $t loads] d $row {
+      set slowest [tcl::mathfunc::max [lindex [bump $s $l X:1] 0] [lindex [bump $s $l X:0] 0]]
+      set worst [expr {max($worst, $slowest - $d)}]
+    }
+  }
+  expr {$worst <= 0}
+} -result 1
+
 test grid-not-measured {a point that failed leaves the table NOT_MEASURED} -body {
   set id A/Y/negative_unate/rise
   set log [dict create]

@@ -12,8 +12,9 @@ yet (signoff/pending, vacap:build:).
 | B | `.ci/run` on a clean clone (`git clone . /tmp/x`, ../shared beside it) | 2026-12-19, commit 0460e0a, pinned to 2 cores (`taskset -c 0,1`), `make -j2` | 2 min 56 s (`make test`: 175 s) |
 | C | `signoff run signoff/hd_plain.toml --only reference,arcs` on run A's libraries, with the ss_100C_1v60 corner's lib added back to the configuration for that run only | 2026-12-19, commit 0460e0a, this machine | 8 s |
 | D | transient accuracy: a scratch deck of xnor3_1 C falling (A = B = 0), 8 slews by 6 loads, under five settings against a 0.05 ps reference step; not committed, its settings are below | 2026-12-19, this machine, one core a setting | 8 s to 265 s a setting |
+| E | `signoff run signoff/sample_plain.toml --only arcs -v` on run A's libraries, for the items that passed | 2026-12-19, commit 0460e0a, this machine | 6 s |
 
-Runs A and B ran side by side on separate cores.
+Runs A and B ran side by side on separate cores; C and E read run A's build.
 
 ## Keep every run to one thread, one folder and a count
 
@@ -94,6 +95,22 @@ its ngspice 24.96 ps (+9.8 %); vacap's own point there read 26.65 ps and the
 Not established: the error at other arcs and corners than this one; signoff
 re-simulates every table at a grid point and between points, which is the
 check that stands.
+
+## Screen side states, knowing what screening leaves out
+
+The table of a timing group is the slowest allowed side state at each
+point, but only states slowest at the four corners or the centre of the
+first grid are run in full (finding B1). Evidence, run E: of xnor3_1's 24
+between-points items, signoff's ngspice over all side states lay above the
+table in several, within the bar: B-X~neg/fall delay 293.7 ps against 273.3
+to 300.1 ps (2.1 % below the slowest), B-X~pos/fall 540.6 ps against 519.7
+to 551.8 ps (2.0 %), A-X~neg/fall 277.2 ps against 278.3 to 281.1 ps
+(1.4 %). The test grid-screen-interior-slower plants a state that is slower
+only inside the table; it fails and stands on signoff/pending as a listed
+miss.
+
+Not established: how far below the slowest state a table can lie on cells
+with more side states (mux4_2, not built).
 
 ## Sign-off
 
