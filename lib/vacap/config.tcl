@@ -126,6 +126,8 @@ proc vacap::config::kit_file { what {name ""} } {
     spinit { set path [file join $kit libs.tech combined spinit] }
     spice { set path [file join $ref spice sky130_fd_sc_hd.spice] }
     lef { set path [file join $ref lef sky130_fd_sc_hd.lef] }
+    mag { set path [file join $ref mag $name.mag] }
+    magicrc { set path [file join $kit libs.tech magic [file tail $kit].magicrc] }
     lib { set path [file join $ref lib $name] }
     default { error "config: no kit file of kind $what" }
   }

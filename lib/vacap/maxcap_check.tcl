@@ -120,7 +120,7 @@ proc vacap::maxcap_check::library_cells { kind lib_path } {
     set name [vacap::liberty::name $cell]
     set short [vacap::config::short_name $name]
     set entry [dict create arcs [vacap::arcs::read [file join build arcs $short.tcl]] \
-                 netlist [file join build netlists $kind $short.spice]]
+                 netlist [vacap::netlist::path $kind $name]]
     foreach pin [vacap::liberty::groups $cell pin] {
       if { [vacap::liberty::attr $pin direction] eq "output" } {
         dict set entry max_capacitance [vacap::liberty::name $pin] \

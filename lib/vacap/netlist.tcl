@@ -42,6 +42,12 @@ proc vacap::netlist::ports { path cell } {
   return $ports
 }
 
+# The netlist of a cell and kind: build/netlists/KIND/CELL.spice, by the
+# cell's full name, which signoff's `{cell}` fills in too.
+proc vacap::netlist::path { kind cell } {
+  return [file join build netlists $kind [vacap::config::full_name $cell].spice]
+}
+
 # vacap netlist CELL: build/netlists/plain/CELL.spice, the kit's subcircuit.
 vacap::define_cmd_args "netlist" {CELL [-out file]}
 
@@ -49,8 +55,7 @@ proc vacap::cmd_netlist { args } {
   parse_key_args "netlist" args keys {-out}
   check_argc "netlist" $args 1 1
   set cell [config::full_name [lindex $args 0]]
-  set out [expr {[dict exists $keys -out] ? [dict get $keys -out] \
-                   : [file join build netlists plain [config::short_name $cell].spice]}]
+  set out [expr {[dict exists $keys -out] ? [dict get $keys -out] : [netlist::path plain $cell]}]
   set source [config::kit_file spice]
   set text [netlist::subckt_text $source $cell]
   write_text $out "* $cell, plain: the kit's subcircuit, copied by vacap netlist\n* (lib/vacap/netlist.tcl) from libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n$text\n"
@@ -72,4 +77,149 @@ proc vacap::netlist::lef_area { path cell } {
     error "netlist: $path: MACRO $cell has no SIZE"
   }
   return [expr {$w * $h}]
+}
+
+################################################################
+# vacap extract CELL: build/netlists/extracted/CELL.spice, Magic's
+# resistance and capacitance extraction of the kit's .mag view
+# (extract/extract.tcl), one Magic run in a folder of the cell's own. A
+# Magic failure, a Magic that is not 8.3, or a netlist whose ports or
+# devices differ from the kit's subcircuit fails with the cell's name.
+
+namespace eval vacap::netlist {
+  variable magic_version 8.3
+}
+
+vacap::define_cmd_args "extract" {CELL [-out file] [-dir folder]}
+
+proc vacap::cmd_extract { args } {
+  parse_key_args "extract" args keys {-out -dir}
+  check_argc "extract" $args 1 1
+  set cell [config::full_name [lindex $args 0]]
+  set out [expr {[dict exists $keys -out] ? [dict get $keys -out] : [netlist::path extracted $cell]}]
+  set dir [expr {[dict exists $keys -dir] ? [dict get $keys -dir] \
+                   : [file join build extract [config::short_name $cell]]}]
+  set raw [netlist::magic_extract $cell $dir]
+  set kit [config::kit_file spice]
+  netlist::compare $cell $kit $raw
+  write_text $out "* $cell, extracted: Magic's resistance and capacitance (extresist) of the\n* kit's .mag view, flat, written by vacap extract (lib/vacap/netlist.tcl,\n* extract/extract.tcl); ports and devices compared with the kit's subcircuit.\n[netlist::subckt_text $raw $cell]\n"
+}
+
+# Run Magic on the cell in dir; the path of the netlist it wrote.
+proc vacap::netlist::magic_extract { cell dir } {
+  variable magic_version
+  if { [catch {exec magic --version} found] } {
+    error "extract: $cell: Magic does not run: $found"
+  }
+  if { ![string match $magic_version.* [string trim $found]] } {
+    error "extract: $cell: Magic [string trim $found] is not $magic_version"
+  }
+  file delete -force $dir
+  file mkdir $dir
+  set dir [file normalize $dir]
+  set raw [file join $dir $cell.spice]
+  set script [file join $vacap::root extract extract.tcl]
+  vacap::write_text [file join $dir run.tcl] [join [list \
+    "# Driver of extract/extract.tcl for $cell, written by vacap extract." \
+    [list set cell $cell] \
+    [list set mag [vacap::config::kit_file mag $cell]] \
+    [list set out $raw] \
+    "if \{ \[catch \{source [list $script]\} message\] \} \{" \
+    "  puts \"vacap extract: Magic failed on \$cell: \$message\"" \
+    "\}" \
+    "quit -noprompt"] \n]\n
+  set log [file join $dir magic.log]
+  # Magic writes its elements in an order that follows memory addresses:
+  # with address randomisation off (setarch -R) a cell gives the same file
+  # every time.
+  set status [catch {exec sh -c {cd "$1" && exec setarch -R magic -dnull -noconsole -rcfile "$2" run.tcl} \
+                       sh $dir [vacap::config::kit_file magicrc] > $log 2>@1} message]
+  set text [expr {[file exists $log] ? [vacap::read_text $log] : ""}]
+  if { $status } {
+    error "extract: $cell: Magic exited with an error ($message); see $log"
+  }
+  if { [regexp -line {^vacap extract: Magic failed on .*$} $text line] } {
+    error "extract: $cell: $line"
+  }
+  if { ![regexp -line "^vacap extract: [regsub -all {\W} $cell {\\&}] written" $text] \
+         || ![file exists $raw] } {
+    error "extract: $cell: Magic wrote no netlist; see $log"
+  }
+  return $raw
+}
+
+# The devices of a subcircuit: one "MODEL W L" a device, sizes in um,
+# sorted. The kit writes w=650000u (um under the models' scale of 1u),
+# Magic w=0.65.
+proc vacap::netlist::devices { path cell } {
+  set devices {}
+  set lines {}
+  foreach line [split [subckt_text $path $cell] \n] {
+    if { [string match +* $line] && [llength $lines] } {
+      lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+      lappend lines $line
+    }
+  }
+  foreach line $lines {
+    if { ![regexp -nocase {^[xm]\S*\s} $line] } {
+      continue
+    }
+    set model ""
+    set sizes [dict create]
+    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+      if { [regexp {^([A-Za-z]+)=(\S+)$} $word -> key value] } {
+        dict set sizes [string tolower $key] $value
+      } elseif { [string match sky130_fd_pr__* $word] } {
+        set model $word
+      }
+    }
+    if { $model eq "" || ![dict exists $sizes w] || ![dict exists $sizes l] } {
+      error "netlist: $path: $cell: a device with no model or size: $line"
+    }
+    lappend devices [format "%s %.4g %.4g" $model \
+                       [spice_number [dict get $sizes w]] [spice_number [dict get $sizes l]]]
+  }
+  return [lsort $devices]
+}
+
+# A SPICE number with its scale suffix: 650000u -> 0.65, 1e+06u -> 1.
+proc vacap::netlist::spice_number { text } {
+  set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+  if { ![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$} $text -> value suffix] } {
+    error "netlist: not a number: $text"
+  }
+  if { $suffix eq "" } {
+    return [expr {double($value)}]
+  }
+  return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
+# The extracted subcircuit against the kit's: the same ports in the same
+# order, and the same devices by model and size.
+proc vacap::netlist::compare { cell kit extracted } {
+  set want [ports $kit $cell]
+  if { [catch {ports $extracted $cell} got] } {
+    error "extract: $cell: $got"
+  }
+  if { $got ne $want } {
+    error "extract: $cell: ports \"$got\" differ from the kit's \"$want\""
+  }
+  set want [devices $kit $cell]
+  set got [devices $extracted $cell]
+  if { $got ne $want } {
+    error "extract: $cell: [llength $got] devices differ from the kit's [llength $want]: [device_difference $want $got]"
+  }
+}
+
+# The first device by model and size that one list has and the other lacks.
+proc vacap::netlist::device_difference { want got } {
+  foreach d $want {
+    set i [lsearch -exact $got $d]
+    if { $i < 0 } {
+      return "the kit's $d is missing"
+    }
+    set got [lreplace $got $i $i]
+  }
+  return "$d extra: [lindex $got 0]"
 }

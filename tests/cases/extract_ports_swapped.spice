@@ -1,0 +1,6 @@
+* Test input of vacap extract's comparison: inv_1 with its ports A and Y
+* swapped, devices as the kit's.
+.subckt sky130_fd_sc_hd__inv_1 Y VGND VNB VPB VPWR A
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

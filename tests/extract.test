@@ -1,0 +1,55 @@
+# vacap extract: Magic's R and C extraction of the kit's layout, compared
+# with the kit's subcircuit by ports (in order) and by devices (model and
+# size); a difference or a missing input fails with the cell's name.
+source [file join [file dirname [info script]] common.tcl]
+
+set kit_spice [vacap::config::kit_file spice]
+
+test extract-number-kit {the kit's spelling of a size: 650000u is 0.65, 1e+06u is 1} -body {
+  list [vacap::netlist::spice_number 650000u] [vacap::netlist::spice_number 1e+06u] \
+    [vacap::netlist::spice_number 0.15] [vacap::netlist::spice_number 2meg]
+} -result {0.65 1.0 0.15 2000000.0}
+
+test extract-number-garbled {a size that is no number fails} -body {
+  vacap::netlist::spice_number 0.65um
+} -returnCodes error -result {netlist: not a number: 0.65um}
+
+test extract-compare-same {inv_1 as the kit has it, Magic's spelling and parasitics: equal} -body {
+  vacap::netlist::compare sky130_fd_sc_hd__inv_1 $kit_spice [case_file extract_same.spice]
+} -result {}
+
+test extract-compare-ports-swapped {ports in another order fail, with the cell's name} -body {
+  vacap::netlist::compare sky130_fd_sc_hd__inv_1 $kit_spice [case_file extract_ports_swapped.spice]
+} -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: ports "Y VGND VNB VPB VPWR A" differ from the kit's "A VGND VNB VPB VPWR Y"}
+
+test extract-compare-wider {a device 0.01 um wider than the kit's fails} -body {
+  vacap::netlist::compare sky130_fd_sc_hd__inv_1 $kit_spice [case_file extract_device_wider.spice]
+} -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: 2 devices differ from the kit's 2: the kit's sky130_fd_pr__nfet_01v8 0.65 0.15 is missing}
+
+test extract-compare-missing-device {a device missing fails} -body {
+  vacap::netlist::compare sky130_fd_sc_hd__inv_1 $kit_spice [case_file extract_device_missing.spice]
+} -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: 1 devices differ from the kit's 2: the kit's sky130_fd_pr__pfet_01v8_hvt 1 0.15 is missing}
+
+test extract-compare-no-subckt {a netlist without the cell's subcircuit fails} -body {
+  vacap::netlist::compare sky130_fd_sc_hd__nand2_1 $kit_spice [case_file extract_same.spice]
+} -returnCodes error -match glob -result {extract: sky130_fd_sc_hd__nand2_1: netlist: *extract_same.spice has no subcircuit sky130_fd_sc_hd__nand2_1}
+
+test extract-no-layout {a cell with no .mag view in the kit fails with its name} -body {
+  vacap::cmd_extract nokit_1 -out [file join [test_dir extract-no-layout] x.spice] \
+    -dir [file join [test_dir extract-no-layout-run] run]
+} -returnCodes error -match glob -result {config: the kit has no mag file */sky130_fd_sc_hd__nokit_1.mag}
+
+# One real Magic run of inv_1, twice: the kit's ports and devices, and the
+# same file both times.
+test extract-inv-1 {inv_1 from the kit's layout: the kit's ports, resistors and capacitors, the same file twice} -body {
+  set dir [test_dir extract-inv-1]
+  foreach n {1 2} {
+    vacap::cmd_extract inv_1 -out [file join $dir inv_1.$n.spice] -dir [file join $dir run$n]
+  }
+  set text [vacap::read_text [file join $dir inv_1.1.spice]]
+  list [vacap::netlist::ports [file join $dir inv_1.1.spice] sky130_fd_sc_hd__inv_1] \
+    [expr {[regexp -all -line {^R} $text] > 0}] [expr {[regexp -all -line {^C} $text] > 0}] \
+    [string equal $text [vacap::read_text [file join $dir inv_1.2.spice]]]
+} -result {{A VGND VNB VPB VPWR Y} 1 1 1}
+
+cleanupTests
