@@ -13,6 +13,9 @@
 * (reports/run-first-cells.md, transient accuracy).
 .option method=gear trtol=0.15 reltol=1e-4
 .temp TEMP
+* The figures of the corner proof, as ngspice evaluates them from the
+* loaded section (vacap: architecture, section 6, corner proof).
+CSPARAMS
 
 SUPPLIES
 INPUTS
@@ -21,6 +24,7 @@ LOADS
 
 .control
 set num_threads=1
+PROOF_FIGURES
 SAVES
 let vc_ntran = 0
 CAPACITANCE

@@ -44,6 +44,11 @@ test write-not-written {a cell with a problem is not written: CELL.missing holds
   set lines [lreplace $full 1 1 "vacap: cap/A/rise/B:1 = NOT_MEASURED"]
   set meas [cap_run $dir $lines]
   write_case $dir meas.tcl "$meas\n"
+  # vacap liberty writes a cell only beside a corner proof that reads
+  # PASS: a made-up record here.
+  write_case $dir corner_proof.tcl [vacap::corner_proof::record_text [dict create \
+    cell made_up_2 corner tt_025C_1v80 kind plain verdict PASS \
+    checks {{name deck/temp expected 25 found 25 verdict PASS}}]]
   vacap::cmd_liberty [file join $dir meas.tcl] -out [file join $dir cells made_up_2.lib]
   list [file exists [file join $dir cells made_up_2.lib]] \
     [string trim [vacap::read_text [file join $dir cells made_up_2.missing]]]

@@ -152,6 +152,8 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages}} } {
     SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] \
     PORTS [join $port_nodes] LOADS [join $loads \n] \
     SAVES "save [join $saves]" \
+    CSPARAMS [vacap::corner_proof::csparam_lines] \
+    PROOF_FIGURES [vacap::corner_proof::echo_lines [dict get $run ports]] \
     CAPACITANCE [expr {"capacitance" in $parts ? [capacitance_blocks $run] : ""}] \
     MAXCAP [expr {"maxcap" in $parts ? [maxcap_blocks $run] : ""}] \
     STAGES [expr {"stages" in $parts ? [stage_calls $dir] : ""}]]]
@@ -279,7 +281,7 @@ proc vacap::cmd_deck { args } {
   set cell [config::full_name $short]
   set short [config::short_name $cell]
   set netlist [expr {[dict exists $keys -netlist] ? [dict get $keys -netlist] \
-                       : [file join build netlists $kind $short.spice]}]
+                       : [netlist::path $kind $cell]}]
   set arcs [expr {[dict exists $keys -arcs] ? [dict get $keys -arcs] \
                     : [file join build arcs $short.tcl]}]
   set dir [expr {[dict exists $keys -dir] ? [dict get $keys -dir] \

@@ -284,6 +284,7 @@ proc vacap::cmd_liberty { args } {
   set meas [liberty_write::read_meas [lindex $args 0]]
   set missing [file rootname $out].missing
   file delete $out $missing
+  liberty_write::require_corner_proof [file join [file dirname [lindex $args 0]] corner_proof.tcl] $meas
   set problems [dict get $meas problems]
   if { [llength $problems] > 0 } {
     write_text $missing "[join $problems \n]\n"
@@ -292,6 +293,52 @@ proc vacap::cmd_liberty { args } {
   }
   set area [netlist::lef_area [config::kit_file lef] [dict get $meas cell]]
   write_text $out "[liberty_write::cell_text $meas $area]\n"
+}
+
+# A cell is written only from a run whose corner proof beside its figures
+# reads PASS (vacap: architecture, section 7, corner proof): a missing,
+# unreadable or failed proof refuses the cell, and neither CELL.lib nor
+# CELL.missing is written, so that the merge cannot pass it by.
+proc vacap::liberty_write::require_corner_proof { path meas } {
+  set cell [dict get $meas cell]
+  set corner [dict get $meas corner name]
+  set kind [dict get $meas kind]
+  set what "liberty: $cell at $corner, $kind: not written"
+  if { ![file exists $path] } {
+    error "$what: no corner proof $path"
+  }
+  if { [catch {vacap::corner_proof::read_record $path} record] } {
+    error "$what: corner proof $path does not read: $record"
+  }
+  set why [vacap::corner_proof::refusal $record $cell $corner $kind]
+  if { $why ne "" } {
+    error "$what: corner proof $path: $why"
+  }
+}
+
+# The written library's operating_conditions, read back from the file,
+# against the corner's temperature and vdd; a miss or a file that does not
+# read deletes the library.
+proc vacap::liberty_write::check_conditions { path corner } {
+  set c [vacap::config::corner $corner]
+  if { [catch {
+    set text [vacap::read_text $path]
+    set library [expr {[regexp {\n\s*cell\s*\(} $text] ? [vacap::liberty::read_header $path] \
+                         : [vacap::liberty::read_file $path]}]
+    set op [dict get [vacap::liberty::header_facts $library] operating_conditions]
+  } message] } {
+    file delete $path
+    error "merge: $path: operating_conditions do not read back ($message); deleted"
+  }
+  set temp_ok [vacap::corner_proof::near [dict get $op temperature] [dict get $c temp] \
+                 abs $vacap::corner_proof::temp_limit]
+  set vdd_ok [vacap::corner_proof::near [dict get $op voltage] [dict get $c vdd] \
+                rel $vacap::corner_proof::rel_limit]
+  if { !$temp_ok || !$vdd_ok } {
+    file delete $path
+    error "merge: $path: operating_conditions temperature [dict get $op temperature],\
+           voltage [dict get $op voltage]; $corner is [dict get $c temp] C, [dict get $c vdd] V; deleted"
+  }
 }
 
 # vacap merge KIND CORNER -out LIB CELL.lib ...: one library under one
@@ -324,6 +371,7 @@ proc vacap::cmd_merge { args } {
   lappend parts "\}"
   set out [dict get $keys -out]
   write_text $out "[join $parts \n]\n"
+  liberty_write::check_conditions $out $corner
   if { [llength $left_out] > 0 } {
     set pending [expr {[dict exists $keys -pending] ? [dict get $keys -pending] : "signoff/pending"}]
     liberty_write::check_listed $pending $kind $corner $left_out
