@@ -1,0 +1,99 @@
+# The error histograms: bin edges, open ends, NOT_MEASURED and FAIL rows
+# apart, empty histograms, extremes in both orders, a garbled table, PNG.
+source [file join [file dirname [info script]] common.tcl]
+
+set rows [vacap::histogram::read_findings [case_file histogram_rows.csv]]
+
+# The bins of a histogram that hold a row: {label count} pairs.
+proc filled { hist } {
+  set out {}
+  foreach bin [dict get $hist bins] count [dict get $hist counts] {
+    if { $count > 0 } {
+      lappend out [list [lindex $bin 0] $count]
+    }
+  }
+  return $out
+}
+
+# The lines of a histogram's Markdown after its bars.
+proc figures { hist } {
+  return [lsearch -all -inline -regexp [vacap::histogram::hist_text $hist] {^(Rows|Median|Least|Greatest)}]
+}
+
+# A copy of the case table with one line changed, in build/tests.
+proc garbled_csv { name line text } {
+  set lines [split [vacap::read_text [case_file histogram_rows.csv]] \n]
+  return [write_case [test_dir histogram-$name] findings.csv [join [lreplace $lines $line $line $text] \n]]
+}
+
+test histogram-edges {on an edge: the bin above; past both ends: the open bins; NOT_MEASURED and FAIL apart} -body {
+  set hist [vacap::histogram::one $rows tt_025C_1v80 plain capacitance]
+  list [filled $hist] [dict get $hist not_measured] [dict get $hist failed]
+} -result {{{{< -50} 1} {{[-50, -45)} 1} {{[10, 15)} 1} {{>= 50} 2}} 2 1}
+
+test histogram-extremes-both-orders {median, least and greatest with their cell and pin, rows in either order} -body {
+  set forward [vacap::histogram::one $rows tt_025C_1v80 plain capacitance]
+  set backward [vacap::histogram::one [lreverse $rows] tt_025C_1v80 plain capacitance]
+  set even [vacap::histogram::one [lreverse $rows] ss_100C_1v60 extracted capacitance]
+  list [figures $forward] [expr {[figures $forward] eq [figures $backward]}] [lrange [figures $even] 1 end]
+} -result {{{Rows binned: 5; 2 not measured, 1 with a failed corner proof (FAIL).} {Median: 10.00 %.} {Least: -73.20 % (buf_1 A).} {Greatest: 61.50 % (xnor3_1 A).}} 1 {{Median: 2.50 %.} {Least: 1.00 % (nand2_1 A).} {Greatest: 4.00 % (inv_1 A).}}}
+
+test histogram-empty {no rows, and only NOT_MEASURED rows, said plainly} -body {
+  list [vacap::histogram::hist_text [vacap::histogram::one $rows ss_100C_1v60 plain capacitance]] \
+    [vacap::histogram::hist_text [vacap::histogram::one $rows tt_025C_1v80 extracted capacitance]]
+} -result {{{## capacitance, plain, ss_100C_1v60} {} {No rows: the findings table holds no capacitance, plain, ss_100C_1v60 row.} {}} {{## capacitance, extracted, tt_025C_1v80} {} {No measured error: 0 rows binned, 1 not measured.} {}}}
+
+test histogram-garbled {a wrong header, a row short of a field, a word or NaN in error_pct: each fails} -body {
+  set messages {}
+  foreach {name line text} {
+    header 1 cell,pin,corner,netlist,quantity,measured_fF,reference,reference_fF,error,limit,verdict,deck,corner_proof
+    short 3 sky130_fd_sc_hd__inv_1,A,tt_025C_1v80,plain,capacitance,2.000,shipped,2.200,10.00,25\ %,WITHIN,PASS
+    word 3 sky130_fd_sc_hd__inv_1,A,tt_025C_1v80,plain,capacitance,2.000,shipped,2.200,ten,25\ %,WITHIN,build/run/x/char.cir,PASS
+    nan 3 sky130_fd_sc_hd__inv_1,A,tt_025C_1v80,plain,capacitance,2.000,shipped,2.200,NaN,25\ %,WITHIN,build/run/x/char.cir,PASS
+  } {
+    catch {vacap::cmd_histogram [garbled_csv $name $line $text] -md [file join [test_dir histogram-$name-md] h.md]} message
+    lappend messages [regsub {^.*/build/tests/} $message {}]
+  }
+  set messages
+} -result {{histogram-header/findings.csv: line 2: the header is not cell,pin,corner,netlist,quantity,measured_fF,reference,reference_fF,error_pct,limit,verdict,deck,corner_proof} {histogram-short/findings.csv: line 4: 12 fields, not 13} {histogram-word/findings.csv: line 4: error_pct is neither a number nor NOT_MEASURED: ten} {histogram-nan/findings.csv: line 4: error_pct is neither a number nor NOT_MEASURED: NaN}}
+
+test histogram-png {Markdown and one PNG a histogram, drawn by gnuplot} -body {
+  set dir [test_dir histogram-png]
+  vacap::cmd_histogram [case_file histogram_rows.csv] -md [file join $dir histograms.md] -png [file join $dir png]
+  set pngs [glob -directory [file join $dir png] *.png]
+  set md [split [vacap::read_text [file join $dir histograms.md]] \n]
+  list [llength $pngs] [vacap::histogram::is_png [file join $dir png tt_025C_1v80_plain_capacitance.png]] \
+    [lindex $md 0] [string match "Written by vacap histogram (lib/vacap/histogram.tcl) from */tests/cases/histogram_rows.csv." [lindex $md 2]] \
+    [llength [lsearch -all $md "## *"]]
+} -output "*12 histograms of 12 rows*7 binned, 3 not measured, 1 FAIL, 1 at corners with no shipped Liberty*12 PNG*" -match glob \
+  -result {12 1 {# Error histograms of the findings table} 1 12}
+
+test histogram-png-signature {is_png: a file that does not start with the PNG signature is no PNG} -body {
+  set dir [test_dir histogram-signature]
+  list [vacap::histogram::is_png [write_case $dir fake.png "PNG but not one\n"]] \
+    [vacap::histogram::is_png [file join $dir none.png]]
+} -result {0 0}
+
+test histogram-no-gnuplot {no gnuplot on PATH fails, never a silent skip} -setup {
+  set path $::env(PATH)
+  set ::env(PATH) [test_dir histogram-no-gnuplot-path]
+  array unset ::auto_execs
+} -body {
+  set dir [test_dir histogram-no-gnuplot]
+  vacap::cmd_histogram [case_file histogram_rows.csv] -md [file join $dir h.md] -png [file join $dir png]
+} -cleanup {
+  set ::env(PATH) $path
+  array unset ::auto_execs
+} -output "*12 histograms*" -returnCodes error -match glob -result {histogram: no gnuplot on PATH*no PNG written}
+
+test histogram-gnuplot-error {a gnuplot error fails the command} -setup {
+  set terminal $vacap::histogram::terminal
+  set vacap::histogram::terminal nosuchterminal
+} -body {
+  set dir [test_dir histogram-gnuplot-error]
+  vacap::cmd_histogram [case_file histogram_rows.csv] -md [file join $dir h.md] -png [file join $dir png]
+} -cleanup {
+  set vacap::histogram::terminal $terminal
+} -output "*12 histograms*" -returnCodes error -match glob -result {histogram: gnuplot failed on *.gp: *}
+
+cleanupTests
