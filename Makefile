@@ -14,10 +14,13 @@ export OMP_NUM_THREADS := 1
 
 CELLS := $(shell $(VACAP) config cells built)
 CORNERS := $(shell $(VACAP) config corners)
-KINDS := plain
+PREFIX := $(shell $(VACAP) config cells prefix)
+KINDS := plain extracted
 
-# The CI sample: plain at tt_025C_1v80 (architecture, section 3).
+# The CI sample: plain at tt_025C_1v80, extracted at ss_100C_1v60 and
+# ss_125C_1v60 (architecture, section 3).
 SAMPLE_plain := tt_025C_1v80
+SAMPLE_extracted := ss_100C_1v60 ss_125C_1v60
 
 # Parts of a run path KIND/CORNER/CELL.
 kind = $(word 1,$(subst /, ,$1))
@@ -26,16 +29,24 @@ cell = $(word 3,$(subst /, ,$1))
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample relib-sample signoff test unit maxcap-check clean
-all: libraries signoff
+.PHONY: all libraries sample relib-sample extract findings sample-findings reports signoff test unit maxcap-check clean
+all: libraries findings signoff
 
-build/netlists/plain/%.spice: $(SOURCES)
+# Netlists, by the cell's full name (signoff's {cell}): the kit's
+# subcircuit, and Magic's R and C extraction of the kit's layout, one Magic
+# run a cell in build/extract/CELL.
+build/netlists/plain/$(PREFIX)%.spice: lib/vacap/netlist.tcl lib/vacap/config.tcl config/cells.tcl
 	$(VACAP) netlist $* -out $@
+
+build/netlists/extracted/$(PREFIX)%.spice: extract/extract.tcl lib/vacap/netlist.tcl lib/vacap/config.tcl config/cells.tcl
+	$(VACAP) extract $* -out $@ -dir build/extract/$*
+
+extract: $(foreach c,$(CELLS),build/netlists/extracted/$(PREFIX)$(c).spice)
 
 build/arcs/%.tcl: $(SOURCES)
 	$(VACAP) arcs $* -out $@
 
-build/run/%/char.cir: build/netlists/$$(call kind,$$*)/$$(call cell,$$*).spice build/arcs/$$(call cell,$$*).tcl $(SOURCES)
+build/run/%/char.cir: build/netlists/$$(call kind,$$*)/$(PREFIX)$$(call cell,$$*).spice build/arcs/$$(call cell,$$*).tcl $(SOURCES)
 	$(VACAP) deck $(call cell,$*) $(call corner,$*) $(call kind,$*) -dir $(@D)
 
 # One ngspice run in its own folder, one thread, no time-out by seconds.
@@ -48,8 +59,17 @@ build/run/%/meas.tcl: build/run/%/ngspice.done
 	$(VACAP) measure $(@D) -out $@ -cpu "$$(awk '{print $$1 + $$2}' $(@D)/cpu.txt)" \
 	  -rss "$$(awk '{print $$3}' $(@D)/cpu.txt)"
 
-# The cell group, or CELL.missing with the reasons it was left out.
-build/%.stamp: build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/meas.tcl
+# The corner proof: deck, ngspice's own output and operating_conditions
+# against the corner (architecture, section 6). A miss fails here, and the
+# record corner_proof.tcl stays for the findings table.
+build/run/%/corner_proof.done: build/run/%/ngspice.done
+	$(VACAP) corner-proof $(@D)
+	touch $@
+
+# The cell group, or CELL.missing with the reasons it was left out; never
+# without a passed corner proof.
+build/%.stamp: build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/meas.tcl \
+               build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/corner_proof.done
 	$(VACAP) liberty $< -out build/$*.lib
 	touch $@
 
@@ -74,13 +94,37 @@ relib-sample:
 	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),\
 	  $(VACAP) merge $(k) $(c) -out build/$(k)/lib/$(c).lib $(foreach x,$(CELLS),build/$(k)/$(c)/cells/$(x).lib) &&))true
 
-# max_capacitance of every written output against a direct run at that load.
-maxcap-check: $(SAMPLE_LIBRARIES)
-	$(VACAP) maxcap-check $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),-lib $(k):$(c):build/$(k)/lib/$(c).lib))
+# max_capacitance of every written output against a direct run at that
+# load, one ngspice run a library of the CI sample, side by side.
+maxcap-check: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check/$(k)/$(c)/check.done))
+build/maxcap_check/%/check.done: build/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
+	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$<
+	touch $@
+
+# The findings table and its histograms, from every run of every built
+# cell; `make reports` copies the short reports into reports/.
+RUNS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/run/$(k)/$(c)/$(x))))
+SAMPLE_RUNS := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(CELLS),build/run/$(k)/$(c)/$(x))))
+
+findings: build/reports/findings.csv build/reports/histograms.md
+build/reports/findings.csv: $(LIBRARIES)
+	$(VACAP) findings -out $@ $(addsuffix /meas.tcl,$(RUNS))
+build/reports/histograms.md: build/reports/findings.csv
+	$(VACAP) histogram $< -md $@ -png build/reports/histograms
+
+sample-findings: $(SAMPLE_LIBRARIES)
+	$(VACAP) findings -out build/reports/sample/findings.csv $(addsuffix /meas.tcl,$(SAMPLE_RUNS))
+	$(VACAP) histogram build/reports/sample/findings.csv -md build/reports/sample/histograms.md \
+	  -png build/reports/sample/histograms
+
+reports: findings
+	cp build/reports/findings.csv build/reports/histograms.md reports/
 
 signoff: libraries
 	signoff run signoff/sample_plain.toml
+	signoff run signoff/sample_extracted.toml
 	signoff run signoff/hd_plain.toml
+	signoff run signoff/hd_extracted.toml
 
 unit:
 	tclsh tests/all.tcl

@@ -1,6 +1,9 @@
 # make test: the tcltest suite, the pending list's own check, the CI sample
-# (plain, tt_025C_1v80) built afresh, max_capacitance against direct runs,
-# and signoff run on signoff/sample_plain.toml, whole. Every step runs even
+# built afresh (plain at tt_025C_1v80; Magic's extraction, and extracted at
+# ss_100C_1v60 and ss_125C_1v60), each run's corner proof, max_capacitance
+# against direct runs, the sample's findings table and histograms, and
+# signoff run on signoff/sample_plain.toml and sample_extracted.toml, whole.
+# Every step runs even
 # after a failure; the list of unmet figures is printed; the last line
 # counts the tests and steps that passed and failed, and the exit status is
 # non-zero when one failed.
@@ -48,15 +51,22 @@ step "pending list" tclsh bin/vacap pending-check signoff/pending
 # nproc counts the cores this process may use; make exports OMP_NUM_THREADS=1,
 # which nproc would report instead.
 set jobs [string trim [exec env -u OMP_NUM_THREADS nproc]]
-file delete -force build/run/plain/tt_025C_1v80 build/plain/tt_025C_1v80 \
-  build/plain/lib/tt_025C_1v80.lib build/maxcap_check
-if { [step "CI sample, built afresh" make -j$jobs sample] } {
-  step "max_capacitance against direct runs" make maxcap-check
+file delete -force build/netlists build/extract build/arcs build/maxcap_check build/reports/sample
+foreach {kind corners} {plain tt_025C_1v80 extracted {ss_100C_1v60 ss_125C_1v60}} {
+  foreach corner $corners {
+    file delete -force build/run/$kind/$corner build/$kind/$corner build/$kind/lib/$corner.lib
+  }
+}
+if { [step "CI sample, built afresh, each run's corner proof" make -j$jobs sample] } {
+  step "max_capacitance against direct runs" make -j$jobs maxcap-check
+  step "findings and histograms of the CI sample" make sample-findings
 } else {
-  incr failed
-  lappend failures "max_capacitance against direct runs (no library)"
+  incr failed 2
+  lappend failures "max_capacitance against direct runs (no library)" \
+    "findings and histograms of the CI sample (no library)"
 }
 step "signoff run signoff/sample_plain.toml" signoff run signoff/sample_plain.toml
+step "signoff run signoff/sample_extracted.toml" signoff run signoff/sample_extracted.toml
 
 puts "==== signoff/pending (figures not met, and parts of the brief not built yet):"
 puts [string trimright [read [set f [open signoff/pending]]][close $f]]

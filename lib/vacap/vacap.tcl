@@ -117,7 +117,7 @@ proc vacap::main { argv } {
 
 foreach part {
   config liberty_read func arcs netlist interp grid deck ngspice_log
-  liberty_write maxcap_check pending report
+  liberty_write maxcap_check pending report corner_proof findings histogram
 } {
   source [file join $vacap::lib_dir $part.tcl]
 }
