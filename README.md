@@ -10,8 +10,10 @@ table of that review).
 
 ## Two commands
 
-    make            # the main job: every built cell at every corner, and signoff
-    make test       # the tests: tcltest suite, the CI sample afresh, signoff on it
+    make            # the main job: every built cell at every corner in both
+                    # netlist kinds, the findings table, and signoff
+    make test       # the tests: tcltest suite, the CI sample afresh, its
+                    # checks and findings, signoff on it
 
 `make -j$(nproc)` runs one ngspice a job. Each ngspice run can be sent
 elsewhere with a prefix, e.g. `make LAUNCH='srun -n1 -c1'`; it is empty by
@@ -28,28 +30,36 @@ HOME.
   OpenSTA and Yosys and simulates it again in ngspice. Only a last line of
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed
   stands on signoff/pending, which is not a sign-off.
-- OpenSTA (`sta`), Yosys and Magic 8.3, which `.ci/run` checks for; Magic is
-  used from the extraction part on (signoff/pending, vacap:build:).
+- Magic 8.3 (`vacap extract`, run under `setarch -R`: with address
+  randomisation off Magic writes the same netlist every time), gnuplot (the
+  histograms' PNG), OpenSTA (`sta`) and Yosys. `.ci/run` installs gnuplot
+  and checks for the others.
 
 ## What it writes
 
 | output | what it is |
 |---|---|
-| `build/netlists/plain/CELL.spice` | the cell's subcircuit, copied from the kit's SPICE |
+| `build/netlists/plain/CELL.spice` | the cell's subcircuit, copied from the kit's SPICE (CELL: the full name, as signoff's `{cell}`) |
+| `build/netlists/extracted/CELL.spice` | Magic's R and C extraction (extresist) of the kit's .mag view, flat, in the kit's port order; its ports and devices compared with the kit's subcircuit |
+| `build/extract/CELL/` | the one Magic run of a cell: its driver, log and .ext files |
 | `build/arcs/CELL.tcl` | for each input pin: every side state, those that switch an output (with the sense) and those that hold every output, from the shipped function only |
 | `build/run/KIND/CORNER/CELL/char.cir` | the one ngspice control script of a cell, corner and netlist kind; `stageN.cir` and `sN_M.cir` are the stages that `vacap plan` writes while it runs |
 | `build/run/KIND/CORNER/CELL/vacap.log` | every measured figure, `vacap: KEY = VALUE`, and nothing else |
 | `build/run/KIND/CORNER/CELL/meas.tcl` | the figures of the cell as the Liberty writer reads them |
+| `build/run/KIND/CORNER/CELL/corner_proof.tcl` | the corner proof: each check with what was expected and found, and its verdict |
 | `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
 | `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, the cells under one header |
 | `build/maxcap_check/` | the direct runs at each written max_capacitance |
+| `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
+| `build/reports/sample/` | the same for the CI sample (`make sample-findings`) |
 | `build/signoff/NAME/` | signoff's report and the decks it ran |
-| `samples/vacap_hd_plain_tt_025C_1v80.lib` | the CI sample's library, committed; signoff checks that it equals the one just built |
+| `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
 | `reports/` | short reports, each naming the run that made it |
 
-A cell is written only when every figure was measured and every table passed
-its refinement; otherwise it is left out of that library, and the merge fails
-unless signoff/pending lists it with its measured error.
+A cell is written only when every figure was measured, every table passed
+its refinement and its run's corner proof passed; otherwise it is left out of
+that library, and the merge fails unless signoff/pending lists it with its
+measured error. A failed corner proof stops the build.
 
 ## The method, in short
 
@@ -70,6 +80,18 @@ unless signoff/pending lists it with its measured error.
 - max_capacitance: the load at which the output transition at the largest
   slew index reaches default_max_transition, by bisection limited by count;
   `make maxcap-check` runs each written value directly and holds it to 1 %.
+- Corner proof: every run's deck text, ngspice's own "Doing analysis at
+  TEMP" line of each transient, the supplies and model parameters that
+  ngspice echoes from the loaded section (sw_tox_lv_corner and the vth0
+  shifts of nfet_01v8 and pfet_01v8, matched against that section of the
+  model file), and the operating_conditions of the kit's Liberty and of
+  vacap's, against the corner claimed.
+- Findings: for each built input pin, corner and netlist kind,
+  capacitance, rise_capacitance and fall_capacitance against the shipped
+  value; error_pct = 100 (shipped - measured) / measured; WITHIN the pass
+  mark of the kind (10 % extracted, 25 % plain) or DEVIATES; NOT_MEASURED
+  where a value is missing or, at ss_125C_1v60, where the reference is the
+  second method, not built yet.
 - Units, thresholds, slew_derate_from_library and default_max_transition are
   read from the shipped header of the corner (ss_100C_1v60's for
   ss_125C_1v60, which the kit does not ship). The lower-to-upper time of a
@@ -80,6 +102,7 @@ unless signoff/pending lists it with its measured error.
 
 `bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
 (the Tcl package, one file a part), `templates/` (ngspice templates),
+`extract/` (the Magic script),
 `config/` (cells and corners), `signoff/` (configurations, locked limits,
 pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
 taken from the kit).

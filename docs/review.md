@@ -1,7 +1,8 @@
 # vacap: the review table
 
 One row per finding of "vacap: design review of the plan", then the cases of
-the second review of the plan, then what building the first cells found.
+the second review of the plan, then what building the first cells and the
+extracted path found.
 Each row names the test or run that guards the finding now, or the row of
 signoff/pending that holds it until its part is built. A test named here is
 a tcltest case of tests/ (`make unit`); a run is named by its report.
@@ -13,14 +14,14 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method` | open: method 2 not built |
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | test `arcs-xnor3-no-hold` (every side state of xnor3_1 switches X); pending `vacap:build:miller` | open: the Miller report is not built; the enumerator already reports no holding state |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
-| O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so | built |
+| O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so; the findings table compares the mean with the shipped `capacitance` and refuses a meas.tcl whose capacitance is not the mean (tests `findings-mean-both-orders`, `findings-not-the-mean`) | built |
 | O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | pending `vacap:build:timed_paths` | open |
 | L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | pending `vacap:cell:ebufn_8`, `vacap:fault:ebufn_driver_on`; test `arcs-three-state-refused` keeps a three-state output out until then | open |
 | L2 | A readback of the written Liberty against method 2. | pending `vacap:build:readback` | open |
 | L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
 | L4 | A Miller-proof miss only made a value NOT_MEASURED; the proof must re-derive the Boolean difference. | pending `vacap:build:miller`, `vacap:fault:side_inputs_non_sensitising` | open |
-| L5 | The corner proof: BSIM4 has no `temp`, `process` is 1.0 at tt and ss, a miss only set a verdict. | pending `vacap:build:corner_proof` | open |
-| B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain (reports/run-first-cells.md); pending `vacap:build:sample_extracted` for the extracted corners | built for plain tt_025C_1v80; extracted open |
+| L5 | The corner proof: BSIM4 has no `temp`, `process` is 1.0 at tt and ss, a miss only set a verdict. | `vacap corner-proof` in every run (temperature from ngspice's TEMP line of each transient, supplies and sw_tox_lv_corner with the nfet and pfet vth0 shifts echoed by ngspice and matched against the section of the model file, deck text, the kit's and vacap's operating_conditions); tests `corner-proof-hot-deck-at-100C`, `corner-proof-tt-at-ss`, `corner-proof-no-temp-line`, `corner-proof-match`, `corner-proof-liberty-fail`; runs X2 (30 of 30 PASS) and X3 of reports/run-extracted.md | built; a miss stops the build and the cell is not written |
+| B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain and sample_extracted (reports/run-first-cells.md, reports/run-extracted.md) | built: plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60 in CI |
 | B2 | mux4_2's deck as planned: 6,704 transients. | transients and CPU seconds of every run in reports/run-first-cells.md; pending `vacap:cell:mux4_2` | open: mux4_2 not built |
 | B3 | The doubled-length fault must rebuild only nand4b_2's plain path. | pending `vacap:fault:doubled_length` | open |
 | B4 | Fanout ladders grow as N squared; the flip is found in OpenSTA alone. | pending `vacap:build:sta_study` | open |
@@ -35,7 +36,7 @@ was checked on the built method where it could be.
 |---|---|---|---|
 | S1 | A table that still misses 5 % or 2 ps when refinement stops is written anyway. It held for the plan: refinement stopped by count and nothing checked the centres of the last insertion. | The deck runs one more stage after the second insertion, the centres of the new cells; `grid::refine` returns a miss when any centre still misses, and the cell is left out with its worst centre (test `grid-refine-stops-missing`; tests `merge-left-out-unlisted` and `merge-left-out-listed` for the list) | fixed |
 | S2 | The fanout study changes the drivers' library too, so a flip need not come from pin capacitance. It holds for the plan as written. | the rule stands in pending `vacap:build:sta_study`: drivers bound to the kit's library in both runs, only the loads changed, each instance's library shown in the report | not built yet |
-| S3 | The budgets omitted the second round of refinement, and the main job passed 30 minutes at 0.63 s a transient. It held for the plan's figures; the transient itself was the lever. | measured: transients and CPU of every run, both rounds included, in reports/run-first-cells.md | plain measured; extracted NOT_MEASURED until issue 3 |
+| S3 | The budgets omitted the second round of refinement, and the main job passed 30 minutes at 0.63 s a transient. It held for the plan's figures; the transient itself was the lever. | measured: transients and CPU of every run, both rounds included, in reports/run-first-cells.md and reports/run-extracted.md (extracted to plain 2.10 a transient, run X2) | both kinds measured on five cells; the main job with nine cells NOT_MEASURED (pending `vacap:build:budget_main_job`) |
 
 ## Found while building the first cells
 
@@ -43,3 +44,11 @@ was checked on the built method where it could be.
 |---|---|---|---|
 | F1 | signoff's between-points check simulates the arithmetic midpoint of a cell (each between item of its reports, e.g. slew 1075 ps between 650.7 and 1500 ps); the plan's refinement checked the geometric midpoint, nearer the lower end, where linear interpolation errs less on a table of even curvature. Whether a table passed at every geometric centre and missed at an arithmetic one was not compared: NOT_MEASURED. | the centre of a cell is its arithmetic midpoint in both axes | signoff `arcs` between-points items on sample_plain and hd_plain |
 | F2 | signoff's first run on the five cells missed one item: xnor3_1 C to X, output rising, at slew 1075 ps and 0.8909 fF, table 27.4 ps against ngspice 24.96 ps (+9.8 %). vacap's own point there read 26.65 ps; the same point at a 0.05 ps step reads 24.80 ps, so vacap's simulation, not the index, was wrong. Over 48 points of that arc, ngspice's default integration at a step of tstop / 200 missed the 0.05 ps reference by up to 19 % (3.97 ps) in transition; gear with trtol 0.15 and reltol 1e-4 at the same step by 1.7 % (0.38 ps). | the deck sets `.option method=gear trtol=0.15 reltol=1e-4`; signoff then passed all 123 arcs items | reports/run-first-cells.md, transient accuracy; signoff `arcs` |
+
+## Found while building the extracted path
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F3 | Magic writes a netlist's elements in an order that follows memory addresses: three extractions of xnor3_1 gave three files with the same elements in other orders. | `vacap extract` runs Magic under `setarch -R`; `.ci/run` fails where that cannot run | test `extract-inv-1` (two extractions, one file) |
+| F4 | On extracted netlists the kit median misses the 10 % bar at both shipped corners: 15.446 % at tt_025C_1v80 and 10.167 % at ss_100C_1v60, while every table is within 5 % or 2 ps of signoff's ngspice (369 of 369 items; run X1 of reports/run-extracted.md). Architecture section 1 measured 12.1 % and 7.5 % for Magic R and C with ngspice's default integration. | both corners' libraries are built and left out of hd_extracted, and ss_100C_1v60's of sample_extracted; they stand on signoff/pending as NAME:liberty:CORNER/present with the medians; no table is moved toward the kit's | signoff `reference` on hd_extracted with the corners added back (run X1) |
+| F5 | ngspice 45 removes the blanks around "=" on any line that holds "gnd" in lower case: an echo of `corner/vgnd = 0` reached the log as `corner/vgnd=0`, which the log reader refuses. A failed `let` leaves a vector's old value in place. | the corner echo names supply ports in upper case, and sets each vector to 1e30 before reading it, printing NOT_MEASURED where no value arrived | tests `corner-proof-match` (a real ss_100C_1v60 run whose echo of each supply, VGND and VNB among them, is read), `corner-proof-echo-missing` (a figure not echoed fails) |
