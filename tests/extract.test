@@ -30,6 +30,10 @@ test extract-compare-missing-device {a device missing fails} -body {
   vacap::netlist::compare sky130_fd_sc_hd__inv_1 $kit_spice [case_file extract_device_missing.spice]
 } -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: 1 devices differ from the kit's 2: the kit's sky130_fd_pr__pfet_01v8_hvt 1 0.15 is missing}
 
+test extract-compare-extra-device {a device more than the kit's fails} -body {
+  vacap::netlist::compare sky130_fd_sc_hd__inv_1 $kit_spice [case_file extract_device_extra.spice]
+} -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: 3 devices differ from the kit's 2: sky130_fd_pr__nfet_01v8 0.65 0.15 is extra}
+
 test extract-compare-no-subckt {a netlist without the cell's subcircuit fails} -body {
   vacap::netlist::compare sky130_fd_sc_hd__nand2_1 $kit_spice [case_file extract_same.spice]
 } -returnCodes error -match glob -result {extract: sky130_fd_sc_hd__nand2_1: netlist: *extract_same.spice has no subcircuit sky130_fd_sc_hd__nand2_1}
@@ -38,6 +42,61 @@ test extract-no-layout {a cell with no .mag view in the kit fails with its name}
   vacap::cmd_extract nokit_1 -out [file join [test_dir extract-no-layout] x.spice] \
     -dir [file join [test_dir extract-no-layout-run] run]
 } -returnCodes error -match glob -result {config: the kit has no mag file */sky130_fd_sc_hd__nokit_1.mag}
+
+# A stand-in for magic on PATH, for the failures of the tool itself: it
+# prints VERSION to --version and otherwise runs BODY (sh).
+proc fake_magic { name version body } {
+  set dir [test_dir $name]
+  set path [file join $dir magic]
+  write_case $dir magic "#!/bin/sh\nif \[ \"\$1\" = --version \]; then echo $version; exit 0; fi\n$body\n"
+  file attributes $path -permissions 0755
+  return $dir
+}
+
+proc with_path { dir script } {
+  set saved $::env(PATH)
+  set ::env(PATH) $dir:$saved
+  set code [catch {uplevel 1 $script} result]
+  set ::env(PATH) $saved
+  return -code $code $result
+}
+
+test extract-magic-version {a Magic that is not 8.3 fails with the cell's name} -body {
+  set bin [fake_magic extract-magic-8-2 8.2.194 {exit 0}]
+  with_path $bin {
+    vacap::cmd_extract inv_1 -out [file join $bin x.spice] -dir [file join $bin run]
+  }
+} -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: Magic 8.2.194 is not 8.3}
+
+test extract-magic-crash {a Magic that exits with an error fails with the cell's name} -body {
+  set bin [fake_magic extract-magic-crash 8.3.629 {echo "Segmentation fault"; exit 139}]
+  with_path $bin {
+    vacap::cmd_extract inv_1 -out [file join $bin x.spice] -dir [file join $bin run]
+  }
+} -returnCodes error -match glob -result {extract: sky130_fd_sc_hd__inv_1: Magic exited with an error (*); see */magic.log}
+
+test extract-magic-no-netlist {a Magic that exits cleanly and writes nothing fails} -body {
+  set bin [fake_magic extract-magic-silent 8.3.629 {exit 0}]
+  with_path $bin {
+    vacap::cmd_extract inv_1 -out [file join $bin x.spice] -dir [file join $bin run]
+  }
+} -returnCodes error -match glob -result {extract: sky130_fd_sc_hd__inv_1: Magic wrote no netlist; see */magic.log}
+
+test extract-magic-script-error {an error inside the Magic script fails with its message} -body {
+  set bin [fake_magic extract-magic-script 8.3.629 {echo "vacap extract: Magic failed on sky130_fd_sc_hd__inv_1: invalid command name \"extresist\""; exit 0}]
+  with_path $bin {
+    vacap::cmd_extract inv_1 -out [file join $bin x.spice] -dir [file join $bin run]
+  }
+} -returnCodes error -result {extract: sky130_fd_sc_hd__inv_1: vacap extract: Magic failed on sky130_fd_sc_hd__inv_1: invalid command name "extresist"}
+
+test extract-no-magic {no magic on PATH fails} -body {
+  set saved $::env(PATH)
+  set ::env(PATH) [test_dir extract-no-magic]
+  set code [catch {vacap::cmd_extract inv_1 -out [file join [test_dir extract-no-magic-out] x.spice] \
+                     -dir [file join [test_dir extract-no-magic-run] run]} result]
+  set ::env(PATH) $saved
+  list $code [string match {extract: sky130_fd_sc_hd__inv_1: Magic does not run: *} $result]
+} -result {1 1}
 
 # One real Magic run of inv_1, twice: the kit's ports and devices, and the
 # same file both times.

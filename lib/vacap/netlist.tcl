@@ -221,5 +221,5 @@ proc vacap::netlist::device_difference { want got } {
     }
     set got [lreplace $got $i $i]
   }
-  return "$d extra: [lindex $got 0]"
+  return "[lindex $got 0] is extra"
 }
