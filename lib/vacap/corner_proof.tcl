@@ -589,19 +589,31 @@ proc vacap::corner_proof::read_record { path } {
   return [parse_record [vacap::read_text $path]]
 }
 
-# Why a record does not let the run of cell, corner and kind be written,
-# or "" where it does: it reads PASS, each of its checks passed, and it is
-# the record of that run.
-proc vacap::corner_proof::refusal { record cell corner kind } {
+# Whether a record is the proof of the run of cell, corner and kind:
+# {} where it is; {missing KEY} where a key is not there; {other KEY FOUND
+# WANTED} where it proves another run. Each caller words the answer.
+proc vacap::corner_proof::stranger { record cell corner kind } {
   foreach key {cell corner kind verdict checks} {
     if { ![dict exists $record $key] } {
-      return "it has no $key"
+      return [list missing $key]
     }
   }
   foreach {key want} [list cell $cell corner $corner kind $kind] {
     if { [dict get $record $key] ne $want } {
-      return "it is the proof of $key [dict get $record $key], not $want"
+      return [list other $key [dict get $record $key] $want]
     }
+  }
+  return {}
+}
+
+# Why a record does not let the run of cell, corner and kind be written,
+# or "" where it does: it reads PASS, each of its checks passed, and it is
+# the record of that run.
+proc vacap::corner_proof::refusal { record cell corner kind } {
+  set why [stranger $record $cell $corner $kind]
+  switch -- [lindex $why 0] {
+    missing { return "it has no [lindex $why 1]" }
+    other { return "it is the proof of [lindex $why 1] [lindex $why 2], not [lindex $why 3]" }
   }
   if { [dict get $record verdict] ne "PASS" } {
     return "it reads [dict get $record verdict]"

@@ -99,22 +99,14 @@ proc vacap::findings::read_proof { path meas } {
   if { ![file readable $path] } {
     error "findings: no corner proof $path"
   }
-  set text [vacap::read_text $path]
-  regsub -all -line {^#.*$} $text "" text
-  set proof [string trim $text]
-  if { [catch {dict size $proof}] } {
-    error "findings: $path: unreadable, not a Tcl dict"
+  if { [catch {vacap::corner_proof::read_record $path} proof] } {
+    error "findings: $path: unreadable ($proof)"
   }
-  foreach key {cell corner kind verdict} {
-    if { ![dict exists $proof $key] } {
-      error "findings: $path: unreadable, no $key"
-    }
-  }
-  foreach {key want} [list cell [dict get $meas cell] corner [dict get $meas corner name] \
-                        kind [dict get $meas kind]] {
-    if { [dict get $proof $key] ne $want } {
-      error "findings: $path: the proof of $key [dict get $proof $key], not $want"
-    }
+  set why [vacap::corner_proof::stranger $proof [dict get $meas cell] \
+             [dict get $meas corner name] [dict get $meas kind]]
+  switch -- [lindex $why 0] {
+    missing { error "findings: $path: unreadable, no [lindex $why 1]" }
+    other { error "findings: $path: the proof of [lindex $why 1] [lindex $why 2], not [lindex $why 3]" }
   }
   set verdict [dict get $proof verdict]
   if { $verdict ni {PASS FAIL} } {
