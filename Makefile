@@ -29,7 +29,7 @@ cell = $(word 3,$(subst /, ,$1))
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample relib-sample extract findings sample-findings reports signoff test unit maxcap-check clean
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings reports signoff test unit maxcap-check clean
 all: libraries findings signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
@@ -85,6 +85,13 @@ SAMPLE_LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/$(k)/l
 
 libraries: $(LIBRARIES)
 sample: $(SAMPLE_LIBRARIES)
+
+# Everything the CI sample builds, removed so that `make sample` builds it
+# afresh: netlists, extraction, arcs, the sample's runs and libraries, and
+# its checks and findings.
+clean-sample:
+	rm -rf build/netlists build/extract build/arcs build/maxcap_check build/reports/sample \
+	  $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/run/$(k)/$(c) build/$(k)/$(c) build/$(k)/lib/$(c).lib))
 
 # The sample's libraries written again from the measurements already in
 # build/run, with no simulation: the build of a fault planted in the writer.

@@ -51,12 +51,7 @@ step "pending list" tclsh bin/vacap pending-check signoff/pending
 # nproc counts the cores this process may use; make exports OMP_NUM_THREADS=1,
 # which nproc would report instead.
 set jobs [string trim [exec env -u OMP_NUM_THREADS nproc]]
-file delete -force build/netlists build/extract build/arcs build/maxcap_check build/reports/sample
-foreach {kind corners} {plain tt_025C_1v80 extracted {ss_100C_1v60 ss_125C_1v60}} {
-  foreach corner $corners {
-    file delete -force build/run/$kind/$corner build/$kind/$corner build/$kind/lib/$corner.lib
-  }
-}
+step "CI sample, removed" make clean-sample
 if { [step "CI sample, built afresh, each run's corner proof" make -j$jobs sample] } {
   step "max_capacitance against direct runs" make -j$jobs maxcap-check
   step "findings and histograms of the CI sample" make sample-findings
