@@ -66,10 +66,19 @@ build/run/%/corner_proof.done: build/run/%/ngspice.done
 	$(VACAP) corner-proof $(@D)
 	touch $@
 
+# The driver-off proof (architecture, section 6): every run of a pin of a
+# three-state output's function, and of the output itself, had the driver
+# off. A miss fails here, naming the cell and pin; a cell with no
+# three-state output passes with nothing to prove.
+build/run/%/driver_off.done: build/run/%/ngspice.done
+	$(VACAP) driver-off $(@D)
+	touch $@
+
 # The cell group, or CELL.missing with the reasons it was left out; never
-# without a passed corner proof.
+# without a passed corner proof and driver-off proof.
 build/%.stamp: build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/meas.tcl \
-               build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/corner_proof.done
+               build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/corner_proof.done \
+               build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/driver_off.done
 	$(VACAP) liberty $< -out build/$*.lib
 	touch $@
 

@@ -2,6 +2,7 @@
 * from the ideal ramp between its FIRST and SECOND crossings, over the
 * swing between them.
 SIDES
+HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
 alter CLOAD = LOAD
 tran TSTEP TSTOP
@@ -20,4 +21,5 @@ if abs(vc_q) < 1e29
 else
   echo "vacap: KEY = NOT_MEASURED" >> vacap.log
 end
+PROOF
 destroy all

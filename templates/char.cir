@@ -21,6 +21,7 @@ SUPPLIES
 INPUTS
 XDUT PORTS CELL
 LOADS
+HOLDS
 
 .control
 set num_threads=1

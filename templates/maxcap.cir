@@ -5,6 +5,7 @@
 * most GROW_STEPS times), then bisection halves the bracket (at most
 * BISECT_STEPS steps), both by count.
 SIDES
+HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
 let vc_tr = 0
 let vc_runs = 0

@@ -4,8 +4,10 @@
 * come from the stage that sources this script. Delay from the input's to
 * the output's threshold crossing; transition between the output's slew
 * thresholds. Where the output has not finished by tstop, tstop doubles
-* (at most RETRIES runs, by count).
+* (at most RETRIES runs, by count). An enabled three-state output starts at
+* the other rail (the hold alters below).
 SIDES
+HOLDS
 let vc_ramp = $sl * RAMP_PER_NS
 let vc_cl = $ld * 1e-12
 let vc_tstop = TD + vc_ramp + SETTLE_S + SETTLE_PER_F * vc_cl

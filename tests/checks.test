@@ -82,6 +82,17 @@ test config-nokit {a kit that is not on this machine fails with its name} -body 
   vacap::config::load [file join $::root config]
 } -returnCodes error -match glob -result {config: no kit nokit under PDK_ROOT (*)}
 
+test config-left-out-garbled {a left_out entry without its reason fails the load} -body {
+  set dir [test_dir config-left-out-garbled]
+  file copy [file join $::root config corners.tcl] $dir
+  set text [vacap::read_text [file join $::root config cells.tcl]]
+  append text "\nset left_out {{extracted ss_125C_1v60 ebufn_8}}\n"
+  write_case $dir cells.tcl $text
+  vacap::config::load $dir
+} -cleanup {
+  vacap::config::load [file join $::root config]
+} -returnCodes error -result {config: left_out entry is not {kind corner cell reason}: extracted ss_125C_1v60 ebufn_8}
+
 test deck-fill-longest-first {a placeholder inside a longer one is left alone} -body {
   vacap::deck::fill {EDGE OUTEDGE RAMP RAMP_PER_NS} {EDGE rise OUTEDGE fall RAMP 1 RAMP_PER_NS 2}
 } -result {rise fall 1 2}

@@ -57,9 +57,54 @@ test arcs-xnor3-groups {xnor3_1: one group a pin and sense, six in all, as the k
   set result
 } -result {{A negative_unate B:0,C:0 B:1,C:1} {A positive_unate B:0,C:1 B:1,C:0} {B negative_unate A:0,C:0 A:1,C:1} {B positive_unate A:0,C:1 A:1,C:0} {C negative_unate A:0,B:0 A:1,B:1} {C positive_unate A:0,B:1 A:1,B:0}}
 
-test arcs-three-state-refused {ebufn_8's three-state output is refused until it is built} -body {
-  shipped_arcs sky130_fd_sc_hd__ebufn_8
-} -returnCodes error -match glob -result {arcs: sky130_fd_sc_hd__ebufn_8 pin Z is three-state*}
+test arcs-ebufn8-enable-disable {ebufn_8: enable on TE_B falling, disable on rising, each edge's side state from the function} -body {
+  set arcs [shipped_arcs sky130_fd_sc_hd__ebufn_8]
+  set result {}
+  foreach g [dict get $arcs three_state_groups] {
+    lappend result [dict get $g type] [dict get $g sense] [dict get $g input_edge] \
+      [dict get $g rise] [dict get $g fall]
+  }
+  set result
+} -result {three_state_enable negative_unate fall A:1 A:0 three_state_disable positive_unate rise A:0 A:1}
+
+test arcs-ebufn8-combinational {ebufn_8: A to Z with TE_B low only; TE_B high leaves Z off} -body {
+  set arcs [shipped_arcs sky130_fd_sc_hd__ebufn_8]
+  list [dict get $arcs groups] [dict get $arcs pins A off] [dict get $arcs pins TE_B enable]
+} -result {{{pin A output Z sense positive_unate states TE_B:0}} TE_B:1 {A:0 A:1}}
+
+test arcs-ebufn8-cap-runs {ebufn_8: A driver off with Z held at each rail; Z driver off; TE_B's enabling edge starts Z at the other rail} -body {
+  set runs [dict get [shipped_arcs sky130_fd_sc_hd__ebufn_8] cap_runs]
+  list [dict get $runs A] [dict get $runs TE_B] [llength [dict get $runs Z]] \
+    [lsort -unique [lmap r [dict get $runs Z] {lindex $r 1}]]
+} -result {{{rise TE_B:1 held:Z:0} {rise TE_B:1 held:Z:1} {fall TE_B:1 held:Z:0} {fall TE_B:1 held:Z:1}} {{rise A:0 {}} {fall A:0 start:Z:1} {rise A:1 {}} {fall A:1 start:Z:0}} 4 {A:0,TE_B:1 A:1,TE_B:1}}
+
+test arcs-enable-active-high {a made-up output enabled by EN high: enable on EN rising (positive), disable on falling (negative)} -body {
+  set arcs [vacap::arcs::derive_from {A EN} {Z {!A}} {Z {!EN}}]
+  set result {}
+  foreach g [dict get $arcs three_state_groups] {
+    lappend result [dict get $g type] [dict get $g sense] [dict get $g input_edge] \
+      [dict get $g rise] [dict get $g fall]
+  }
+  set result
+} -result {three_state_enable positive_unate rise A:0 A:1 three_state_disable negative_unate fall A:1 A:0}
+
+test arcs-no-three-state {a cell with no three-state output gets no enable or disable state, and no hold} -body {
+  set arcs [shipped_arcs sky130_fd_sc_hd__nand2_1]
+  list [dict exists $arcs three_state_groups] [dict exists $arcs pins A off] \
+    [lsort -unique [lmap r [dict get $arcs cap_runs A] {lindex $r 2}]]
+} -result {0 0 {{}}}
+
+test arcs-driver-on-state {the driver-on twin of A's driver-off run moves TE_B to its enable level} -body {
+  vacap::arcs::driver_on_state [shipped_arcs sky130_fd_sc_hd__ebufn_8] Z A TE_B:1
+} -result {TE_B:0}
+
+test arcs-hold-garbled {a garbled hold fails} -body {
+  vacap::arcs::holds held:Z:2
+} -returnCodes error -result {arcs: bad hold 'held:Z:2'}
+
+test arcs-three-state-no-function {a three_state on an output with no function fails} -body {
+  vacap::arcs::derive_from {A EN} {Y A} {Z EN}
+} -returnCodes error -result {arcs: three_state of Z, which has no function}
 
 test arcs-state-label-garbled {a garbled side state fails} -body {
   vacap::arcs::state_from_label {A:2}

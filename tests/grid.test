@@ -168,4 +168,65 @@ test grid-insert-cap {insertion stops at 13 points an axis} -body {
   list [llength $s] [llength $l] [expr {[vacap::grid::midpoint {*}[lrange $slews 0 1]] in $s}]
 } -result {13 13 1}
 
+# The slew-only tables of three_state_disable: a log filled as the deck
+# would fill it, from fn (slew state -> {delay transition} in ns).
+proc fill_slews { id states fn } {
+  set log [dict create]
+  for { set stage 1 } { $stage <= 4 } { incr stage } {
+    set t [vacap::grid::refine_slews $log $id $states 1.5]
+    if { [dict get $t status] ne "need" } {
+      return [list $t $stage $log]
+    }
+    foreach item [dict get $t need] {
+      lassign $item state s
+      lassign [{*}$fn $s $state] d tr
+      dict set log [vacap::grid::key delay $id $state $s -] [expr {$d * 1e-9}]
+      dict set log [vacap::grid::key transition $id $state $s -] [expr {$tr * 1e-9}]
+    }
+  }
+  return [list [vacap::grid::refine_slews $log $id $states 1.5] 5 $log]
+}
+
+proc line_1d { s state } {
+  return [list [expr {0.03 + 0.04 * $s}] [expr {0.015 + 0.07 * $s}]]
+}
+
+proc bend_1d { s state } {
+  set d [expr {0.03 + 0.2 * $s * $s}]
+  return [list $d [expr {0.015 + 0.07 * $s}]]
+}
+
+test grid-slews-line {a straight disable table passes at its first 7 slews, with no load axis} -body {
+  lassign [fill_slews TE_B/Z/three_state_disable/rise A:0 line_1d] t stages
+  list [dict get $t status] [llength [dict get $t slews]] [dict get $t loads] \
+    [llength [lindex [dict get $t delay] 0]] $stages
+} -result {ok 7 {} 7 2}
+
+test grid-slews-bend {a curved disable table gains slews in the last interval and then passes} -body {
+  lassign [fill_slews TE_B/Z/three_state_disable/rise A:0 bend_1d] t
+  list [dict get $t status] [expr {[vacap::grid::midpoint 0.650743 1.5] in [dict get $t slews]}] \
+    [expr {[llength [dict get $t slews]] > 7}]
+} -result {ok 1 1}
+
+proc later_1d { s state } {
+  set d [expr {0.03 + 0.04 * $s + ($state eq "X:1" ? 0.005 : 0)}]
+  return [list $d [expr {0.015 + 0.07 * $s + ($state eq "X:0" ? 0.004 : 0)}]]
+}
+
+test grid-slews-max-both-orders {the table holds the larger delay and the larger transition, whichever state gives it, in both orders} -body {
+  set a [lindex [fill_slews P/Z/three_state_disable/fall {X:1 X:0} later_1d] 0]
+  set b [lindex [fill_slews P/Z/three_state_disable/fall {X:0 X:1} later_1d] 0]
+  set s0 [lindex [dict get $a slews] 0]
+  list [expr {[dict get $a delay] eq [dict get $b delay]}] \
+    [format %.4f [lindex [dict get $a delay] 0 0]] [format %.4f [lindex [dict get $a transition] 0 0]]
+} -result {1 0.0354 0.0197}
+
+test grid-slews-not-measured {a disable point that failed leaves the table NOT_MEASURED} -body {
+  set id TE_B/Z/three_state_disable/rise
+  lassign [fill_slews $id A:0 line_1d] t stages log
+  dict set log [vacap::grid::key transition $id A:0 0.0531329 -] NOT_MEASURED
+  set t [vacap::grid::refine_slews $log $id A:0 1.5]
+  list [dict get $t status] [dict get $t reason]
+} -result {not_measured {point delay/TE_B/Z/three_state_disable/rise/A:0/0.0531329/- NOT_MEASURED}}
+
 cleanupTests

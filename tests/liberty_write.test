@@ -77,4 +77,90 @@ test write-cell-parses {a written cell group reads back: pins, capacitance and a
     [vacap::liberty::cattr $fall_t values]
 } -result {0.0021 0.0019 0.15 {{0.01, 1.5}} {{0.021, 1.01} {0.31, 1.41}}}
 
+# A three-state cell as arcs.tcl derives ebufn_8, its runs measured as the
+# deck prints them: A driver off with Z held at each rail, Z driver off.
+proc three_state_meas { dir lines } {
+  set arcs [vacap::arcs::derive_from {A TE_B} {Z (A)} {Z (TE_B)}]
+  dict set arcs groups {}
+  dict set arcs three_state_groups {}
+  set run [dict create cell made_up_ts corner [vacap::config::corner tt_025C_1v80] kind plain \
+    header sky130_fd_sc_hd__tt_025C_1v80.lib facts {default_max_transition 1.5 slew_derate_from_library 1.0} \
+    arcs $arcs]
+  write_case $dir run.tcl "$run\n"
+  write_case $dir vacap.log "[join $lines \n]\nvacap: transients = 16\n"
+  return [vacap::liberty_write::measure $dir]
+}
+
+set three_state_full {
+  "vacap: cap/A/rise/TE_B:1/held:Z:0 = 3.9e-15" "vacap: cap/A/rise/TE_B:1/held:Z:1 = 4.0e-15"
+  "vacap: cap/A/fall/TE_B:1/held:Z:0 = 3.6e-15" "vacap: cap/A/fall/TE_B:1/held:Z:1 = 3.5e-15"
+  "vacap: cap/TE_B/rise/A:0 = 9.4e-15" "vacap: cap/TE_B/fall/A:0/start:Z:1 = 9.3e-15"
+  "vacap: cap/TE_B/rise/A:1 = 9.7e-15" "vacap: cap/TE_B/fall/A:1/start:Z:0 = 9.1e-15"
+  "vacap: cap/Z/rise/A:0,TE_B:1 = 10.7e-15" "vacap: cap/Z/fall/A:0,TE_B:1 = 9.9e-15"
+  "vacap: cap/Z/rise/A:1,TE_B:1 = 9.5e-15" "vacap: cap/Z/fall/A:1,TE_B:1 = 11.6e-15"
+}
+
+test write-three-state-held {A and Z: the larger of the two holds and states on each edge, with the run that gave it; Z has its own capacitance} -body {
+  set meas [three_state_meas [test_dir write-three-state] $three_state_full]
+  set p [dict get $meas pins]
+  list [dict get $meas problems] \
+    [format %.4f [dict get $p A rise_capacitance]] [dict get $p A rise_state] \
+    [format %.4f [dict get $p A fall_capacitance]] [dict get $p A fall_state] \
+    [format %.4f [dict get $p Z capacitance]] [dict get $p TE_B fall_state]
+} -result {{} 0.0040 TE_B:1/held:Z:1 0.0036 TE_B:1/held:Z:0 0.0112 A:0/start:Z:1}
+
+test write-three-state-hold-missing {a missing held run leaves the cell unwritten} -body {
+  set lines [lsearch -all -inline -not $three_state_full *held:Z:1*rise*]
+  set lines [lsearch -all -inline -not $lines "*cap/A/rise/TE_B:1/held:Z:1 *"]
+  dict get [three_state_meas [test_dir write-three-state-missing] $lines] problems
+} -result {{capacitance of A, rise edge, side state TE_B:1, held:Z:1 NOT_MEASURED}}
+
+test write-three-state-text {a three-state output: three_state, its capacitance, enable and disable groups; the disable tables on the slew axis alone} -body {
+  set arcs [vacap::arcs::derive_from {A TE_B} {Z (A)} {Z (TE_B)}]
+  set two [dict create index_1 {0.01 1.5} index_2 {0.0005 0.15} \
+             delay {{0.01 0.5} {0.2 0.9}} transition {{0.02 1.0} {0.3 1.4}}]
+  set one [dict create index_1 {0.01 0.5 1.5} index_2 {} delay {{0.03 0.06 0.08}} transition {{0.014 0.04 0.11}}]
+  set timing {}
+  foreach edge {rise fall} {
+    lappend timing [dict merge $two [dict create pin A output Z sense positive_unate type combinational edge $edge]]
+    lappend timing [dict merge $two [dict create pin TE_B output Z sense negative_unate type three_state_enable edge $edge]]
+    lappend timing [dict merge $one [dict create pin TE_B output Z sense positive_unate type three_state_disable edge $edge]]
+  }
+  set meas [dict create cell made_up_ts facts {default_max_transition 1.5} arcs $arcs \
+    pins {A {capacitance 0.0038 rise_capacitance 0.004 fall_capacitance 0.0036}
+          TE_B {capacitance 0.0095 rise_capacitance 0.0097 fall_capacitance 0.0093}
+          Z {capacitance 0.0111 rise_capacitance 0.0107 fall_capacitance 0.0116}} \
+    max_capacitance {Z 0.55} timing $timing]
+  set text "library (x) \{\n[vacap::liberty_write::cell_text $meas 26.2752]\n\}\n"
+  set cell [lindex [vacap::liberty::groups [lindex [vacap::liberty::parse $text] 0] cell] 0]
+  set z [vacap::liberty::group $cell pin Z]
+  set types {}
+  foreach t [vacap::liberty::groups $z timing] {
+    lappend types [vacap::liberty::attr $t timing_type]/[vacap::liberty::attr $t timing_sense]
+  }
+  set disable [lindex [vacap::liberty::groups $z timing] 2]
+  set fall [lindex [vacap::liberty::groups $disable cell_fall] 0]
+  list [vacap::liberty::attr $z three_state] [vacap::liberty::attr $z capacitance] $types \
+    [vacap::liberty::cattr $fall index_1] [vacap::liberty::cattr $fall values] \
+    [llength [vacap::liberty::groups $disable rise_transition]]
+} -result {(TE_B) 0.0111 {combinational/positive_unate three_state_enable/negative_unate three_state_disable/positive_unate} {{0.01, 0.5, 1.5}} {{0.03, 0.06, 0.08}} 1}
+
+test write-left-out {a cell on config's left_out list is not written at that kind and corner: CELL.missing holds the reason} -body {
+  set dir [test_dir write-left-out]
+  set meas [cap_run $dir $full]
+  dict set meas cell sky130_fd_sc_hd__ebufn_8
+  dict set meas kind extracted
+  dict set meas corner [vacap::config::corner ss_125C_1v60]
+  write_case $dir meas.tcl "$meas\n"
+  write_case $dir corner_proof.tcl [vacap::corner_proof::record_text [dict create \
+    cell sky130_fd_sc_hd__ebufn_8 corner ss_125C_1v60 kind extracted verdict PASS \
+    checks {{name deck/temp expected 125 found 125 verdict PASS}}]]
+  vacap::cmd_liberty [file join $dir meas.tcl] -out [file join $dir cells ebufn_8.lib]
+  list [file exists [file join $dir cells ebufn_8.lib]] \
+    [string match "left out of this library (config/cells.tcl): signoff arcs (run T1):*" \
+       [string trim [vacap::read_text [file join $dir cells ebufn_8.missing]]]] \
+    [vacap::config::left_out plain ss_125C_1v60 ebufn_8] \
+    [expr {[vacap::config::left_out extracted ss_125C_1v60 sky130_fd_sc_hd__ebufn_8] ne ""}]
+} -match glob -output {*not written*} -result {0 1 {} 1}
+
 cleanupTests

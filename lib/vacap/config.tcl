@@ -36,8 +36,13 @@ proc vacap::config::load { {dir ""} } {
   set interp [interp create -safe]
   $interp invokehidden source [file join $dir cells.tcl]
   set cells [dict create]
-  foreach key {prefix first_set mapping_base ci_sample built} {
+  foreach key {prefix first_set mapping_base ci_sample built left_out} {
     dict set cells $key [$interp eval [list set $key]]
+  }
+  foreach entry [dict get $cells left_out] {
+    if { [llength $entry] != 4 } {
+      error "config: left_out entry is not {kind corner cell reason}: $entry"
+    }
   }
   interp delete $interp
   set loaded 1
@@ -99,6 +104,19 @@ proc vacap::config::short_name { cell } {
     return [string range $cell [string length $prefix] end]
   }
   return $cell
+}
+
+# Why a built cell is left out of the library of a kind and corner, or ""
+# where it is not (config/cells.tcl, left_out).
+proc vacap::config::left_out { kind corner cell } {
+  set short [short_name $cell]
+  foreach entry [cell_list left_out] {
+    lassign $entry k c x reason
+    if { $k eq $kind && $c eq $corner && $x eq $short } {
+      return $reason
+    }
+  }
+  return ""
 }
 
 ################################################################

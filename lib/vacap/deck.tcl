@@ -16,6 +16,13 @@ namespace eval vacap::deck {
   variable grow_steps 8
   variable bisect_steps 24
   variable load_start 5e-14
+  # A three-state output is held through an ideal switch (on: 1 ohm, off:
+  # 1e12 ohm) by an ideal source; an enabled output is let go half the
+  # ramp's delay TD before the edge. Driver-off capacitance runs go on
+  # `settle` past the ramp, so that the holding source's current at the
+  # end is a level, not a charging current.
+  variable release [expr {20e-12 / 2}]
+  variable settle 0.5e-9
 }
 
 proc vacap::deck::template { name } {
@@ -110,6 +117,67 @@ proc vacap::deck::side_alters { state vdd } {
   return [join $lines \n]
 }
 
+proc vacap::deck::hold_source { out } {
+  return vhold_[string tolower $out]
+}
+
+proc vacap::deck::hold_control { out } {
+  return vhctl_[string tolower $out]
+}
+
+# The elements that can hold each three-state output: a source behind a
+# switch whose control source opens and closes it.
+proc vacap::deck::hold_elements { arcs } {
+  if { ![dict exists $arcs three_state] } {
+    return "* no three-state output"
+  }
+  set lines [list ".model vacap_hold sw vt=0.5 vh=0 ron=1 roff=1e12"]
+  foreach out [dict keys [dict get $arcs three_state]] {
+    set n [string tolower $out]
+    lappend lines "[hold_source $out] hold_$n 0 pulse(0 0 0 1p 1p 1 2)" \
+      "shold_$n $n hold_$n hctl_$n 0 vacap_hold" \
+      "[hold_control $out] hctl_$n 0 pulse(0 0 0 1p 1p 1 2)"
+  }
+  return [join $lines \n]
+}
+
+# alter lines that set every hold of a three-state cell for one run: the
+# named holds at their rail, held for the whole run or let go at
+# `release`; every other output let go from the start.
+proc vacap::deck::hold_alters { arcs hold vdd } {
+  variable release
+  if { ![dict exists $arcs three_state] } {
+    if { $hold ne "" } {
+      error "deck: hold $hold on a cell with no three-state output"
+    }
+    return "* no three-state output"
+  }
+  set set [dict create]
+  foreach h [vacap::arcs::holds $hold] {
+    lassign $h kind out level
+    if { ![dict exists $arcs three_state $out] } {
+      error "deck: hold $hold names $out, which is no three-state output"
+    }
+    dict set set $out [list $kind $level]
+  }
+  set lines {}
+  foreach out [dict keys [dict get $arcs three_state]] {
+    if { ![dict exists $set $out] } {
+      lappend lines "alter @[hold_control $out]\[pulse\] = \[ 0 0 0 1p 1p 1 2 \]"
+      continue
+    }
+    lassign [dict get $set $out] kind level
+    set v [expr {$level ? $vdd : 0}]
+    lappend lines "alter @[hold_source $out]\[pulse\] = \[ $v $v 0 1p 1p 1 2 \]"
+    if { $kind eq "held" } {
+      lappend lines "alter @[hold_control $out]\[pulse\] = \[ 1 1 0 1p 1p 1 2 \]"
+    } else {
+      lappend lines "alter @[hold_control $out]\[pulse\] = \[ 1 0 [num $release] 1p 1p 1 2 \]"
+    }
+  }
+  return [join $lines \n]
+}
+
 ################################################################
 # The deck frame, the capacitance runs and the max_capacitance searches.
 
@@ -144,13 +212,16 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages}} } {
   foreach pin [dict get $arcs outputs] {
     lappend loads "[load_name $pin] [node $pin] 0 [num [expr {$vacap::grid::load_min * 1e-12}]]"
     lappend saves "v([node $pin])"
+    if { [dict exists $arcs three_state $pin] } {
+      lappend saves "i([hold_source $pin])"
+    }
   }
   set text [fill [template char.cir] [dict create \
     CELL [dict get $run cell] CORNER [dict get $corner name] KIND [dict get $run kind] \
     MODELS [dict get $run models] SECTION [dict get $corner section] \
     NETLIST [dict get $run netlist] TEMP [dict get $corner temp] \
     SUPPLIES [join $supplies \n] INPUTS [join $inputs \n] \
-    PORTS [join $port_nodes] LOADS [join $loads \n] \
+    PORTS [join $port_nodes] LOADS [join $loads \n] HOLDS [hold_elements $arcs] \
     SAVES "save [join $saves]" \
     CSPARAMS [vacap::corner_proof::csparam_lines] \
     PROOF_FIGURES [vacap::corner_proof::echo_lines [dict get $run ports]] \
@@ -164,44 +235,113 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages}} } {
   vacap::write_text [file join $dir run.tcl] "# Run of [dict get $run cell], written by vacap deck (lib/vacap/deck.tcl).\n$run\n"
 }
 
-# Method 1 on every side state of every input pin, both edges; the output
-# carries the smallest load index.
+# Method 1 on every capacitance run of every pin (arcs.tcl: each side
+# state on both edges; on a three-state cell, driver off with the output
+# held, and the output itself driver off). The outputs carry the smallest
+# load index; an output driven by the ramp carries none. Every driver-off
+# run prints the figures of the driver-off proof, and a twin run with the
+# driver on prints the current that the proof's bound must lie below.
 proc vacap::deck::capacitance_blocks { run } {
   variable td
+  variable settle
   set facts [dict get $run facts]
   set vdd [dict get $run vdd]
   set arcs [dict get $run arcs]
   set blocks {}
-  foreach pin [dict get $arcs inputs] {
-    foreach state [dict get $arcs pins $pin states] {
-      foreach edge {rise fall} {
-        set lower [fraction $facts slew_lower $edge]
-        set upper [fraction $facts slew_upper $edge]
-        set ramp [expr {[dict get $run cap_slew] * 1e-9 / ($upper - $lower)}]
-        lassign [levels $vdd $edge] v1 v2
-        if { $edge eq "rise" } {
-          set first $lower
-          set second $upper
-        } else {
-          set first $upper
-          set second $lower
-        }
-        set tstop [expr {$td + 1.05 * $ramp}]
-        lappend blocks [fill [template cap.cir] [dict create \
-          PIN $pin STATE $state EDGE $edge SIDES [side_alters $state $vdd] \
-          SRC [source_name $pin] NODE [node $pin] V1 $v1 V2 $v2 \
-          TD [num $td] RAMP [num $ramp] CLOAD [first_load $arcs] \
-          LOAD [num [expr {$vacap::grid::load_min * 1e-12}]] \
-          TSTEP [num [expr {$ramp / 400}]] TSTOP [num $tstop] \
-          FIRST [expr {$first == $lower ? "lower" : "upper"}] \
-          SECOND [expr {$second == $upper ? "upper" : "lower"}] \
-          VFIRST [num [expr {$first * $vdd}]] VSECOND [num [expr {$second * $vdd}]] \
-          SWING [num [expr {($upper - $lower) * $vdd}]] \
-          KEY "cap/$pin/$edge/$state"]]
+  dict for {pin runs} [vacap::arcs::cap_runs $arcs] {
+    set is_output [expr {$pin in [dict get $arcs outputs]}]
+    foreach cap_run $runs {
+      lassign $cap_run edge state hold
+      set lower [fraction $facts slew_lower $edge]
+      set upper [fraction $facts slew_upper $edge]
+      set ramp [expr {[dict get $run cap_slew] * 1e-9 / ($upper - $lower)}]
+      lassign [levels $vdd $edge] v1 v2
+      if { $edge eq "rise" } {
+        set first $lower
+        set second $upper
+      } else {
+        set first $upper
+        set second $lower
+      }
+      set driver_off [vacap::arcs::driver_off_output $arcs $pin $cap_run]
+      set tstop [expr {$td + 1.05 * $ramp + ($driver_off ne "" ? $settle : 0)}]
+      set key [vacap::arcs::cap_key $pin $cap_run]
+      if { $is_output } {
+        set src [hold_source $pin]
+        set holds [hold_alters $arcs held:$pin:[expr {$edge eq "rise" ? 0 : 1}] $vdd]
+        set load 0
+      } else {
+        set src [source_name $pin]
+        set holds [hold_alters $arcs $hold $vdd]
+        set load [num [expr {$vacap::grid::load_min * 1e-12}]]
+      }
+      set mapping [dict create \
+        PIN $pin STATE $state EDGE $edge SIDES [side_alters $state $vdd] HOLDS $holds \
+        SRC $src NODE [node $pin] V1 $v1 V2 $v2 \
+        TD [num $td] RAMP [num $ramp] CLOAD [first_load $arcs] LOAD $load \
+        TSTEP [num [expr {$ramp / 400}]] TSTOP [num $tstop] \
+        FIRST [expr {$first == $lower ? "lower" : "upper"}] \
+        SECOND [expr {$second == $upper ? "upper" : "lower"}] \
+        VFIRST [num [expr {$first * $vdd}]] VSECOND [num [expr {$second * $vdd}]] \
+        SWING [num [expr {($upper - $lower) * $vdd}]] \
+        KEY $key PROOF [off_proof_lines $arcs $driver_off [string range $key 4 end]]]
+      lappend blocks [fill [template cap.cir] $mapping]
+      if { $driver_off ne "" } {
+        lappend blocks [driver_on_block $run $mapping $pin $cap_run $driver_off]
       }
     }
   }
   return [join $blocks \n]
+}
+
+# The driver-off proof's figures of one run (vacap: architecture, section
+# 6, Driver-off proof): the lowest and highest level of each pin of the
+# output's three_state function, and the holding source's current at the
+# start and at the end of the run.
+proc vacap::deck::off_proof_lines { arcs out tail } {
+  if { $out eq "" } {
+    return "* not a driver-off run"
+  }
+  set lines {}
+  foreach pin [three_state_pins $arcs $out] {
+    set n [node $pin]
+    lappend lines "let vc_lo_$n = -1e30" "let vc_hi_$n = -1e30" \
+      "meas tran vc_lo_$n min v($n)" "meas tran vc_hi_$n max v($n)" \
+      "echo \"vacap: off/$tail/level/$pin/min = \$&vc_lo_$n\" >> vacap.log" \
+      "echo \"vacap: off/$tail/level/$pin/max = \$&vc_hi_$n\" >> vacap.log"
+  }
+  lappend lines {*}[current_lines $out off/$tail]
+  return [join $lines \n]
+}
+
+proc vacap::deck::three_state_pins { arcs out } {
+  return [vacap::func::vars [vacap::func::parse [dict get $arcs three_state $out]]]
+}
+
+# The holding source's current, unsigned, at the first and the last time
+# point of the run.
+proc vacap::deck::current_lines { out prefix } {
+  set i "i([hold_source $out])"
+  return [list \
+    "let vc_i_start = abs(${i}\[0\])" \
+    "let vc_i_end = abs(${i}\[length(time) - 1\])" \
+    "echo \"vacap: $prefix/current/$out/start = \$&vc_i_start\" >> vacap.log" \
+    "echo \"vacap: $prefix/current/$out/end = \$&vc_i_end\" >> vacap.log"]
+}
+
+# The twin of a driver-off run with the pins of the three_state function
+# at a level that turns the output on: the current that a driver that is
+# on drives into the same hold.
+proc vacap::deck::driver_on_block { run mapping pin cap_run out } {
+  set arcs [dict get $run arcs]
+  set vdd [dict get $run vdd]
+  lassign $cap_run edge state hold
+  set on_state [vacap::arcs::driver_on_state $arcs $out $pin $state]
+  set key [vacap::arcs::cap_key $pin $cap_run]
+  dict set mapping SIDES [side_alters $on_state $vdd]
+  dict set mapping ON_STATE $on_state
+  dict set mapping CURRENTS [join [current_lines $out on/[string range $key 4 end]] \n]
+  return [fill [template driver_on.cir] $mapping]
 }
 
 # Every output load sits at the smallest load index during capacitance
@@ -235,7 +375,8 @@ proc vacap::deck::maxcap_blocks { run } {
       foreach state [dict get $group states] {
         lappend blocks [fill [template maxcap.cir] [dict create \
           OUT $out PIN $pin STATE $state EDGE $edge \
-          SIDES [side_alters $state $vdd] SRC [source_name $pin] \
+          SIDES [side_alters $state $vdd] HOLDS [hold_alters $arcs "" $vdd] \
+          SRC [source_name $pin] \
           V1 $v1 V2 $v2 TD [num $td] RAMP [num $ramp] \
           CLOAD [load_name $out] OUTNODE [node $out] OUTEDGE $oedge \
           VT1 [num $vt1] VT2 [num $vt2] TARGET [num $target] \
@@ -354,6 +495,30 @@ proc vacap::deck::tables { run log } {
       lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax $cmax]]
     }
   }
+  set three_state_groups [expr {[dict exists $run arcs three_state_groups] \
+                                  ? [dict get $run arcs three_state_groups] : {}}]
+  foreach group $three_state_groups {
+    foreach edge {rise fall} {
+      set states [dict get $group $edge]
+      if { [llength $states] == 0 } {
+        continue
+      }
+      set id [vacap::grid::table_id $group $edge]
+      if { [dict get $group type] eq "three_state_disable" } {
+        set t [vacap::grid::refine_slews $log $id $states $max_transition]
+        lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax ""]]
+        continue
+      }
+      set cmax [dict get $maxcap [dict get $group output]]
+      if { $cmax eq "NOT_MEASURED" } {
+        lappend tables [dict create id $id group $group edge $edge \
+                          status not_measured reason "max_capacitance NOT_MEASURED"]
+        continue
+      }
+      set t [vacap::grid::refine $log $id $states $max_transition $cmax]
+      lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax $cmax]]
+    }
+  }
   return $tables
 }
 
@@ -392,7 +557,48 @@ proc vacap::deck::stage_script { dir run log stage } {
 }
 
 proc vacap::deck::point_script { run table state } {
+  set group [dict get $table group]
+  if { [dict exists $group type] && [dict get $group type] eq "three_state_disable" } {
+    return [fill [template disable.cir] [disable_mapping $run $table $state]]
+  }
   return [fill [template point.cir] [point_mapping $run $table $state]]
+}
+
+# The input edge of a table and the output edge it gives: a combinational
+# table is named by its input edge, a three-state one by its output edge.
+proc vacap::deck::table_edges { table } {
+  set group [dict get $table group]
+  set edge [dict get $table edge]
+  if { [dict exists $group type] } {
+    return [list [dict get $group input_edge] $edge]
+  }
+  return [list $edge [vacap::arcs::output_edge [dict get $group sense] $edge]]
+}
+
+# The placeholders of templates/disable.cir for one table and side state.
+proc vacap::deck::disable_mapping { run table state } {
+  variable td
+  variable retries
+  variable steps
+  set facts [dict get $run facts]
+  set vdd [dict get $run vdd]
+  set group [dict get $table group]
+  lassign [table_edges $table] edge oedge
+  set pin [dict get $group pin]
+  set out [dict get $group output]
+  lassign [levels $vdd $edge] v1 v2
+  return [dict create \
+    ID [dict get $table id] STATE $state EDGE $edge OUTEDGE $oedge \
+    OUTLEVEL [expr {$oedge eq "rise" ? 0 : 1}] \
+    SIDES [side_alters $state $vdd] SRC [source_name $pin] INNODE [node $pin] \
+    HOLDSRC [hold_source $out] HOLDCTL [hold_control $out] \
+    VHOLD [num [expr {[fraction $facts output $oedge] * $vdd}]] \
+    V1 $v1 V2 $v2 TD [num $td] \
+    RAMP_PER_NS [num [expr {1e-9 * [ramp_per_index $facts $edge]}]] \
+    SETTLE_S [num 0.6e-9] RETRIES $retries STEPS $steps \
+    VIN [num [expr {[fraction $facts input $edge] * $vdd}]] \
+    SHARE1 [num [fraction $facts slew_upper $oedge]] \
+    SHARE2 [num [fraction $facts slew_lower $oedge]]]
 }
 
 # The placeholders of templates/point.cir for one table and side state.
@@ -403,20 +609,24 @@ proc vacap::deck::point_mapping { run table state } {
   set facts [dict get $run facts]
   set vdd [dict get $run vdd]
   set group [dict get $table group]
-  set edge [dict get $table edge]
-  set oedge [vacap::arcs::output_edge [dict get $group sense] $edge]
+  lassign [table_edges $table] edge oedge
   set pin [dict get $group pin]
   set out [dict get $group output]
   lassign [levels $vdd $edge] v1 v2
   lassign [transition_levels $facts $vdd $oedge] vt1 vt2
+  # An enabled three-state output starts at the other rail.
+  set hold ""
+  if { [dict exists $group type] } {
+    set hold start:$out:[vacap::arcs::enable_start $oedge]
+  }
   # Settling time: a guess from max_capacitance, where the transition is
   # default_max_transition; a short guess costs one more run, not a value.
   set max_t [expr {[dict get $facts default_max_transition] * 1e-9}]
   set per_f [expr {3.0 * $max_t / ([dict get $table cmax] * 1e-12)}]
   return [dict create \
     ID [dict get $table id] STATE $state EDGE $edge OUTEDGE $oedge \
-    SIDES [side_alters $state $vdd] SRC [source_name $pin] \
-    INNODE [node $pin] OUTNODE [node $out] CLOAD [load_name $out] \
+    SIDES [side_alters $state $vdd] HOLDS [hold_alters [dict get $run arcs] $hold $vdd] \
+    SRC [source_name $pin] INNODE [node $pin] OUTNODE [node $out] CLOAD [load_name $out] \
     V1 $v1 V2 $v2 TD [num $td] \
     RAMP_PER_NS [num [expr {1e-9 * [ramp_per_index $facts $edge]}]] \
     SETTLE_S [num 0.6e-9] SETTLE_PER_F [num $per_f] \

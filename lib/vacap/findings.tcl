@@ -140,16 +140,18 @@ proc vacap::findings::read_run { meas_path } {
 ################################################################
 # The shipped values.
 
-# The shipped capacitances of the input pins of cells in a Liberty file, in
-# pF: a dict cell -> pin -> quantity -> value, NOT_MEASURED where the file
-# has no such attribute. A cell the file does not hold is an error.
+# The shipped capacitances of the input pins and three-state outputs of
+# cells in a Liberty file, in pF: a dict cell -> pin -> quantity -> value,
+# NOT_MEASURED where the file has no such attribute (the kit gives a
+# three-state output its capacitance only). A cell the file does not hold
+# is an error.
 proc vacap::findings::shipped_values { lib_path cells } {
   variable quantities
   set values [dict create]
   dict for {cell group} [vacap::liberty::read_cells $lib_path $cells] {
     dict set values $cell [dict create]
     foreach pin [vacap::liberty::cell_pins $group] {
-      if { [dict get $pin direction] ne "input" } {
+      if { [dict get $pin direction] ne "input" && ![dict exists $pin three_state] } {
         continue
       }
       foreach q $quantities {

@@ -90,9 +90,12 @@ proc vacap::grid::describe_worst { worst } {
             $q $s $l $direct $p $pct [expr {1000.0 * abs($p - $direct)}]]
 }
 
+# A combinational table is named by its input edge (PIN/OUT/SENSE/EDGE);
+# a three-state one by its timing_type and output edge, the table's own
+# name (PIN/OUT/TYPE/EDGE: three_state_enable rise is Z to 1).
 proc vacap::grid::table_id { group edge } {
-  return [join [list [dict get $group pin] [dict get $group output] \
-                  [dict get $group sense] $edge] /]
+  set kind [expr {[dict exists $group type] ? [dict get $group type] : [dict get $group sense]}]
+  return [join [list [dict get $group pin] [dict get $group output] $kind $edge] /]
 }
 
 proc vacap::grid::key { quantity id state slew load } {
@@ -349,4 +352,110 @@ proc vacap::grid::insert { slews loads misses } {
     }
   }
   return [list [lsort -real [concat $slews $add_s]] [lsort -real [concat $loads $add_l]]]
+}
+
+################################################################
+# A table on the slew axis alone: three_state_disable, whose delay is
+# taken with the output held by an ideal source and so has no load axis
+# (vacap: architecture, section 6; deck.tcl, disable_mapping). Its points
+# are delay/ID/STATE/SLEW/- and transition/ID/STATE/SLEW/- ; every state
+# is run at every point (no
+# screening), the table is their maximum, and refinement checks the
+# midpoint of each interval against linear interpolation, with the same
+# bound, rounds and count as the two-axis tables.
+
+# One point of one state on the slew axis: {delay transition} in ns, as
+# point does.
+proc vacap::grid::point_1d { log id state slew } {
+  return [point $log $id $state $slew -]
+}
+
+proc vacap::grid::refine_slews { log id states max_transition } {
+  variable slew_min
+  variable points
+  variable max_rounds
+  variable max_points
+  set slews [geometric $slew_min $max_transition $points]
+  for { set round 0 } { 1 } { incr round } {
+    set mids [centres $slews]
+    set need {}
+    set failed ""
+    set values [dict create]
+    foreach s [concat $slews $mids] {
+      set best ""
+      foreach state $states {
+        set v [point_1d $log $id $state $s]
+        if { $v eq "" } {
+          lappend need [list $state $s -]
+        } elseif { "NOT_MEASURED" in $v } {
+          if { $failed eq "" } {
+            set failed [key delay $id $state $s -]
+          }
+        } elseif { $best eq "" } {
+          set best $v
+        } else {
+          set best [list [expr {max([lindex $best 0], [lindex $v 0])}] \
+                      [expr {max([lindex $best 1], [lindex $v 1])}]]
+        }
+      }
+      dict set values $s $best
+    }
+    set result [dict create slews $slews loads {} states $states rounds $round]
+    if { [llength $need] > 0 } {
+      return [dict replace $result status need need $need]
+    }
+    if { $failed ne "" } {
+      return [dict replace $result status not_measured reason "point $failed NOT_MEASURED"]
+    }
+    set rows [dict create delay {} transition {}]
+    foreach s $slews {
+      foreach q {delay transition} v [dict get $values $s] {
+        dict lappend rows $q $v
+      }
+    }
+    set misses {}
+    set worst ""
+    set worst_err -1
+    for { set i 0 } { $i < [llength $mids] } { incr i } {
+      set s [lindex $mids $i]
+      set missed 0
+      set cell_err 0
+      foreach q {delay transition} direct [dict get $values $s] {
+        set p [vacap::interp::linear $slews [dict get $rows $q] $s]
+        set err [bound_ratio $direct $p]
+        if { [is_miss $direct $p] } {
+          set missed 1
+          set cell_err [expr {max($cell_err, $err)}]
+        }
+        if { $err > $worst_err } {
+          set worst_err $err
+          set worst [list $q $s - $direct $p]
+        }
+      }
+      if { $missed } {
+        lappend misses [list $i $cell_err]
+      }
+    }
+    dict set result delay [list [dict get $rows delay]]
+    dict set result transition [list [dict get $rows transition]]
+    dict set result worst $worst
+    dict set result misses $misses
+    if { [llength $misses] == 0 } {
+      return [dict replace $result status ok]
+    }
+    dict set result status miss
+    if { $round >= $max_rounds } {
+      return [dict replace $result reason "refinement stopped after $max_rounds rounds with [llength $misses] centres missing"]
+    }
+    set add {}
+    foreach miss [lsort -real -decreasing -index 1 $misses] {
+      if { [llength $slews] + [llength $add] < $max_points } {
+        lappend add [lindex $mids [lindex $miss 0]]
+      }
+    }
+    if { [llength $add] == 0 } {
+      return [dict replace $result reason "refinement can add no point (13 an axis) with [llength $misses] centres missing"]
+    }
+    set slews [lsort -real [concat $slews $add]]
+  }
 }

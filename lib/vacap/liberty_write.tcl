@@ -20,26 +20,32 @@ proc vacap::liberty_write::measure { dir } {
   set facts [dict get $run facts]
   set problems {}
   set pins [dict create]
-  foreach pin [dict get $arcs inputs] {
+  dict for {pin runs} [vacap::arcs::cap_runs $arcs] {
     set entry [dict create]
     foreach edge {rise fall} {
       set best ""
       set best_state ""
-      foreach state [allowed_states $arcs $pin] {
-        set v [vacap::ngspice_log::value $log "cap/$pin/$edge/$state"]
+      foreach cap_run [allowed_runs $runs $edge] {
+        set key [vacap::arcs::cap_key $pin $cap_run]
+        set v [vacap::ngspice_log::value $log $key]
         if { $v eq "NOT_MEASURED" } {
-          lappend problems "capacitance of $pin, $edge edge, side state $state NOT_MEASURED"
+          lassign $cap_run - state hold
+          lappend problems "capacitance of $pin, $edge edge, side state $state[expr {$hold ne "" ? ", $hold" : ""}] NOT_MEASURED"
           set best NOT_MEASURED
           break
         }
         set v [expr {$v * 1e12}]
         if { $best eq "" || $v > $best } {
           set best $v
-          set best_state $state
+          set best_state [join [lrange $cap_run 1 end] /]
         }
       }
+      if { $best eq "" } {
+        lappend problems "capacitance of $pin, $edge edge: no run"
+        set best NOT_MEASURED
+      }
       dict set entry ${edge}_capacitance $best
-      dict set entry ${edge}_state $best_state
+      dict set entry ${edge}_state [string trimright $best_state /]
     }
     if { [dict get $entry rise_capacitance] ne "NOT_MEASURED" \
            && [dict get $entry fall_capacitance] ne "NOT_MEASURED" } {
@@ -73,7 +79,8 @@ proc vacap::liberty_write::measure { dir } {
       continue
     }
     set group [dict get $table group]
-    set oedge [vacap::arcs::output_edge [dict get $group sense] [dict get $table edge]]
+    lassign [vacap::deck::table_edges $table] - oedge
+    set type [expr {[dict exists $group type] ? [dict get $group type] : "combinational"}]
     set transition {}
     foreach row [dict get $table transition] {
       set written {}
@@ -83,7 +90,7 @@ proc vacap::liberty_write::measure { dir } {
       lappend transition $written
     }
     lappend timing [dict create pin [dict get $group pin] output [dict get $group output] \
-      sense [dict get $group sense] edge $oedge states [dict get $table states] \
+      sense [dict get $group sense] type $type edge $oedge states [dict get $table states] \
       index_1 [dict get $table slews] index_2 [dict get $table loads] \
       delay [dict get $table delay] transition $transition rounds [dict get $table rounds] \
       worst [dict get $table worst]]
@@ -94,10 +101,18 @@ proc vacap::liberty_write::measure { dir } {
             transients [vacap::ngspice_log::value $log transients] problems $problems]
 }
 
-# The side states over which a pin's capacitance is the largest: every
-# state of step 1 (switching and holding).
-proc vacap::liberty_write::allowed_states { arcs pin } {
-  return [dict get $arcs pins $pin states]
+# The runs over which a pin's capacitance is the largest, on one edge:
+# every capacitance run of arcs.tcl (every side state; on a three-state
+# cell, a pin of the function driver off with the output held at each
+# rail, and the output itself driver off).
+proc vacap::liberty_write::allowed_runs { runs edge } {
+  set list {}
+  foreach run $runs {
+    if { [lindex $run 0] eq $edge } {
+      lappend list $run
+    }
+  }
+  return $list
 }
 
 vacap::define_cmd_args "measure" {DIR [-out file] [-cpu seconds] [-rss kbytes]}
@@ -148,8 +163,15 @@ proc vacap::liberty_write::row_text { values } {
   return "\"[join $items {, }]\""
 }
 
+# A table on input_net_transition and total_output_net_capacitance, or,
+# with no index_2, on input_net_transition alone (three_state_disable).
 proc vacap::liberty_write::table_text { indent name index_1 index_2 rows } {
   set pad [string repeat " " $indent]
+  if { [llength $index_2] == 0 } {
+    return [join [list "$pad$name (vacap_disable_template) \{" \
+      "$pad  index_1 ([row_text $index_1]);" \
+      "$pad  values ([row_text [lindex $rows 0]]);" "$pad\}"] \n]
+  }
   set lines [list "$pad$name (vacap_delay_template) \{" \
     "$pad  index_1 ([row_text $index_1]);" \
     "$pad  index_2 ([row_text $index_2]);"]
@@ -185,21 +207,30 @@ proc vacap::liberty_write::cell_text { meas area } {
   foreach out [dict get $arcs outputs] {
     lappend lines "    pin (\"$out\") \{" \
       "      direction : \"output\";" \
-      "      function : \"[dict get $arcs functions $out]\";" \
-      "      related_power_pin : \"VPWR\";" \
+      "      function : \"[dict get $arcs functions $out]\";"
+    if { [dict exists $arcs three_state $out] } {
+      # Measured driver off, as an input's (architecture, section 6).
+      set p [dict get $meas pins $out]
+      lappend lines "      three_state : \"[dict get $arcs three_state $out]\";" \
+        "      capacitance : [pf [dict get $p capacitance]];" \
+        "      rise_capacitance : [pf [dict get $p rise_capacitance]];" \
+        "      fall_capacitance : [pf [dict get $p fall_capacitance]];"
+    }
+    lappend lines "      related_power_pin : \"VPWR\";" \
       "      related_ground_pin : \"VGND\";" \
       "      max_capacitance : [pf [dict get $meas max_capacitance $out]];" \
       "      max_transition : [num $max_transition];"
-    foreach group [dict get $arcs groups] {
-      if { [dict get $group output] ne $out } {
-        continue
-      }
+    foreach group [timing_groups $arcs $out] {
+      set type [expr {[dict exists $group type] ? [dict get $group type] : "combinational"}]
       lappend lines "      timing () \{" \
         "        related_pin : \"[dict get $group pin]\";" \
         "        timing_sense : \"[dict get $group sense]\";" \
-        "        timing_type : \"combinational\";"
+        "        timing_type : \"$type\";"
       foreach edge {rise fall} {
-        set t [find_timing $meas $group $edge]
+        set t [find_timing $meas $group $type $edge]
+        if { $t eq "" } {
+          continue
+        }
         lappend lines [table_text 8 cell_$edge [dict get $t index_1] [dict get $t index_2] [dict get $t delay]]
         lappend lines [table_text 8 ${edge}_transition [dict get $t index_1] [dict get $t index_2] [dict get $t transition]]
       }
@@ -211,14 +242,37 @@ proc vacap::liberty_write::cell_text { meas area } {
   return [join $lines \n]
 }
 
-proc vacap::liberty_write::find_timing { meas group edge } {
+# The timing groups of an output: combinational, then three-state.
+proc vacap::liberty_write::timing_groups { arcs out } {
+  set list {}
+  set all [dict get $arcs groups]
+  if { [dict exists $arcs three_state_groups] } {
+    lappend all {*}[dict get $arcs three_state_groups]
+  }
+  foreach group $all {
+    if { [dict get $group output] eq $out } {
+      lappend list $group
+    }
+  }
+  return $list
+}
+
+# The table of a group on an output edge. A combinational group has both;
+# a three-state group only those edges that some side state gives (""
+# where none does).
+proc vacap::liberty_write::find_timing { meas group type edge } {
   foreach t [dict get $meas timing] {
     if { [dict get $t pin] eq [dict get $group pin] && [dict get $t output] eq [dict get $group output] \
-           && [dict get $t sense] eq [dict get $group sense] && [dict get $t edge] eq $edge } {
+           && [dict get $t sense] eq [dict get $group sense] \
+           && ([dict exists $t type] ? [dict get $t type] : "combinational") eq $type \
+           && [dict get $t edge] eq $edge } {
       return $t
     }
   }
-  error "liberty_write: no $edge table for [dict get $group pin] to [dict get $group output] ([dict get $group sense])"
+  if { $type ne "combinational" && [llength [dict get $group $edge]] == 0 } {
+    return ""
+  }
+  error "liberty_write: no $edge table for [dict get $group pin] to [dict get $group output] ($type, [dict get $group sense])"
 }
 
 # The library header: units, thresholds, derate and max transition as the
@@ -265,6 +319,10 @@ proc vacap::liberty_write::header_text { kind corner facts header_file } {
     "    variable_2 : \"total_output_net_capacitance\";" \
     "    index_1 (\"1, 2\");" \
     "    index_2 (\"1, 2\");" \
+    "  \}" \
+    "  lu_table_template (\"vacap_disable_template\") \{" \
+    "    variable_1 : \"input_net_transition\";" \
+    "    index_1 (\"1, 2\");" \
     "  \}"
   return [join $lines \n]
 }
@@ -286,6 +344,10 @@ proc vacap::cmd_liberty { args } {
   file delete $out $missing
   liberty_write::require_corner_proof [file join [file dirname [lindex $args 0]] corner_proof.tcl] $meas
   set problems [dict get $meas problems]
+  set reason [config::left_out [dict get $meas kind] [dict get $meas corner name] [dict get $meas cell]]
+  if { $reason ne "" } {
+    lappend problems "left out of this library (config/cells.tcl): $reason"
+  }
   if { [llength $problems] > 0 } {
     write_text $missing "[join $problems \n]\n"
     puts "vacap: [dict get $meas cell] at [dict get $meas corner name], [dict get $meas kind]: not written:\n  [join $problems "\n  "]"

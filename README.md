@@ -47,6 +47,7 @@ HOME.
 | `build/run/KIND/CORNER/CELL/vacap.log` | every measured figure, `vacap: KEY = VALUE`, and nothing else |
 | `build/run/KIND/CORNER/CELL/meas.tcl` | the figures of the cell as the Liberty writer reads them |
 | `build/run/KIND/CORNER/CELL/corner_proof.tcl` | the corner proof: each check with what was expected and found, and its verdict |
+| `build/run/KIND/CORNER/CELL/driver_off.tcl` | the driver-off proof of a three-state cell: runs counted, the largest driver-off and least driver-on current, the bound |
 | `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
 | `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, the cells under one header |
 | `build/maxcap_check/` | the direct runs at each written max_capacitance |
@@ -57,9 +58,12 @@ HOME.
 | `reports/` | short reports, each naming the run that made it |
 
 A cell is written only when every figure was measured, every table passed
-its refinement and its run's corner proof passed; otherwise it is left out of
-that library, and the merge fails unless signoff/pending lists it with its
-measured error. A failed corner proof stops the build.
+its refinement and its run's corner proof and driver-off proof passed;
+otherwise it is left out of that library, and the merge fails unless
+signoff/pending lists it with its measured error. A failed corner proof or
+driver-off proof stops the build. A cell that signoff's arcs check missed in
+one library is left out of it by `left_out` in config/cells.tcl, with the
+measured error, and stands on signoff/pending.
 
 ## The method, in short
 
@@ -68,6 +72,18 @@ measured error. A failed corner proof stops the build.
   the charge between the threshold crossings over the swing between them.
   `rise_capacitance` and `fall_capacitance` are the largest over every side
   state; `capacitance` is their mean, the kit's convention.
+- Three-state outputs (ebufn_8): the states come from the shipped
+  `three_state` function. A pin of the output's function is measured with
+  the driver off and the output held by an ideal source at each rail in
+  turn, the larger value written; the output's own capacitance is measured
+  driver off too. The driver-off proof (`vacap driver-off`) reads, in every
+  such run, the levels of the `three_state` pins against the shipped
+  function and the holding source's current against a bound of 30 uA, which
+  each run's driver-on twin must exceed. three_state_enable tables start
+  the output at the other rail, held from the DC solution and let go before
+  the edge; three_state_disable tables hold the output at its delay
+  threshold and time the driver's current to half its on value (signoff
+  does not simulate disable entries), on the slew axis alone.
 - One timing group per input, output and sense, with no `when`. Each table is
   the slowest allowed side state at each point: states are screened at the
   four corners and the centre of the first grid, those slowest at any of them
@@ -86,7 +102,7 @@ measured error. A failed corner proof stops the build.
   shifts of nfet_01v8 and pfet_01v8, matched against that section of the
   model file), and the operating_conditions of the kit's Liberty and of
   vacap's, against the corner claimed.
-- Findings: for each built input pin, corner and netlist kind,
+- Findings: for each built input pin and three-state output, corner and netlist kind,
   capacitance, rise_capacitance and fall_capacitance against the shipped
   value; error_pct = 100 (shipped - measured) / measured; WITHIN the pass
   mark of the kind (10 % extracted, 25 % plain) or DEVIATES; NOT_MEASURED

@@ -16,7 +16,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
 | O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so; the findings table compares the mean with the shipped `capacitance` and refuses a meas.tcl whose capacitance is not the mean (tests `findings-mean-both-orders`, `findings-not-the-mean`) | built |
 | O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | pending `vacap:build:timed_paths` | open |
-| L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | pending `vacap:cell:ebufn_8`, `vacap:fault:ebufn_driver_on`; test `arcs-three-state-refused` keeps a three-state output out until then | open |
+| L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | A and Z are measured driver off with Z held by an ideal source at each rail in turn (tests `arcs-ebufn8-cap-runs`, `write-three-state-held`); `vacap driver-off` in every run before the cell is written: TE_B's echoed level against the shipped `three_state`, the holding source's current below 30 uA, its driver-on twin above (tests `driver-off-*`); fault `ebufn_driver_on` in signoff/sample_plain.toml, caught on A (run T2 of reports/run-three-state.md) | built |
 | L2 | A readback of the written Liberty against method 2. | pending `vacap:build:readback` | open |
 | L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
 | L4 | A Miller-proof miss only made a value NOT_MEASURED; the proof must re-derive the Boolean difference. | pending `vacap:build:miller`, `vacap:fault:side_inputs_non_sensitising` | open |
@@ -52,3 +52,11 @@ was checked on the built method where it could be.
 | F3 | Magic writes a netlist's elements in an order that follows memory addresses: three extractions of xnor3_1 gave three files with the same elements in other orders. | `vacap extract` runs Magic under `setarch -R`; `.ci/run` fails where that cannot run | test `extract-inv-1` (two extractions, one file) |
 | F4 | On extracted netlists the kit median misses the 10 % bar at both shipped corners: 15.446 % at tt_025C_1v80 and 10.167 % at ss_100C_1v60, while every table is within 5 % or 2 ps of signoff's ngspice (369 of 369 items; run X1 of reports/run-extracted.md). Architecture section 1 measured 12.1 % and 7.5 % for Magic R and C with ngspice's default integration. | both corners' libraries are built and left out of hd_extracted, and ss_100C_1v60's of sample_extracted; they stand on signoff/pending as NAME:liberty:CORNER/present with the medians; no table is moved toward the kit's | signoff `reference` on hd_extracted with the corners added back (run X1) |
 | F5 | ngspice 45 removes the blanks around "=" on any line that holds "gnd" in lower case: an echo of `corner/vgnd = 0` reached the log as `corner/vgnd=0`, which the log reader refuses. A failed `let` leaves a vector's old value in place. | the corner echo names supply ports in upper case, and sets each vector to 1e30 before reading it, printing NOT_MEASURED where no value arrived | tests `corner-proof-match` (a real ss_100C_1v60 run whose echo of each supply, VGND and VNB among them, is read), `corner-proof-echo-missing` (a figure not echoed fails) |
+
+## Found while building the three-state cell
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F6 | signoff does not simulate three_state_disable entries (its note on every run), and OpenSTA warns on a disable group without rise_transition and fall_transition. | vacap defines the disable delay with Z held by an ideal source at its delay threshold: from TE_B's threshold crossing to the instant that source's current has fallen to half its value with the driver on; the transition, the time that current takes between the output edge's slew thresholds, over the derate. The table is on the slew axis alone, refined as the others. | test `hand-ebufn8-disable-second-deck` (a second deck written in the test, one point, both edges); grid tests `grid-slews-*` |
+| F7 | The enable delay depends on the charge left on the node between the header pfets and the output pfets (a_407_309#) when Z is enabled: vacap starts Z held at the other rail from the DC solution, the node's steady state under a long hold; signoff pulls Z to the other rail through about 4.6 kohm for about 1.5 ns from a floating start. At ss_125C_1v60 extracted, slew 16.53 ps, load 8.292 fF: vacap 125.7 ps, signoff 117.7 ps; vacap's deck with signoff's pull in place of its hold gives 117.2 ps (run T3 of reports/run-three-state.md). | none: vacap keeps the slowest start, as its tables keep the slowest side state; where signoff's arcs check misses, ebufn_8 is left out of that library and listed with the measured error | signoff `arcs` on sample_extracted and hd_extracted; signoff/pending |
+

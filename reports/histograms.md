@@ -5,7 +5,7 @@ Written by vacap histogram (lib/vacap/histogram.tcl) from build/reports/findings
 error_pct = 100 (shipped - measured) / measured: how far the shipped value lies
 from vacap's, positive where the shipped value is larger. One histogram a
 quantity and netlist kind at each corner the kit ships a Liberty for
-(tt_025C_1v80, ss_100C_1v60); rows at ss_125C_1v60 (66 rows) have no shipped
+(tt_025C_1v80, ss_100C_1v60); rows at ss_125C_1v60 (84 rows) have no shipped
 value and are not drawn here.
 
 Bins, fixed: 5 % wide from -50 % to +50 %, and an open bin
@@ -26,13 +26,13 @@ binned; a row whose corner proof failed (verdict FAIL) is counted apart.
     [-30, -25) % |                                                    0
     [-25, -20) % |                                                    0
     [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
+    [-15, -10) % | #                                                  1
      [-10, -5) % |                                                    0
        [-5, 0) % |                                                    0
         [0, 5) % |                                                    0
        [5, 10) % | ##                                                 2
-      [10, 15) % | ##                                                 2
-      [15, 20) % | ####                                               4
+      [10, 15) % | ###                                                3
+      [15, 20) % | #####                                              5
       [20, 25) % |                                                    0
       [25, 30) % | ##                                                 2
       [30, 35) % |                                                    0
@@ -42,9 +42,9 @@ binned; a row whose corner proof failed (verdict FAIL) is counted apart.
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
-Median: 16.10 %.
-Least: 7.88 % (inv_1 A).
+Rows binned: 14; 0 not measured.
+Median: 15.71 %.
+Least: -12.42 % (ebufn_8 Z).
 Greatest: 48.88 % (nand4b_2 A_N).
 
 ## rise_capacitance, plain, tt_025C_1v80
@@ -64,7 +64,7 @@ Greatest: 48.88 % (nand4b_2 A_N).
         [0, 5) % | ##                                                 2
        [5, 10) % | #                                                  1
       [10, 15) % | ###                                                3
-      [15, 20) % | ##                                                 2
+      [15, 20) % | ####                                               4
       [20, 25) % | #                                                  1
       [25, 30) % | #                                                  1
       [30, 35) % |                                                    0
@@ -74,8 +74,8 @@ Greatest: 48.88 % (nand4b_2 A_N).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
-Median: 14.52 %.
+Rows binned: 13; 1 not measured.
+Median: 16.74 %.
 Least: 3.96 % (inv_1 A).
 Greatest: 45.23 % (nand4b_2 A_N).
 
@@ -93,10 +93,10 @@ Greatest: 45.23 % (nand4b_2 A_N).
     [-15, -10) % |                                                    0
      [-10, -5) % |                                                    0
        [-5, 0) % |                                                    0
-        [0, 5) % |                                                    0
+        [0, 5) % | #                                                  1
        [5, 10) % |                                                    0
       [10, 15) % | ###                                                3
-      [15, 20) % | ###                                                3
+      [15, 20) % | ####                                               4
       [20, 25) % | ##                                                 2
       [25, 30) % | #                                                  1
       [30, 35) % |                                                    0
@@ -106,25 +106,25 @@ Greatest: 45.23 % (nand4b_2 A_N).
          >= 50 % | #                                                  1
 ```
 
-Rows binned: 11; 0 not measured.
+Rows binned: 13; 1 not measured.
 Median: 15.86 %.
-Least: 12.45 % (inv_1 A).
+Least: 1.83 % (ebufn_8 TE_B).
 Greatest: 53.03 % (nand4b_2 A_N).
 
 ## capacitance, extracted, tt_025C_1v80
 
 ```
          < -50 % |                                                    0
-    [-50, -45) % |                                                    0
+    [-50, -45) % | #                                                  1
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
     [-30, -25) % |                                                    0
     [-25, -20) % |                                                    0
     [-20, -15) % |                                                    0
-    [-15, -10) % | ##                                                 2
+    [-15, -10) % | ###                                                3
      [-10, -5) % | #######                                            7
-       [-5, 0) % |                                                    0
+       [-5, 0) % | #                                                  1
         [0, 5) % | #                                                  1
        [5, 10) % | #                                                  1
       [10, 15) % |                                                    0
@@ -138,9 +138,9 @@ Greatest: 53.03 % (nand4b_2 A_N).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
-Median: -6.65 %.
-Least: -14.57 % (xnor3_1 B).
+Rows binned: 14; 0 not measured.
+Median: -7.19 %.
+Least: -45.83 % (ebufn_8 Z).
 Greatest: 7.18 % (xnor3_1 A).
 
 ## rise_capacitance, extracted, tt_025C_1v80
@@ -155,8 +155,8 @@ Greatest: 7.18 % (xnor3_1 A).
     [-25, -20) % |                                                    0
     [-20, -15) % | #                                                  1
     [-15, -10) % | #                                                  1
-     [-10, -5) % | ####                                               4
-       [-5, 0) % | ###                                                3
+     [-10, -5) % | #####                                              5
+       [-5, 0) % | ####                                               4
         [0, 5) % | #                                                  1
        [5, 10) % | #                                                  1
       [10, 15) % |                                                    0
@@ -170,7 +170,7 @@ Greatest: 7.18 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
+Rows binned: 13; 1 not measured.
 Median: -5.90 %.
 Least: -15.40 % (xnor3_1 B).
 Greatest: 8.90 % (xnor3_1 A).
@@ -186,9 +186,9 @@ Greatest: 8.90 % (xnor3_1 A).
     [-30, -25) % |                                                    0
     [-25, -20) % |                                                    0
     [-20, -15) % |                                                    0
-    [-15, -10) % | #                                                  1
+    [-15, -10) % | ##                                                 2
      [-10, -5) % | ########                                           8
-       [-5, 0) % |                                                    0
+       [-5, 0) % | #                                                  1
         [0, 5) % | #                                                  1
        [5, 10) % | #                                                  1
       [10, 15) % |                                                    0
@@ -202,7 +202,7 @@ Greatest: 8.90 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
+Rows binned: 13; 1 not measured.
 Median: -7.45 %.
 Least: -13.70 % (xnor3_1 B).
 Greatest: 5.31 % (xnor3_1 A).
@@ -218,15 +218,15 @@ Greatest: 5.31 % (xnor3_1 A).
     [-30, -25) % |                                                    0
     [-25, -20) % |                                                    0
     [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
+    [-15, -10) % | #                                                  1
      [-10, -5) % |                                                    0
        [-5, 0) % |                                                    0
         [0, 5) % |                                                    0
        [5, 10) % |                                                    0
       [10, 15) % | #                                                  1
       [15, 20) % |                                                    0
-      [20, 25) % | #####                                              5
-      [25, 30) % | ##                                                 2
+      [20, 25) % | ######                                             6
+      [25, 30) % | ###                                                3
       [30, 35) % |                                                    0
       [35, 40) % | ##                                                 2
       [40, 45) % |                                                    0
@@ -234,9 +234,9 @@ Greatest: 5.31 % (xnor3_1 A).
          >= 50 % | #                                                  1
 ```
 
-Rows binned: 11; 0 not measured.
-Median: 24.42 %.
-Least: 12.99 % (inv_1 A).
+Rows binned: 14; 0 not measured.
+Median: 24.07 %.
+Least: -14.80 % (ebufn_8 Z).
 Greatest: 56.76 % (nand4b_2 A_N).
 
 ## rise_capacitance, plain, ss_100C_1v60
@@ -258,7 +258,7 @@ Greatest: 56.76 % (nand4b_2 A_N).
       [10, 15) % |                                                    0
       [15, 20) % | #                                                  1
       [20, 25) % | ####                                               4
-      [25, 30) % | ##                                                 2
+      [25, 30) % | ####                                               4
       [30, 35) % |                                                    0
       [35, 40) % | #                                                  1
       [40, 45) % | #                                                  1
@@ -266,8 +266,8 @@ Greatest: 56.76 % (nand4b_2 A_N).
          >= 50 % | #                                                  1
 ```
 
-Rows binned: 11; 0 not measured.
-Median: 24.90 %.
+Rows binned: 13; 1 not measured.
+Median: 25.63 %.
 Least: 6.38 % (inv_1 A).
 Greatest: 55.40 % (nand4b_2 A_N).
 
@@ -287,10 +287,10 @@ Greatest: 55.40 % (nand4b_2 A_N).
        [-5, 0) % |                                                    0
         [0, 5) % |                                                    0
        [5, 10) % |                                                    0
-      [10, 15) % |                                                    0
+      [10, 15) % | #                                                  1
       [15, 20) % | #                                                  1
       [20, 25) % | ####                                               4
-      [25, 30) % | ###                                                3
+      [25, 30) % | ####                                               4
       [30, 35) % |                                                    0
       [35, 40) % | #                                                  1
       [40, 45) % | #                                                  1
@@ -298,16 +298,16 @@ Greatest: 55.40 % (nand4b_2 A_N).
          >= 50 % | #                                                  1
 ```
 
-Rows binned: 11; 0 not measured.
-Median: 26.21 %.
-Least: 19.63 % (nand4b_2 D).
+Rows binned: 13; 1 not measured.
+Median: 25.87 %.
+Least: 12.81 % (ebufn_8 TE_B).
 Greatest: 58.22 % (nand4b_2 A_N).
 
 ## capacitance, extracted, ss_100C_1v60
 
 ```
          < -50 % |                                                    0
-    [-50, -45) % |                                                    0
+    [-50, -45) % | #                                                  1
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
@@ -316,8 +316,8 @@ Greatest: 58.22 % (nand4b_2 A_N).
     [-20, -15) % |                                                    0
     [-15, -10) % |                                                    0
      [-10, -5) % | ####                                               4
-       [-5, 0) % | #####                                              5
-        [0, 5) % |                                                    0
+       [-5, 0) % | ######                                             6
+        [0, 5) % | #                                                  1
        [5, 10) % | #                                                  1
       [10, 15) % | #                                                  1
       [15, 20) % |                                                    0
@@ -330,9 +330,9 @@ Greatest: 58.22 % (nand4b_2 A_N).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
-Median: -2.88 %.
-Least: -10.00 % (xnor3_1 B).
+Rows binned: 14; 0 not measured.
+Median: -3.40 %.
+Least: -47.12 % (ebufn_8 Z).
 Greatest: 13.12 % (xnor3_1 A).
 
 ## rise_capacitance, extracted, ss_100C_1v60
@@ -348,8 +348,8 @@ Greatest: 13.12 % (xnor3_1 A).
     [-20, -15) % |                                                    0
     [-15, -10) % | #                                                  1
      [-10, -5) % | #                                                  1
-       [-5, 0) % | ######                                             6
-        [0, 5) % | #                                                  1
+       [-5, 0) % | #######                                            7
+        [0, 5) % | ##                                                 2
        [5, 10) % | #                                                  1
       [10, 15) % | #                                                  1
       [15, 20) % |                                                    0
@@ -362,7 +362,7 @@ Greatest: 13.12 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
+Rows binned: 13; 1 not measured.
 Median: -0.89 %.
 Least: -10.82 % (xnor3_1 B).
 Greatest: 14.56 % (xnor3_1 A).
@@ -379,9 +379,9 @@ Greatest: 14.56 % (xnor3_1 A).
     [-25, -20) % |                                                    0
     [-20, -15) % |                                                    0
     [-15, -10) % |                                                    0
-     [-10, -5) % | ####                                               4
+     [-10, -5) % | #####                                              5
        [-5, 0) % | #####                                              5
-        [0, 5) % |                                                    0
+        [0, 5) % | #                                                  1
        [5, 10) % | #                                                  1
       [10, 15) % | #                                                  1
       [15, 20) % |                                                    0
@@ -394,7 +394,7 @@ Greatest: 14.56 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 11; 0 not measured.
+Rows binned: 13; 1 not measured.
 Median: -4.23 %.
 Least: -9.13 % (xnor3_1 B).
 Greatest: 11.53 % (xnor3_1 A).
