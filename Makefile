@@ -29,8 +29,8 @@ cell = $(word 3,$(subst /, ,$1))
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings reports signoff test unit maxcap-check clean
-all: libraries findings signoff
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings reports signoff test unit maxcap-check map sample-map clean
+all: libraries map findings signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
 # subcircuit, and Magic's R and C extraction of the kit's layout, one Magic
@@ -116,6 +116,16 @@ maxcap-check: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check
 build/maxcap_check/%/check.done: build/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
 	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$<
 	touch $@
+
+# Yosys maps sta/map_small.v with each written library alone, proves the
+# mapped netlist equal to the design by the library's own functions, and
+# OpenSTA links it (architecture, section 7; design review R1). Every
+# library is tried and each prints its result line; one failure fails.
+map: $(LIBRARIES)
+	st=0; for lib in $^; do $(VACAP) map $$lib || st=1; done; exit $$st
+
+sample-map: $(SAMPLE_LIBRARIES)
+	st=0; for lib in $^; do $(VACAP) map $$lib || st=1; done; exit $$st
 
 # The findings table and its histograms, from every run of every built
 # cell; `make reports` copies the short reports into reports/.

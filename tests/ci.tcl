@@ -1,7 +1,8 @@
 # make test: the tcltest suite, the pending list's own check, the CI sample
 # built afresh (plain at tt_025C_1v80; Magic's extraction, and extracted at
 # ss_100C_1v60 and ss_125C_1v60), each run's corner proof, max_capacitance
-# against direct runs, the sample's findings table and histograms, and
+# against direct runs, Yosys's map of a small design with each of the
+# sample's libraries, the sample's findings table and histograms, and
 # signoff run on signoff/sample_plain.toml and sample_extracted.toml, whole.
 # Every step runs even
 # after a failure; the list of unmet figures is printed; the last line
@@ -54,10 +55,12 @@ set jobs [string trim [exec env -u OMP_NUM_THREADS nproc]]
 step "CI sample, removed" make clean-sample
 if { [step "CI sample, built afresh, each run's corner proof" make -j$jobs sample] } {
   step "max_capacitance against direct runs" make -j$jobs maxcap-check
+  step "Yosys maps, proves and OpenSTA links sta/map_small.v on each library of the CI sample" make sample-map
   step "findings and histograms of the CI sample" make sample-findings
 } else {
-  incr failed 2
+  incr failed 3
   lappend failures "max_capacitance against direct runs (no library)" \
+    "map of the CI sample (no library)" \
     "findings and histograms of the CI sample (no library)"
 }
 step "signoff run signoff/sample_plain.toml" signoff run signoff/sample_plain.toml

@@ -163,4 +163,53 @@ test write-left-out {a cell on config's left_out list is not written at that kin
     [expr {[vacap::config::left_out extracted ss_125C_1v60 sky130_fd_sc_hd__ebufn_8] ne ""}]
 } -match glob -output {*not written*} -result {0 1 {} 1}
 
+test write-template-per-shape {two table shapes in one cell, and one on the slew axis alone: a template each, of the length of the tables that name it (design review R1)} -body {
+  set arcs [vacap::arcs::derive_from {A TE_B} {Z (A)} {Z (TE_B)}]
+  set two [dict create index_1 {0.01 1.5} index_2 {0.0005 0.15} \
+             delay {{0.01 0.5} {0.2 0.9}} transition {{0.02 1.0} {0.3 1.4}}]
+  set three [dict create index_1 {0.01 0.5 1.5} index_2 {0.0005 0.15} \
+             delay {{0.01 0.5} {0.1 0.6} {0.2 0.9}} transition {{0.02 1.0} {0.1 1.1} {0.3 1.4}}]
+  set one [dict create index_1 {0.01 0.5 1.5} index_2 {} delay {{0.03 0.06 0.08}} transition {{0.014 0.04 0.11}}]
+  set timing {}
+  foreach edge {rise fall} {
+    lappend timing [dict merge $two [dict create pin A output Z sense positive_unate type combinational edge $edge]]
+    lappend timing [dict merge $three [dict create pin TE_B output Z sense negative_unate type three_state_enable edge $edge]]
+    lappend timing [dict merge $one [dict create pin TE_B output Z sense positive_unate type three_state_disable edge $edge]]
+  }
+  set meas [dict create cell made_up_ts facts {default_max_transition 1.5} arcs $arcs \
+    pins {A {capacitance 0.0038 rise_capacitance 0.004 fall_capacitance 0.0036}
+          TE_B {capacitance 0.0095 rise_capacitance 0.0097 fall_capacitance 0.0093}
+          Z {capacitance 0.0111 rise_capacitance 0.0107 fall_capacitance 0.0116}} \
+    max_capacitance {Z 0.55} timing $timing]
+  set cell [vacap::liberty_write::cell_text $meas 26.2752]
+  set text "library (x) \{\n[vacap::liberty_write::templates_text $cell]\n$cell\n\}\n"
+  set library [lindex [vacap::liberty::parse $text] 0]
+  set result {}
+  foreach t [vacap::liberty::groups $library lu_table_template] {
+    set name [vacap::liberty::name $t]
+    set n1 [llength [split [lindex [vacap::liberty::cattr $t index_1] 0] ,]]
+    set n2 [expr {[catch {vacap::liberty::cattr $t index_2} i2] ? 0 : [llength [split [lindex $i2 0] ,]]}]
+    lappend result $name $n1 $n2
+  }
+  # every table of the cell against its template's length
+  set z [vacap::liberty::group [lindex [vacap::liberty::groups $library cell] 0] pin Z]
+  set bad 0
+  foreach timing [vacap::liberty::groups $z timing] {
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+      foreach table [vacap::liberty::groups $timing $kind] {
+        set i1 [llength [split [lindex [vacap::liberty::cattr $table index_1] 0] ,]]
+        set i2 [expr {[catch {vacap::liberty::cattr $table index_2} v] ? 0 : [llength [split [lindex $v 0] ,]]}]
+        if { [vacap::liberty::name $table] ne [vacap::liberty_write::template_name $i1 $i2] } {
+          incr bad
+        }
+      }
+    }
+  }
+  list $result $bad
+} -result {{vacap_delay_2x2 2 2 vacap_delay_3 3 0 vacap_delay_3x2 3 2} 0}
+
+test write-template-unknown {a table that names a template of no table shape fails the merge's template list} -body {
+  vacap::liberty_write::templates_text "cell_rise (vacap_delay_template) \{\n\}"
+} -returnCodes error -result {liberty_write: a table names the template 'vacap_delay_template', which is no table shape}
+
 cleanupTests

@@ -164,15 +164,19 @@ proc vacap::liberty_write::row_text { values } {
 }
 
 # A table on input_net_transition and total_output_net_capacitance, or,
-# with no index_2, on input_net_transition alone (three_state_disable).
+# with no index_2, on input_net_transition alone (three_state_disable). It
+# names the template of its own shape (template_name), whose index has the
+# table's length: ABC, which Yosys maps with, stops on a table whose index
+# length differs from its template's (design review R1).
 proc vacap::liberty_write::table_text { indent name index_1 index_2 rows } {
   set pad [string repeat " " $indent]
+  set template [template_name [llength $index_1] [llength $index_2]]
   if { [llength $index_2] == 0 } {
-    return [join [list "$pad$name (vacap_disable_template) \{" \
+    return [join [list "$pad$name ($template) \{" \
       "$pad  index_1 ([row_text $index_1]);" \
       "$pad  values ([row_text [lindex $rows 0]]);" "$pad\}"] \n]
   }
-  set lines [list "$pad$name (vacap_delay_template) \{" \
+  set lines [list "$pad$name ($template) \{" \
     "$pad  index_1 ([row_text $index_1]);" \
     "$pad  index_2 ([row_text $index_2]);"]
   set row_lines {}
@@ -260,6 +264,51 @@ proc vacap::liberty_write::timing_groups { arcs out } {
 # The table of a group on an output edge. A combinational group has both;
 # a three-state group only those edges that some side state gives (""
 # where none does).
+# The template of a table shape: vacap_delay_9x12 (9 slews, 12 loads), or
+# vacap_delay_8 on the slew axis alone.
+proc vacap::liberty_write::template_name { slews loads } {
+  if { $slews < 2 || ($loads != 0 && $loads < 2) } {
+    error "liberty_write: no table of $slews slews and $loads loads"
+  }
+  return [expr {$loads == 0 ? "vacap_delay_$slews" : "vacap_delay_${slews}x$loads"}]
+}
+
+# The lu_table_template groups of the templates that text names, one a
+# shape, sorted; each index counts 1 to its length (every table carries its
+# own index_1 and index_2).
+proc vacap::liberty_write::templates_text { text } {
+  set names {}
+  foreach {- name} [regexp -all -inline {(?:cell_rise|cell_fall|rise_transition|fall_transition)\s*\(\s*"?([^)"\s]*)"?\s*\)} $text] {
+    if { ![regexp {^vacap_delay_[0-9]+(x[0-9]+)?$} $name] } {
+      error "liberty_write: a table names the template '$name', which is no table shape"
+    }
+    lappend names $name
+  }
+  set lines {}
+  foreach name [lsort -dictionary -unique $names] {
+    regexp {^vacap_delay_([0-9]+)(?:x([0-9]+))?$} $name -> slews loads
+    lappend lines "  lu_table_template (\"$name\") \{" \
+      "    variable_1 : \"input_net_transition\";"
+    if { $loads ne "" } {
+      lappend lines "    variable_2 : \"total_output_net_capacitance\";"
+    }
+    lappend lines "    index_1 ([count_text $slews]);"
+    if { $loads ne "" } {
+      lappend lines "    index_2 ([count_text $loads]);"
+    }
+    lappend lines "  \}"
+  }
+  return [join $lines \n]
+}
+
+proc vacap::liberty_write::count_text { n } {
+  set items {}
+  for { set i 1 } { $i <= $n } { incr i } {
+    lappend items $i
+  }
+  return "\"[join $items {, }]\""
+}
+
 proc vacap::liberty_write::find_timing { meas group type edge } {
   foreach t [dict get $meas timing] {
     if { [dict get $t pin] eq [dict get $group pin] && [dict get $t output] eq [dict get $group output] \
@@ -313,17 +362,7 @@ proc vacap::liberty_write::header_text { kind corner facts header_file } {
     "  voltage_map (\"VPWR\", [num [dict get $c vdd]]);" \
     "  voltage_map (\"VPB\", [num [dict get $c vdd]]);" \
     "  voltage_map (\"VGND\", 0);" \
-    "  voltage_map (\"VNB\", 0);" \
-    "  lu_table_template (\"vacap_delay_template\") \{" \
-    "    variable_1 : \"input_net_transition\";" \
-    "    variable_2 : \"total_output_net_capacitance\";" \
-    "    index_1 (\"1, 2\");" \
-    "    index_2 (\"1, 2\");" \
-    "  \}" \
-    "  lu_table_template (\"vacap_disable_template\") \{" \
-    "    variable_1 : \"input_net_transition\";" \
-    "    index_1 (\"1, 2\");" \
-    "  \}"
+    "  voltage_map (\"VNB\", 0);"
   return [join $lines \n]
 }
 
@@ -429,6 +468,10 @@ proc vacap::cmd_merge { args } {
     } else {
       error "merge: neither $lib nor $missing exists"
     }
+  }
+  set templates [liberty_write::templates_text [join [lrange $parts 1 end] \n]]
+  if { $templates ne "" } {
+    set parts [linsert $parts 1 $templates]
   }
   lappend parts "\}"
   set out [dict get $keys -out]

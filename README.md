@@ -11,7 +11,8 @@ table of that review).
 ## Two commands
 
     make            # the main job: every built cell at every corner in both
-                    # netlist kinds, the findings table, and signoff
+                    # netlist kinds, the map of a small design with each
+                    # library, the findings table, and signoff
     make test       # the tests: tcltest suite, the CI sample afresh, its
                     # checks and findings, signoff on it
 
@@ -51,6 +52,7 @@ HOME.
 | `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
 | `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, the cells under one header |
 | `build/maxcap_check/` | the direct runs at each written max_capacitance |
+| `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/sample/` | the same for the CI sample (`make sample-findings`) |
 | `build/signoff/NAME/` | signoff's report and the decks it ran |
@@ -102,6 +104,11 @@ measured error, and stands on signoff/pending.
   shifts of nfet_01v8 and pfet_01v8, matched against that section of the
   model file), and the operating_conditions of the kit's Liberty and of
   vacap's, against the corner claimed.
+- Each table names the `lu_table_template` of its shape (`vacap_delay_9x12`),
+  whose index is as long as the table's, so that Yosys's ABC reads it;
+  `vacap map` maps sta/map_small.v with each library alone, proves the
+  netlist equal to the design by the library's functions, and has OpenSTA
+  link it.
 - Findings: for each built input pin and three-state output, corner and netlist kind,
   capacitance, rise_capacitance and fall_capacitance against the shipped
   value; error_pct = 100 (shipped - measured) / measured; WITHIN the pass
@@ -118,7 +125,7 @@ measured error, and stands on signoff/pending.
 
 `bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
 (the Tcl package, one file a part), `templates/` (ngspice templates),
-`extract/` (the Magic script),
+`extract/` (the Magic script), `sta/` (the small design that `vacap map` maps, and its Yosys script),
 `config/` (cells and corners), `signoff/` (configurations, locked limits,
 pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
 taken from the kit).

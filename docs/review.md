@@ -11,6 +11,8 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 
 | id | finding, in short | guarded by | status |
 |---|---|---|---|
+| R1 | Every table named one template whose index had 2 points; `abc -liberty` aborted on vacap's libraries, so no design mapped onto them. | one `lu_table_template` a table shape, named by it (`vacap_delay_9x12`, `vacap_delay_8` on the slew axis alone), its index of the tables' length; tests `write-template-per-shape`, `write-template-unknown`; `vacap map` on every library (`make map`) and on the CI sample's (`make test`), with its tests `map-*` (run M1 of reports/run-mapping.md) | built |
+| R2 | OpenSTA times and loads a cell with the last library read that defines it, whatever `report_instance` names. | the rule stands in the pending row `vacap:build:sta_study` | open: the STA study is not built |
 | O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method` | open: method 2 not built |
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | test `arcs-xnor3-no-hold` (every side state of xnor3_1 switches X); pending `vacap:build:miller` | open: the Miller report is not built; the enumerator already reports no holding state |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
