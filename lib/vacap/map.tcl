@@ -428,9 +428,6 @@ proc vacap::map::map { lib keys } {
   foreach file [list {*}$outputs $top.v] {
     file delete -force [file join $out $file]
   }
-  set tmp [file join $out tmp]
-  file delete -force $tmp
-  file mkdir $tmp
   check_path top $top
   set paths [dict create]
   foreach {key path} [list lib $lib prove_lib $prove_lib design $design \
@@ -447,8 +444,21 @@ proc vacap::map::map { lib keys } {
        TIMEOUT [expr {$timeout eq "" ? "" : "-timeout $timeout"}]]]
   set known [list {*}[dict values $paths] [file normalize $out]]
   # Yosys keeps converted libraries in TMPDIR (yosys-liberty-scl-cache-*):
-  # a folder of this map's own, so that no earlier run's file is read.
-  set env [dict create TMPDIR [file normalize $tmp]]
+  # a folder of this map's own, so that no earlier run's file is read. It
+  # is a short path under /tmp: Yosys 0.69's ABC hangs, with TERM unset as
+  # in CI, when TMPDIR is long (a 56-character path hung, a 31-character
+  # one did not; run M1 of reports/run-mapping.md).
+  set tmp [exec mktemp -d /tmp/vacap-map.XXXXXX]
+  set env [dict create TMPDIR $tmp]
+  try {
+    return [map_steps $lib $name $lib_cells $prove_lib $paths $known $env $top $timeout $out]
+  } finally {
+    file delete -force $tmp
+  }
+}
+
+# The map, the proof and the link of one library, in TMPDIR env.
+proc vacap::map::map_steps { lib name lib_cells prove_lib paths known env top timeout out } {
 
   # Map.
   set log [file join $out map.log]
@@ -494,7 +504,6 @@ proc vacap::map::map { lib keys } {
   if { [llength $problems] > 0 } {
     error "[join $problems {; }] (see $log)"
   }
-  file delete -force $tmp
 
   set cells {}
   dict for {type count} [dict get $stat cells] {

@@ -62,3 +62,9 @@ was checked on the built method where it could be.
 | F6 | signoff does not simulate three_state_disable entries (its note on every run), and OpenSTA warns on a disable group without rise_transition and fall_transition. | vacap defines the disable delay with Z held by an ideal source at its delay threshold: from TE_B's threshold crossing to the instant that source's current has fallen to half its value with the driver on; the transition, the time that current takes between the output edge's slew thresholds, over the derate. The table is on the slew axis alone, refined as the others. | test `hand-ebufn8-disable-second-deck` (a second deck written in the test, one point, both edges); grid tests `grid-slews-*` |
 | F7 | The enable delay depends on the charge left on the node between the header pfets and the output pfets (a_407_309#) when Z is enabled: vacap starts Z held at the other rail from the DC solution, the node's steady state under a long hold; signoff pulls Z to the other rail through about 4.6 kohm for about 1.5 ns from a floating start. At ss_125C_1v60 extracted, slew 16.53 ps, load 8.292 fF: vacap 125.7 ps, signoff 117.7 ps; vacap's deck with signoff's pull in place of its hold gives 117.2 ps (run T3 of reports/run-three-state.md). | none: vacap keeps the slowest start, as its tables keep the slowest side state; where signoff's arcs check misses, ebufn_8 is left out of that library and listed with the measured error | signoff `arcs` on sample_extracted and hd_extracted; signoff/pending |
 
+## Found while mapping
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F8 | Under `env -i`, as CI runs, Yosys 0.69's ABC hung when TMPDIR was a long path (56 characters hung, 31 ran; run M1 of reports/run-mapping.md); with TERM=xterm it ran. | `vacap map` gives Yosys a short TMPDIR of its own under /tmp, removed after the map | `.ci/run` on a clean clone (its map step and tests `map-*`) |
+

@@ -49,6 +49,15 @@ Times are wall seconds of one run each on a machine that was running other
 jobs. The proof can fail: proved against a copy of a library whose nand2_1
 reads `!(A|B)`, the same netlist fails (test `map-proof-fails`).
 
+A hang, found when `.ci/run` first ran the map: under `env -i` (TERM
+unset, as in CI), Yosys 0.69's ABC waited for ever when TMPDIR was a
+long path. With the same script and TERM unset, TMPDIR of 7 and 31
+characters ran, one of 56 hung (20 s time-outs of this run); with
+TERM=xterm all ran. `vacap map` gives each map its own TMPDIR made by
+`mktemp -d /tmp/vacap-map.XXXXXX` (25 characters) and removes it after;
+test `map-base-passes` under `env -i` passes. Why the length matters was
+not found.
+
 Not established:
 - ABC picks inv_1, nand2_1 and xnor3_1 only, so the `function` of buf_1,
   nand4b_2 and ebufn_8 is not proved by this map.
