@@ -29,8 +29,8 @@ cell = $(word 3,$(subst /, ,$1))
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings reports signoff test unit maxcap-check map sample-map clean
-all: libraries map findings signoff
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check map sample-map clean
+all: libraries map findings miller signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
 # subcircuit, and Magic's R and C extraction of the kit's layout, one Magic
@@ -143,8 +143,20 @@ sample-findings: $(SAMPLE_LIBRARIES)
 	$(VACAP) histogram build/reports/sample/findings.csv -md build/reports/sample/histograms.md \
 	  -png build/reports/sample/histograms
 
-reports: findings
-	cp build/reports/findings.csv build/reports/histograms.md reports/
+# The Miller report and its proof (architecture, section 6, Miller part),
+# from every run of every built cell; MILLER_RUN names the run in the
+# report's text.
+MILLER_RUN ?= make miller on this machine
+miller: build/reports/miller.csv
+build/reports/miller.csv: $(LIBRARIES)
+	$(VACAP) miller -out $@ -md build/reports/miller.md -run "$(MILLER_RUN)" $(RUNS)
+
+sample-miller: $(SAMPLE_LIBRARIES)
+	$(VACAP) miller -out build/reports/sample/miller.csv -md build/reports/sample/miller.md \
+	  -run "make sample-miller" $(SAMPLE_RUNS)
+
+reports: findings miller
+	cp build/reports/findings.csv build/reports/histograms.md build/reports/miller.md reports/
 
 signoff: libraries
 	signoff run signoff/sample_plain.toml

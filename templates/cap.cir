@@ -1,12 +1,34 @@
 * Capacitance of PIN, side state STATE, EDGE edge (method 1): the charge
 * from the ideal ramp between its FIRST and SECOND crossings, over the
-* swing between them.
+* swing between them. A run that switches an output goes on until that
+* output lies within 10 % of the supply of its final rail: tstop doubles,
+* at most RETRIES runs, by count. A run that switches none lasts at least
+* as long as the slowest run of the pin that does (FOLLOW is 1). The charge
+* window is the same in every run.
 SIDES
 HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
 alter CLOAD = LOAD
-tran TSTEP TSTOP
-let const.vc_ntran = const.vc_ntran + 1
+let const.vc_tstop = TSTOP
+if FOLLOW * vc_pin_tstop > vc_tstop
+  let const.vc_tstop = vc_pin_tstop
+end
+let const.vc_try = 0
+let const.vc_done = 0
+while vc_done < 0.5
+  let vc_ts = vc_tstop
+  tran TSTEP $&vc_ts
+  let const.vc_ntran = vc_ntran + 1
+  let const.vc_try = vc_try + 1
+  let const.vc_settled = 1
+SETTLE
+  if (vc_settled > 0.5) | (vc_try >= RETRIES)
+    let const.vc_done = 1
+  else
+    destroy all
+    let const.vc_tstop = 2 * vc_tstop
+  end
+end
 let vc_t_first = -1e30
 let vc_t_second = -1e30
 let vc_q = 1e30
@@ -21,5 +43,13 @@ if abs(vc_q) < 1e29
 else
   echo "vacap: KEY = NOT_MEASURED" >> vacap.log
 end
+OUTPUTS
 PROOF
+let vc_tsf = vc_tstop
+echo "vacap: tstop/TAIL = $&vc_tsf" >> vacap.log
+if FOLLOW < 0.5
+  if vc_tstop > vc_pin_tstop
+    let const.vc_pin_tstop = vc_tstop
+  end
+end
 destroy all

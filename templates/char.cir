@@ -28,6 +28,13 @@ set num_threads=1
 PROOF_FIGURES
 SAVES
 let vc_ntran = 0
+* Vectors that live through `destroy all` (the const plot): the runs'
+* tstop and their retries.
+let vc_tstop = 0
+let vc_pin_tstop = 0
+let vc_try = 0
+let vc_done = 0
+let vc_settled = 0
 CAPACITANCE
 MAXCAP
 STAGES

@@ -2,7 +2,8 @@
 # built afresh (plain at tt_025C_1v80; Magic's extraction, and extracted at
 # ss_100C_1v60 and ss_125C_1v60), each run's corner proof, max_capacitance
 # against direct runs, Yosys's map of a small design with each of the
-# sample's libraries, the sample's findings table and histograms, and
+# sample's libraries, the sample's findings table and histograms, its
+# Miller report and proof, and
 # signoff run on signoff/sample_plain.toml and sample_extracted.toml, whole.
 # Every step runs even
 # after a failure; the list of unmet figures is printed; the last line
@@ -57,11 +58,13 @@ if { [step "CI sample, built afresh, each run's corner proof" make -j$jobs sampl
   step "max_capacitance against direct runs" make -j$jobs maxcap-check
   step "Yosys maps, proves and OpenSTA links sta/map_small.v on each library of the CI sample" make sample-map
   step "findings and histograms of the CI sample" make sample-findings
+  step "Miller report of the CI sample and its proof" make sample-miller
 } else {
-  incr failed 3
+  incr failed 4
   lappend failures "max_capacitance against direct runs (no library)" \
     "map of the CI sample (no library)" \
-    "findings and histograms of the CI sample (no library)"
+    "findings and histograms of the CI sample (no library)" \
+    "Miller report of the CI sample (no library)"
 }
 step "signoff run signoff/sample_plain.toml" signoff run signoff/sample_plain.toml
 step "signoff run signoff/sample_extracted.toml" signoff run signoff/sample_extracted.toml

@@ -84,7 +84,7 @@ test driver-off-missing-current {a missing current line fails, never passes} -bo
 
 test driver-off-no-run {a pin with no capacitance run on an edge fails} -body {
   prove [proof_log {cap/A/fall/TE_B:1/held:Z:0 ""}]
-} -result {{pin A, fall edge: no capacitance run}}
+} -result {{pin A, fall edge: no driver-off capacitance run}}
 
 test driver-off-garbled-log {a garbled proof line fails the read} -body {
   vacap::ngspice_log::parse "vacap: off/A/rise/TE_B:1/held:Z:0/level/TE_B/min = high\n"
@@ -112,5 +112,12 @@ test driver-off-command-nothing {a cell with no three-state output passes with n
   vacap::cmd_driver_off $dir
   string trim [vacap::read_text [file join $dir driver_off.tcl]]
 } -match glob -output {*no three-state output*} -result {*verdict PASS runs 0*}
+
+test driver-off-free-runs-not-counted {A's runs with the driver on and Z free (the Miller report's) are not judged; with no held run left, A fails} -body {
+  set log [proof_log {cap/A/rise/TE_B:0 4e-15 cap/A/fall/TE_B:0 4e-15}]
+  set with [prove $log]
+  dict unset log cap/A/rise/TE_B:1/held:Z:0
+  list $with [prove $log]
+} -result {{} {{pin A, rise edge: no driver-off capacitance run}}}
 
 cleanupTests

@@ -79,4 +79,29 @@ test hand-maxcap-direct {inv_1's max_capacitance: a direct run at that load give
   list $failures [expr {$cmax > 0.05 && $cmax < 0.5}]
 } -result {0 1}
 
+# The Miller part by hand (vacap: architecture, section 6, Miller part):
+# tests/cases/miller_hand.spice, 2 fF to ground and 1 fF to an output that
+# an ideal source of gain -1 drives. Y = !A has no holding side state, so
+# the deck runs A with Y free (Miller on, 4 fF) and with Y clamped at the
+# rail it starts from (3 fF): the Miller part is 1 fF, 25 % of 4 fF.
+test hand-miller-part {Miller on 4 fF, output clamped 3 fF, the part 1 fF and 25 %, within 1 %, both edges} -body {
+  set dir [test_dir hand-miller-part]
+  set netlist [case_file miller_hand.spice]
+  set arcs [vacap::arcs::derive_from A {Y !A}]
+  set run [dict create cell millerhand corner [vacap::config::corner tt_025C_1v80] kind plain \
+             netlist $netlist ports [vacap::netlist::ports $netlist millerhand] \
+             header sky130_fd_sc_hd__tt_025C_1v80.lib facts $::tt_facts arcs $arcs \
+             vdd 1.80 cap_slew [vacap::config::cap_slew] models [vacap::config::kit_file models]]
+  vacap::deck::write $dir $run capacitance
+  set log [run_ngspice $dir char.cir]
+  set result {}
+  foreach {edge clamp} {rise clamp:Y:1 fall clamp:Y:0} {
+    set on [expr {[vacap::ngspice_log::value $log cap/A/$edge/-] * 1e15}]
+    set held [expr {[vacap::ngspice_log::value $log cap/A/$edge/-/$clamp] * 1e15}]
+    lappend result $edge [within_pct $on 4.0 1.0] [within_pct $held 3.0 1.0] \
+      [within_pct [expr {$on - $held}] 1.0 1.0] [within_pct [expr {100.0 * ($on - $held) / $on}] 25.0 1.0]
+  }
+  set result
+} -result {rise 1 1 1 1 fall 1 1 1 1}
+
 cleanupTests

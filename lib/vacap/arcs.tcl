@@ -179,6 +179,7 @@ proc vacap::arcs::derive_from { inputs functions {three_states {}} } {
     dict set arcs three_state_groups [three_state_groups $inputs $asts $off_asts]
   }
   dict set arcs cap_runs [cap_runs_from $arcs $asts $off_asts]
+  dict set arcs miller_runs [miller_runs_from $arcs $asts $off_asts]
   return $arcs
 }
 
@@ -263,10 +264,11 @@ proc vacap::arcs::enable_start { out_edge } {
 
 ################################################################
 # Capacitance runs (method 1). Each is {edge state hold}: the pin's edge,
-# the side state, and what holds the three-state outputs: "" (nothing;
-# outputs carry the smallest load), held:OUT:LEVEL (an ideal source at that
-# rail for the whole run) or start:OUT:LEVEL (that source lets go before
-# the pin's edge: an enabled output starts at the other rail).
+# the side state, and what holds the outputs: "" (nothing; outputs carry
+# the smallest load), held:OUT:LEVEL (a three-state output held by an ideal
+# source at that rail for the whole run), start:OUT:LEVEL (that source lets
+# go before the pin's edge: an enabled output starts at the other rail) or
+# clamp:OUT:LEVEL (any output held so, for the Miller report).
 
 # The runs of every pin: input pins in Liberty order, then each three-state
 # output, as a dict pin -> runs.
@@ -298,6 +300,97 @@ proc vacap::arcs::cap_runs_from { arcs asts off_asts } {
     dict set runs $out $list
   }
   return $runs
+}
+
+# The runs of the Miller report that are never written (vacap:
+# architecture, section 6, Miller part), a dict pin -> runs:
+# - a pin of a three-state output's function, measured with the driver off
+#   for its capacitance, runs again with the driver on in each state that
+#   switches the output, the output free (design review M2);
+# - a pin that no side state holds (a parity function) runs in each state
+#   that switches it with every output clamped at the rail it starts from
+#   (clamp:OUT:LEVEL), for its held value (design review O2).
+proc vacap::arcs::miller_runs_from { arcs asts off_asts } {
+  set runs [dict create]
+  foreach pin [dict get $arcs inputs] {
+    set entry [dict get $arcs pins $pin]
+    set list {}
+    set switching [lsort -unique [lmap item [dict get $entry switch] {lindex $item 0}]]
+    if { [dict size $off_asts] > 0 } {
+      set written [lmap run [dict get [cap_runs $arcs] $pin] {lindex $run 1}]
+      foreach state $switching {
+        if { $state ni $written } {
+          foreach edge {rise fall} {
+            lappend list [list $edge $state ""]
+          }
+        }
+      }
+    }
+    set unheld [expr {[llength [dict get $entry hold]] == 0 \
+                        && (![dict exists $entry off] || [llength [dict get $entry off]] == 0)}]
+    if { $unheld && [dict size $off_asts] == 0 } {
+      foreach state $switching {
+        set env [state_from_label $state]
+        foreach edge {rise fall} {
+          set start [expr {$edge eq "rise" ? 0 : 1}]
+          set clamps {}
+          dict for {out ast} $asts {
+            lappend clamps clamp:$out:[vacap::func::evaluate $ast [dict replace $env $pin $start]]
+          }
+          lappend list [list $edge $state [join $clamps ,]]
+        }
+      }
+    }
+    if { [llength $list] > 0 } {
+      dict set runs $pin $list
+    }
+  }
+  return $runs
+}
+
+# The outputs that a deck must be able to hold: every three-state output,
+# and every output that a run clamps.
+proc vacap::arcs::hold_outputs { arcs } {
+  set outs {}
+  if { [dict exists $arcs three_state] } {
+    lappend outs {*}[dict keys [dict get $arcs three_state]]
+  }
+  if { [dict exists $arcs miller_runs] } {
+    dict for {pin runs} [dict get $arcs miller_runs] {
+      foreach run $runs {
+        foreach h [holds [lindex $run 2]] {
+          if { [lindex $h 0] eq "clamp" && [lindex $h 1] ni $outs } {
+            lappend outs [lindex $h 1]
+          }
+        }
+      }
+    }
+  }
+  return $outs
+}
+
+# The outputs that switch in a run of pin, and the level each ends at:
+# a dict out -> 0|1, empty for a run that switches nothing or holds the
+# outputs (held: or clamp:).
+proc vacap::arcs::switching_outputs { arcs pin run } {
+  lassign $run edge state hold
+  set result [dict create]
+  if { ![dict exists $arcs pins $pin] } {
+    return $result
+  }
+  set held {}
+  foreach h [holds $hold] {
+    if { [lindex $h 0] in {held clamp} } {
+      lappend held [lindex $h 1]
+    }
+  }
+  foreach item [dict get $arcs pins $pin switch] {
+    lassign $item label out sense
+    if { $label eq $state && $out ni $held } {
+      dict set result $out [expr {[output_edge $sense $edge] eq "rise" ? 1 : 0}]
+    }
+  }
+  return $result
 }
 
 # The runs of one input pin, side state and edge.
@@ -426,7 +519,7 @@ proc vacap::arcs::holds { hold } {
     return $result
   }
   foreach part [split $hold ,] {
-    if { ![regexp {^(held|start):([A-Za-z_][A-Za-z0-9_]*):([01])$} $part -> kind out level] } {
+    if { ![regexp {^(held|start|clamp):([A-Za-z_][A-Za-z0-9_]*):([01])$} $part -> kind out level] } {
       error "arcs: bad hold '$hold'"
     }
     lappend result [list $kind $out $level]

@@ -125,14 +125,16 @@ proc vacap::deck::hold_control { out } {
   return vhctl_[string tolower $out]
 }
 
-# The elements that can hold each three-state output: a source behind a
-# switch whose control source opens and closes it.
+# The elements that can hold an output (arcs.tcl, hold_outputs: every
+# three-state output, and every output that a run clamps): a source behind
+# a switch whose control source opens and closes it.
 proc vacap::deck::hold_elements { arcs } {
-  if { ![dict exists $arcs three_state] } {
-    return "* no three-state output"
+  set outs [vacap::arcs::hold_outputs $arcs]
+  if { [llength $outs] == 0 } {
+    return "* no output is held"
   }
   set lines [list ".model vacap_hold sw vt=0.5 vh=0 ron=1 roff=1e12"]
-  foreach out [dict keys [dict get $arcs three_state]] {
+  foreach out $outs {
     set n [string tolower $out]
     lappend lines "[hold_source $out] hold_$n 0 pulse(0 0 0 1p 1p 1 2)" \
       "shold_$n $n hold_$n hctl_$n 0 vacap_hold" \
@@ -141,27 +143,28 @@ proc vacap::deck::hold_elements { arcs } {
   return [join $lines \n]
 }
 
-# alter lines that set every hold of a three-state cell for one run: the
-# named holds at their rail, held for the whole run or let go at
-# `release`; every other output let go from the start.
+# alter lines that set every hold of a cell for one run: the named holds
+# at their rail, held for the whole run (held, clamp) or let go at
+# `release` (start); every other holdable output let go from the start.
 proc vacap::deck::hold_alters { arcs hold vdd } {
   variable release
-  if { ![dict exists $arcs three_state] } {
+  set outs [vacap::arcs::hold_outputs $arcs]
+  if { [llength $outs] == 0 } {
     if { $hold ne "" } {
-      error "deck: hold $hold on a cell with no three-state output"
+      error "deck: hold $hold on a cell whose outputs are never held"
     }
-    return "* no three-state output"
+    return "* no output is held"
   }
   set set [dict create]
   foreach h [vacap::arcs::holds $hold] {
     lassign $h kind out level
-    if { ![dict exists $arcs three_state $out] } {
-      error "deck: hold $hold names $out, which is no three-state output"
+    if { $out ni $outs } {
+      error "deck: hold $hold names $out, which no run holds"
     }
     dict set set $out [list $kind $level]
   }
   set lines {}
-  foreach out [dict keys [dict get $arcs three_state]] {
+  foreach out $outs {
     if { ![dict exists $set $out] } {
       lappend lines "alter @[hold_control $out]\[pulse\] = \[ 0 0 0 1p 1p 1 2 \]"
       continue
@@ -169,7 +172,7 @@ proc vacap::deck::hold_alters { arcs hold vdd } {
     lassign [dict get $set $out] kind level
     set v [expr {$level ? $vdd : 0}]
     lappend lines "alter @[hold_source $out]\[pulse\] = \[ $v $v 0 1p 1p 1 2 \]"
-    if { $kind eq "held" } {
+    if { $kind in {held clamp} } {
       lappend lines "alter @[hold_control $out]\[pulse\] = \[ 1 1 0 1p 1p 1 2 \]"
     } else {
       lappend lines "alter @[hold_control $out]\[pulse\] = \[ 1 0 [num $release] 1p 1p 1 2 \]"
@@ -212,7 +215,7 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages}} } {
   foreach pin [dict get $arcs outputs] {
     lappend loads "[load_name $pin] [node $pin] 0 [num [expr {$vacap::grid::load_min * 1e-12}]]"
     lappend saves "v([node $pin])"
-    if { [dict exists $arcs three_state $pin] } {
+    if { $pin in [vacap::arcs::hold_outputs $arcs] } {
       lappend saves "i([hold_source $pin])"
     }
   }
@@ -237,61 +240,158 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages}} } {
 
 # Method 1 on every capacitance run of every pin (arcs.tcl: each side
 # state on both edges; on a three-state cell, driver off with the output
-# held, and the output itself driver off). The outputs carry the smallest
-# load index; an output driven by the ramp carries none. Every driver-off
-# run prints the figures of the driver-off proof, and a twin run with the
-# driver on prints the current that the proof's bound must lie below.
+# held, and the output itself driver off), and on the runs of the Miller
+# report that are never written (arcs.tcl, miller_runs). The outputs carry
+# the smallest load index; an output driven by the ramp carries none. A
+# run that switches an output goes on until that output settles; each run
+# prints its outputs' levels (the Miller proof's figures), and every
+# driver-off run the figures of the driver-off proof, with a twin run with
+# the driver on.
 proc vacap::deck::capacitance_blocks { run } {
-  variable td
-  variable settle
-  set facts [dict get $run facts]
-  set vdd [dict get $run vdd]
   set arcs [dict get $run arcs]
+  set miller [expr {[dict exists $arcs miller_runs] ? [dict get $arcs miller_runs] : {}}]
   set blocks {}
   dict for {pin runs} [vacap::arcs::cap_runs $arcs] {
-    set is_output [expr {$pin in [dict get $arcs outputs]}]
+    if { [dict exists $miller $pin] } {
+      lappend runs {*}[dict get $miller $pin]
+    }
+    # The runs that switch an output first: the others last at least as
+    # long as the slowest of them.
+    set switching {}
+    set others {}
     foreach cap_run $runs {
-      lassign $cap_run edge state hold
-      set lower [fraction $facts slew_lower $edge]
-      set upper [fraction $facts slew_upper $edge]
-      set ramp [expr {[dict get $run cap_slew] * 1e-9 / ($upper - $lower)}]
-      lassign [levels $vdd $edge] v1 v2
-      if { $edge eq "rise" } {
-        set first $lower
-        set second $upper
+      if { [dict size [vacap::arcs::switching_outputs $arcs $pin $cap_run]] > 0 } {
+        lappend switching $cap_run
       } else {
-        set first $upper
-        set second $lower
+        lappend others $cap_run
       }
-      set driver_off [vacap::arcs::driver_off_output $arcs $pin $cap_run]
-      set tstop [expr {$td + 1.05 * $ramp + ($driver_off ne "" ? $settle : 0)}]
-      set key [vacap::arcs::cap_key $pin $cap_run]
-      if { $is_output } {
-        set src [hold_source $pin]
-        set holds [hold_alters $arcs held:$pin:[expr {$edge eq "rise" ? 0 : 1}] $vdd]
-        set load 0
-      } else {
-        set src [source_name $pin]
-        set holds [hold_alters $arcs $hold $vdd]
-        set load [num [expr {$vacap::grid::load_min * 1e-12}]]
-      }
-      set mapping [dict create \
-        PIN $pin STATE $state EDGE $edge SIDES [side_alters $state $vdd] HOLDS $holds \
-        SRC $src NODE [node $pin] V1 $v1 V2 $v2 \
-        TD [num $td] RAMP [num $ramp] CLOAD [first_load $arcs] LOAD $load \
-        TSTEP [num [expr {$ramp / 400}]] TSTOP [num $tstop] \
-        FIRST [expr {$first == $lower ? "lower" : "upper"}] \
-        SECOND [expr {$second == $upper ? "upper" : "lower"}] \
-        VFIRST [num [expr {$first * $vdd}]] VSECOND [num [expr {$second * $vdd}]] \
-        SWING [num [expr {($upper - $lower) * $vdd}]] \
-        KEY $key PROOF [off_proof_lines $arcs $driver_off [string range $key 4 end]]]
-      lappend blocks [fill [template cap.cir] $mapping]
-      if { $driver_off ne "" } {
-        lappend blocks [driver_on_block $run $mapping $pin $cap_run $driver_off]
-      }
+    }
+    lappend blocks "* Pin $pin" "let const.vc_pin_tstop = 0"
+    foreach cap_run [concat $switching $others] {
+      lappend blocks {*}[cap_run_blocks $run $pin $cap_run]
     }
   }
   return [join $blocks \n]
+}
+
+# The blocks of one capacitance run: templates/cap.cir, and the driver-on
+# twin of a driver-off run.
+proc vacap::deck::cap_run_blocks { run pin cap_run } {
+  variable td
+  variable settle
+  variable retries
+  set facts [dict get $run facts]
+  set vdd [dict get $run vdd]
+  set arcs [dict get $run arcs]
+  lassign $cap_run edge state hold
+  set lower [fraction $facts slew_lower $edge]
+  set upper [fraction $facts slew_upper $edge]
+  set ramp [expr {[dict get $run cap_slew] * 1e-9 / ($upper - $lower)}]
+  lassign [levels $vdd $edge] v1 v2
+  if { $edge eq "rise" } {
+    set first $lower
+    set second $upper
+  } else {
+    set first $upper
+    set second $lower
+  }
+  set driver_off [vacap::arcs::driver_off_output $arcs $pin $cap_run]
+  set tstop [expr {$td + 1.05 * $ramp + ($driver_off ne "" ? $settle : 0)}]
+  set key [vacap::arcs::cap_key $pin $cap_run]
+  set tail [string range $key 4 end]
+  if { $pin in [dict get $arcs outputs] } {
+    set src [hold_source $pin]
+    set hold held:$pin:[expr {$edge eq "rise" ? 0 : 1}]
+    set load 0
+  } else {
+    set src [source_name $pin]
+    set load [num [expr {$vacap::grid::load_min * 1e-12}]]
+  }
+  set switching [vacap::arcs::switching_outputs $arcs $pin $cap_run]
+  set mapping [dict create \
+    PIN $pin STATE $state EDGE $edge SIDES [side_alters $state $vdd] \
+    HOLDS [hold_alters $arcs $hold $vdd] \
+    SRC $src NODE [node $pin] V1 $v1 V2 $v2 \
+    TD [num $td] RAMP [num $ramp] CLOAD [first_load $arcs] LOAD $load \
+    TSTEP [num [expr {$ramp / 400}]] TSTOP [num $tstop] RETRIES [expr {$retries + 1}] \
+    FOLLOW [expr {[dict size $switching] > 0 ? 0 : 1}] \
+    SETTLE [settle_lines $switching $vdd] \
+    FIRST [expr {$first == $lower ? "lower" : "upper"}] \
+    SECOND [expr {$second == $upper ? "upper" : "lower"}] \
+    VFIRST [num [expr {$first * $vdd}]] VSECOND [num [expr {$second * $vdd}]] \
+    SWING [num [expr {($upper - $lower) * $vdd}]] \
+    KEY $key TAIL $tail OUTPUTS [output_lines $arcs $pin $hold $tail] \
+    PROOF [off_proof_lines $arcs $driver_off $tail]]
+  set blocks [list [fill [template cap.cir] $mapping]]
+  if { $driver_off ne "" } {
+    lappend blocks [driver_on_block $run $mapping $pin $cap_run $driver_off]
+  }
+  return $blocks
+}
+
+# The test that each switching output has settled: within 10 % of the
+# supply of the rail it ends at, at the last time point.
+proc vacap::deck::settle_lines { switching vdd } {
+  set lines {}
+  dict for {out level} $switching {
+    set n [node $out]
+    lappend lines "  let vc_vend = v($n)\[length(time) - 1\]" \
+      "  if abs(vc_vend - [num [expr {$level * $vdd}]]) > [num [expr {0.1 * $vdd}]]" \
+      "    let const.vc_settled = 0" "  end"
+  }
+  if { [llength $lines] == 0 } {
+    return "  * no output switches"
+  }
+  return [join $lines \n]
+}
+
+# The Miller proof's figures of one run: each free output's level at the
+# start, at the close of the charge window, its least and greatest, and
+# at the end; each clamped output's holding current at the start and the
+# end.
+proc vacap::deck::output_lines { arcs pin hold tail } {
+  set held [dict create]
+  foreach h [vacap::arcs::holds $hold] {
+    lassign $h kind out
+    dict set held $out $kind
+  }
+  set lines {}
+  foreach out [dict get $arcs outputs] {
+    if { $out eq $pin } {
+      continue
+    }
+    set n [node $out]
+    set kind [expr {[dict exists $held $out] ? [dict get $held $out] : "free"}]
+    switch -- $kind {
+      held {
+        continue
+      }
+      clamp {
+        set i "i([hold_source $out])"
+        lappend lines "let vc_ci1 = abs(${i}\[0\])" \
+          "let vc_ci2 = abs(${i}\[length(time) - 1\])" \
+          "echo \"vacap: clamp/$tail/$out/current/start = \$&vc_ci1\" >> vacap.log" \
+          "echo \"vacap: clamp/$tail/$out/current/end = \$&vc_ci2\" >> vacap.log"
+      }
+      default {
+        lappend lines "let vc_o1 = v($n)\[0\]" "let vc_o2 = v($n)\[length(time) - 1\]" \
+          "let vc_o3 = -1e30" "let vc_o4 = -1e30" "let vc_o5 = -1e30" \
+          "meas tran vc_o3 min v($n)" "meas tran vc_o4 max v($n)" \
+          "if vc_t_second > -1e29" "  meas tran vc_o5 find v($n) at=\$&vc_t_second" "end" \
+          "echo \"vacap: out/$tail/$out/start = \$&vc_o1\" >> vacap.log"
+        foreach {var name} {vc_o5 window vc_o3 min vc_o4 max} {
+          lappend lines "if $var > -1e29" \
+            "  echo \"vacap: out/$tail/$out/$name = \$&$var\" >> vacap.log" "else" \
+            "  echo \"vacap: out/$tail/$out/$name = NOT_MEASURED\" >> vacap.log" "end"
+        }
+        lappend lines "echo \"vacap: out/$tail/$out/end = \$&vc_o2\" >> vacap.log"
+      }
+    }
+  }
+  if { [llength $lines] == 0 } {
+    return "* no free or clamped output"
+  }
+  return [join $lines \n]
 }
 
 # The driver-off proof's figures of one run (vacap: architecture, section

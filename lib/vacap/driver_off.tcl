@@ -14,7 +14,10 @@
 #     the bound lies between the two in this very run.
 # The pins that must be driver off are derived from the shipped Liberty's
 # function and three_state, not from the run's own arcs; a pin that has
-# no driver-off run on an edge fails. A miss is FAIL, never NOT_MEASURED.
+# no driver-off run on an edge fails. A run of a pin of the function counts
+# as driver off when it holds the output (held:OUT:LEVEL); its runs with
+# the output free are the Miller report's. A miss is FAIL, never
+# NOT_MEASURED.
 
 namespace eval vacap::driver_off {
   # Between the currents that bound it, measured in run T1 of
@@ -138,8 +141,14 @@ proc vacap::driver_off::prove { log outs vdd } {
     set three_state [lindex [dict get $outs $out] 1]
     foreach edge {rise fall} {
       set keys [lsort [dict keys $log cap/$pin/$edge/*]]
+      if { $pin ne $out } {
+        # A pin of the function: its runs with the output held. Its runs
+        # with the driver on and the output free are the Miller report's
+        # (miller.tcl), never written.
+        set keys [lsearch -all -inline -glob $keys "*/held:$out:*"]
+      }
       if { [llength $keys] == 0 } {
-        lappend failures "pin $pin, $edge edge: no capacitance run"
+        lappend failures "pin $pin, $edge edge: no driver-off capacitance run"
         continue
       }
       foreach key $keys {

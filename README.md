@@ -12,7 +12,8 @@ table of that review).
 
     make            # the main job: every built cell at every corner in both
                     # netlist kinds, the map of a small design with each
-                    # library, the findings table, and signoff
+                    # library, the findings table, the Miller report, and
+                    # signoff
     make test       # the tests: tcltest suite, the CI sample afresh, its
                     # checks and findings, signoff on it
 
@@ -54,7 +55,8 @@ HOME.
 | `build/maxcap_check/` | the direct runs at each written max_capacitance |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
-| `build/reports/sample/` | the same for the CI sample (`make sample-findings`) |
+| `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
+| `build/reports/sample/` | the same for the CI sample (`make sample-findings`, `make sample-miller`) |
 | `build/signoff/NAME/` | signoff's report and the decks it ran |
 | `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
 | `reports/` | short reports, each naming the run that made it |
@@ -104,6 +106,16 @@ measured error, and stands on signoff/pending.
   shifts of nfet_01v8 and pfet_01v8, matched against that section of the
   model file), and the operating_conditions of the kit's Liberty and of
   vacap's, against the corner claimed.
+- Miller part: every capacitance run also prints its outputs' levels, and
+  one that switches an output goes on until that output settles (tstop
+  doubles, by count; the charge window is unchanged). `vacap miller`
+  classifies each run from the shipped function (Miller on: an output
+  switches; off: none does; output clamped: a parity pin's sensitising
+  state run again with the outputs held at the rail they start from;
+  ebufn_8 A: driver-on runs for the report, its driver-off value held),
+  proves each (crossed 50 %, stayed within 10 % of its rail, clamp
+  current), and reports C_switch - C_held; it fails on a failed proof or a
+  pin with no passed Miller-on run on an edge.
 - Each table names the `lu_table_template` of its shape (`vacap_delay_9x12`),
   whose index is as long as the table's, so that Yosys's ABC reads it;
   `vacap map` maps sta/map_small.v with each library alone, proves the

@@ -14,14 +14,14 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | R1 | Every table named one template whose index had 2 points; `abc -liberty` aborted on vacap's libraries, so no design mapped onto them. | one `lu_table_template` a table shape, named by it (`vacap_delay_9x12`, `vacap_delay_8` on the slew axis alone), its index of the tables' length; tests `write-template-per-shape`, `write-template-unknown`; `vacap map` on every library (`make map`) and on the CI sample's (`make test`), with its tests `map-*` (run M1 of reports/run-mapping.md) | built |
 | R2 | OpenSTA times and loads a cell with the last library read that defines it, whatever `report_instance` names. | the rule stands in the pending row `vacap:build:sta_study` | open: the STA study is not built |
 | O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method` | open: method 2 not built |
-| O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | test `arcs-xnor3-no-hold` (every side state of xnor3_1 switches X); pending `vacap:build:miller` | open: the Miller report is not built; the enumerator already reports no holding state |
+| O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | the deck runs each sensitising state of such a pin again with every output clamped at the rail it starts from (arcs.tcl, miller_runs), and `vacap miller` takes C_held from those runs, labelled "output clamped", its proof the clamp current above a bound; tests `arcs-xnor3-no-hold`, `hand-miller-part` (ngspice: 4 fF Miller on, 3 fF clamped, 25 %, both edges), `miller-*`; run N1 of reports/run-miller.md | built |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
 | O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so; the findings table compares the mean with the shipped `capacitance` and refuses a meas.tcl whose capacitance is not the mean (tests `findings-mean-both-orders`, `findings-not-the-mean`) | built |
 | O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | pending `vacap:build:timed_paths` | open |
 | L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | A and Z are measured driver off with Z held by an ideal source at each rail in turn (tests `arcs-ebufn8-cap-runs`, `write-three-state-held`); `vacap driver-off` in every run before the cell is written: TE_B's echoed level against the shipped `three_state`, the holding source's current below 30 uA, its driver-on twin above (tests `driver-off-*`); fault `ebufn_driver_on` in signoff/sample_plain.toml, caught on A (run T2 of reports/run-three-state.md) | built |
 | L2 | A readback of the written Liberty against method 2. | pending `vacap:build:readback` | open |
 | L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
-| L4 | A Miller-proof miss only made a value NOT_MEASURED; the proof must re-derive the Boolean difference. | pending `vacap:build:miller`, `vacap:fault:side_inputs_non_sensitising` | open |
+| L4 | A Miller-proof miss only made a value NOT_MEASURED; the proof must re-derive the Boolean difference. | `vacap miller` classifies every capacitance run from the shipped Liberty function (func.tcl, never build/arcs), proves each run from its output figures (crossed 50 % in the intended direction; held within 10 % of its rail; clamp current; driver-off record) and exits non-zero on a failed proof or a pin with no passed Miller-on run on an edge, in `make` and `make test`; fault `side_inputs_non_sensitising` in signoff/sample_plain.toml, caught on B (run N2 of reports/run-miller.md) | built |
 | L5 | The corner proof: BSIM4 has no `temp`, `process` is 1.0 at tt and ss, a miss only set a verdict. | `vacap corner-proof` in every run (temperature from ngspice's TEMP line of each transient, supplies and sw_tox_lv_corner with the nfet and pfet vth0 shifts echoed by ngspice and matched against the section of the model file, deck text, the kit's and vacap's operating_conditions); tests `corner-proof-hot-deck-at-100C`, `corner-proof-tt-at-ss`, `corner-proof-no-temp-line`, `corner-proof-match`, `corner-proof-liberty-fail`; runs X2 (30 of 30 PASS) and X3 of reports/run-extracted.md | built; a miss stops the build and the cell is not written |
 | B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain and sample_extracted (reports/run-first-cells.md, reports/run-extracted.md) | built: plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60 in CI |
 | B2 | mux4_2's deck as planned: 6,704 transients. | transients and CPU seconds of every run in reports/run-first-cells.md; pending `vacap:cell:mux4_2` | open: mux4_2 not built |

@@ -76,7 +76,7 @@ Greatest: 48.88 % (nand4b_2 A_N).
 
 Rows binned: 13; 1 not measured.
 Median: 16.74 %.
-Least: 3.96 % (inv_1 A).
+Least: 3.94 % (inv_1 A).
 Greatest: 45.23 % (nand4b_2 A_N).
 
 ## fall_capacitance, plain, tt_025C_1v80
@@ -268,7 +268,7 @@ Greatest: 56.76 % (nand4b_2 A_N).
 
 Rows binned: 13; 1 not measured.
 Median: 25.63 %.
-Least: 6.38 % (inv_1 A).
+Least: 6.37 % (inv_1 A).
 Greatest: 55.40 % (nand4b_2 A_N).
 
 ## fall_capacitance, plain, ss_100C_1v60

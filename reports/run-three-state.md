@@ -16,8 +16,10 @@ the three corners; o2bb2ai_4, fa_1 and mux4_2 are not built yet
 | T5 | `tclsh tests/three_state_hand.test`: Z's driver-off capacitance against the output stage alone and against the whole cell driven straight; the disable delay against a second deck (tt_025C_1v80, plain) | 2026-12-20, this machine | 27 to 32 s |
 
 Figures below are T1's unless named otherwise. The findings table
-(reports/findings.csv) and its histograms (reports/histograms.md) are
-T1's, copied by `make reports`.
+(reports/findings.csv) and its histograms (reports/histograms.md) were
+T1's when this record was written; they now hold run N1 of
+reports/run-miller.md, whose capacitances differ from T1's by a few in ten
+thousand.
 
 ## Build the three-state states from the shipped function
 
