@@ -212,7 +212,7 @@ test map-netlist-against-stat {a netlist whose counts differ from stat's fails} 
 
 test map-log-lines {the benign ABC line passes; any other warning, error or abort fails} -body {
   vacap::map::failure_lines [join {
-    {Executing script file `/work/error/warning_abort/map.ys'}
+    {Executing script file `/project/error/warning_abort/map.ys'}
     {ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}
     {Warning: Cell sky130_fd_sc_hd__nokit_1 has no area.}
     {Lexer warning: something}
@@ -220,7 +220,7 @@ test map-log-lines {the benign ABC line passes; any other warning, error or abor
     {ERROR: ABC failed with status 6}
     {ERROR: ABC failed with status 6}
     {Found and reported 0 problems.}
-  } \n] /work/error/warning_abort
+  } \n] /project/error/warning_abort
 } -result {{Warning: Cell sky130_fd_sc_hd__nokit_1 has no area.} {Lexer warning: something} Aborted {ERROR: ABC failed with status 6}}
 
 test map-link-lines {OpenSTA: any other line, no line, or another count fails} -body {

@@ -59,34 +59,7 @@ proc vacap::arcs::all_states { pins } {
 
 # The arcs of one cell group of a shipped Liberty.
 proc vacap::arcs::derive { cell } {
-  set inputs {}
-  set outputs {}
-  set functions [dict create]
-  set three_states [dict create]
-  foreach pin [vacap::liberty::cell_pins $cell] {
-    set name [dict get $pin name]
-    switch -- [dict get $pin direction] {
-      input {
-        lappend inputs $name
-      }
-      output {
-        if { ![dict exists $pin function] } {
-          error "arcs: [vacap::liberty::name $cell] output $name has no function"
-        }
-        lappend outputs $name
-        dict set functions $name [dict get $pin function]
-        if { [dict exists $pin three_state] } {
-          dict set three_states $name [dict get $pin three_state]
-        }
-      }
-      default {
-        error "arcs: [vacap::liberty::name $cell] pin $name: direction [dict get $pin direction] is not built"
-      }
-    }
-  }
-  if { [llength $outputs] == 0 } {
-    error "arcs: [vacap::liberty::name $cell] has no output"
-  }
+  lassign [vacap::liberty::cell_logic $cell arcs] inputs functions three_states
   return [derive_from $inputs $functions $three_states]
 }
 

@@ -675,18 +675,24 @@ proc vacap::deck::table_edges { table } {
   return [list $edge [vacap::arcs::output_edge [dict get $group sense] $edge]]
 }
 
+# What a point of a table needs from its run and table: {facts vdd group
+# edge oedge pin out v1 v2}, the input edge and the output edge it gives,
+# and the input's levels.
+proc vacap::deck::table_context { run table } {
+  set facts [dict get $run facts]
+  set vdd [dict get $run vdd]
+  set group [dict get $table group]
+  lassign [table_edges $table] edge oedge
+  lassign [levels $vdd $edge] v1 v2
+  return [list $facts $vdd $group $edge $oedge [dict get $group pin] [dict get $group output] $v1 $v2]
+}
+
 # The placeholders of templates/disable.cir for one table and side state.
 proc vacap::deck::disable_mapping { run table state } {
   variable td
   variable retries
   variable steps
-  set facts [dict get $run facts]
-  set vdd [dict get $run vdd]
-  set group [dict get $table group]
-  lassign [table_edges $table] edge oedge
-  set pin [dict get $group pin]
-  set out [dict get $group output]
-  lassign [levels $vdd $edge] v1 v2
+  lassign [table_context $run $table] facts vdd group edge oedge pin out v1 v2
   return [dict create \
     ID [dict get $table id] STATE $state EDGE $edge OUTEDGE $oedge \
     OUTLEVEL [expr {$oedge eq "rise" ? 0 : 1}] \
@@ -706,13 +712,7 @@ proc vacap::deck::point_mapping { run table state } {
   variable td
   variable retries
   variable steps
-  set facts [dict get $run facts]
-  set vdd [dict get $run vdd]
-  set group [dict get $table group]
-  lassign [table_edges $table] edge oedge
-  set pin [dict get $group pin]
-  set out [dict get $group output]
-  lassign [levels $vdd $edge] v1 v2
+  lassign [table_context $run $table] facts vdd group edge oedge pin out v1 v2
   lassign [transition_levels $facts $vdd $oedge] vt1 vt2
   # An enabled three-state output starts at the other rail.
   set hold ""

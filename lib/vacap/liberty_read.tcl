@@ -383,3 +383,38 @@ proc vacap::liberty::cell_pins { cell } {
   }
   return $pins
 }
+
+# The logic of a cell group: {inputs functions three_states}, the inputs in
+# Liberty order, each output's function text, and the three_state text of
+# each three-state output. A cell with no output, an output with no
+# function or a pin of another direction fails; who names the caller.
+proc vacap::liberty::cell_logic { cell who } {
+  set inputs {}
+  set functions [dict create]
+  set three_states [dict create]
+  foreach pin [cell_pins $cell] {
+    set name [dict get $pin name]
+    switch -- [dict get $pin direction] {
+      input {
+        lappend inputs $name
+      }
+      output {
+        if { ![dict exists $pin function] } {
+          error "$who: [name $cell] output $name has no function"
+        }
+        dict set functions $name [dict get $pin function]
+        if { [dict exists $pin three_state] } {
+          dict set three_states $name [dict get $pin three_state]
+        }
+      }
+      default {
+        error "$who: [name $cell] pin $name: direction [dict get $pin direction] is not built"
+      }
+    }
+  }
+  if { [dict size $functions] == 0 } {
+    error "$who: [name $cell] has no output"
+  }
+  return [list $inputs $functions $three_states]
+}
+

@@ -66,34 +66,12 @@ namespace eval vacap::miller {
 # outputs, out -> {function AST three_state TEXT off AST}; three_state and
 # off are "" where the output is not three-state.
 proc vacap::miller::shipped_cell { group } {
-  set inputs {}
+  lassign [vacap::liberty::cell_logic $group miller] inputs functions three_states
   set outputs [dict create]
-  foreach pin [vacap::liberty::cell_pins $group] {
-    set name [dict get $pin name]
-    switch -- [dict get $pin direction] {
-      input {
-        lappend inputs $name
-      }
-      output {
-        if { ![dict exists $pin function] } {
-          error "miller: [vacap::liberty::name $group] output $name has no function"
-        }
-        set text ""
-        set off ""
-        if { [dict exists $pin three_state] } {
-          set text [dict get $pin three_state]
-          set off [vacap::func::parse $text]
-        }
-        dict set outputs $name [dict create function [vacap::func::parse [dict get $pin function]] \
-                                  three_state $text off $off]
-      }
-      default {
-        error "miller: [vacap::liberty::name $group] pin $name: direction [dict get $pin direction] is not built"
-      }
-    }
-  }
-  if { [dict size $outputs] == 0 } {
-    error "miller: [vacap::liberty::name $group] has no output"
+  dict for {name function} $functions {
+    set text [expr {[dict exists $three_states $name] ? [dict get $three_states $name] : ""}]
+    dict set outputs $name [dict create function [vacap::func::parse $function] three_state $text \
+                              off [expr {$text eq "" ? "" : [vacap::func::parse $text]}]]
   }
   return [dict create inputs $inputs outputs $outputs]
 }
