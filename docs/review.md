@@ -13,7 +13,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 |---|---|---|---|
 | R1 | Every table named one template whose index had 2 points; `abc -liberty` aborted on vacap's libraries, so no design mapped onto them. | one `lu_table_template` a table shape, named by it (`vacap_delay_9x12`, `vacap_delay_8` on the slew axis alone), its index of the tables' length; tests `write-template-per-shape`, `write-template-unknown`; `vacap map` on every library (`make map`) and on the CI sample's (`make test`), with its tests `map-*` (run M1 of reports/run-mapping.md) | built |
 | R2 | OpenSTA times and loads a cell with the last library read that defines it, whatever `report_instance` names. | the rule stands in the pending row `vacap:build:sta_study` | open: the STA study is not built |
-| O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method` | open: method 2 not built |
+| O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | pending `vacap:build:second_method`; first runs of the window-matched method 2 on the branch wip/second-method disagree with method 1 past 5 % on 56 of 112 runs at tt_025C_1v80 plain, inv_1 and nand2_1 among them (run W1 of reports/run-second-method-wip.md there) | open: method 2 not built; its agreement bound is not met as specified |
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | the deck runs each sensitising state of such a pin again with every output clamped at the rail it starts from (arcs.tcl, miller_runs), and `vacap miller` takes C_held from those runs, labelled "output clamped", its proof the clamp current above a bound; tests `arcs-xnor3-no-hold`, `hand-miller-part` (ngspice: 4 fF Miller on, 3 fF clamped, 25 %, both edges), `miller-*`; run N1 of reports/run-miller.md | built |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | pending `vacap:build:readback`, `vacap:fault:rise_fall_swapped` | open |
 | O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so; the findings table compares the mean with the shipped `capacitance` and refuses a meas.tcl whose capacitance is not the mean (tests `findings-mean-both-orders`, `findings-not-the-mean`) | built |
