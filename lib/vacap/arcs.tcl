@@ -179,13 +179,19 @@ proc vacap::arcs::enabled_both { off_asts out pin state } {
   return [expr {$at0 ? "off" : "on"}]
 }
 
+# The level of pin that turns a three-state output on in a side state
+# where the pin toggles it (three_state false there).
+proc vacap::arcs::on_level { off_ast pin state } {
+  return [expr {[vacap::func::evaluate $off_ast [dict replace $state $pin 0]] ? 1 : 0}]
+}
+
 # The three_state_enable and three_state_disable groups of every pin that
 # toggles a three-state output. A group holds, for each output edge, the
 # side states of that table: enable rise (Z to 1) where the function is 1
 # once enabled, fall where it is 0; disable rise (0 to Z) where it was 0,
 # fall (1 to Z) where it was 1 (Liberty's convention, as OpenSTA reads it).
-# enable_level is the pin's level that turns the output on; the enabling
-# input edge ends there, the disabling one leaves it. A pin whose
+# on_level is the pin's level that turns the output on; the enabling input
+# edge ends there, the disabling one leaves it. A pin whose
 # enabling level differs between side states gets a group of each sense.
 proc vacap::arcs::three_state_groups { inputs asts off_asts } {
   set groups [dict create]
@@ -197,7 +203,7 @@ proc vacap::arcs::three_state_groups { inputs asts off_asts } {
         if { [enabled_both $off_asts $out $pin $state] ne "toggles" } {
           continue
         }
-        set on_level [expr {[vacap::func::evaluate $off_ast [dict replace $state $pin 0]] ? 1 : 0}]
+        set on_level [on_level $off_ast $pin $state]
         set value [vacap::func::evaluate $ast [dict replace $state $pin $on_level]]
         set label [state_label $state]
         foreach type {three_state_enable three_state_disable} {
@@ -385,11 +391,10 @@ proc vacap::arcs::pin_runs { pin edge env state asts off_asts } {
       toggles {
         # An enable pin: on its enabling edge the output starts at the
         # other rail from the value it is enabled to.
-        set on_level [expr {[vacap::func::evaluate $off_ast [dict replace $env $pin 0]] ? 1 : 0}]
-        set enabling [expr {($edge eq "rise") == $on_level}]
-        if { $enabling } {
+        set on_level [on_level $off_ast $pin $env]
+        if { ($edge eq "rise") == $on_level } {
           set value [vacap::func::evaluate [dict get $asts $out] [dict replace $env $pin $on_level]]
-          lappend holds [list [list start:$out:[expr {1 - $value}]]]
+          lappend holds [list [list start:$out:[enable_start [expr {$value ? "rise" : "fall"}]]]]
         }
       }
     }

@@ -367,11 +367,7 @@ proc vacap::deck::output_lines { arcs pin hold tail } {
         continue
       }
       clamp {
-        set i "i([hold_source $out])"
-        lappend lines "let vc_ci1 = abs(${i}\[0\])" \
-          "let vc_ci2 = abs(${i}\[length(time) - 1\])" \
-          "echo \"vacap: clamp/$tail/$out/current/start = \$&vc_ci1\" >> vacap.log" \
-          "echo \"vacap: clamp/$tail/$out/current/end = \$&vc_ci2\" >> vacap.log"
+        lappend lines {*}[current_lines $out clamp/$tail/$out/current]
       }
       default {
         lappend lines "let vc_o1 = v($n)\[0\]" "let vc_o2 = v($n)\[length(time) - 1\]" \
@@ -410,7 +406,7 @@ proc vacap::deck::off_proof_lines { arcs out tail } {
       "echo \"vacap: off/$tail/level/$pin/min = \$&vc_lo_$n\" >> vacap.log" \
       "echo \"vacap: off/$tail/level/$pin/max = \$&vc_hi_$n\" >> vacap.log"
   }
-  lappend lines {*}[current_lines $out off/$tail]
+  lappend lines {*}[current_lines $out off/$tail/current/$out]
   return [join $lines \n]
 }
 
@@ -419,14 +415,14 @@ proc vacap::deck::three_state_pins { arcs out } {
 }
 
 # The holding source's current, unsigned, at the first and the last time
-# point of the run.
-proc vacap::deck::current_lines { out prefix } {
+# point of the run, under the keys STEM/start and STEM/end.
+proc vacap::deck::current_lines { out stem } {
   set i "i([hold_source $out])"
   return [list \
     "let vc_i_start = abs(${i}\[0\])" \
     "let vc_i_end = abs(${i}\[length(time) - 1\])" \
-    "echo \"vacap: $prefix/current/$out/start = \$&vc_i_start\" >> vacap.log" \
-    "echo \"vacap: $prefix/current/$out/end = \$&vc_i_end\" >> vacap.log"]
+    "echo \"vacap: $stem/start = \$&vc_i_start\" >> vacap.log" \
+    "echo \"vacap: $stem/end = \$&vc_i_end\" >> vacap.log"]
 }
 
 # The twin of a driver-off run with the pins of the three_state function
@@ -440,7 +436,7 @@ proc vacap::deck::driver_on_block { run mapping pin cap_run out } {
   set key [vacap::arcs::cap_key $pin $cap_run]
   dict set mapping SIDES [side_alters $on_state $vdd]
   dict set mapping ON_STATE $on_state
-  dict set mapping CURRENTS [join [current_lines $out on/[string range $key 4 end]] \n]
+  dict set mapping CURRENTS [join [current_lines $out on/[string range $key 4 end]/current/$out] \n]
   return [fill [template driver_on.cir] $mapping]
 }
 
@@ -577,47 +573,52 @@ proc vacap::deck::max_capacitance { run log } {
   return $result
 }
 
-# The refinement state of every table of the run.
+# The tables of the run, each {group edge states}: both edges of every
+# combinational group (named by the input edge, every state of the group),
+# and each edge of a three-state group that some side state gives (named
+# by the output edge).
+proc vacap::deck::table_specs { arcs } {
+  set specs {}
+  foreach group [dict get $arcs groups] {
+    foreach edge {rise fall} {
+      lappend specs [list $group $edge [dict get $group states]]
+    }
+  }
+  if { [dict exists $arcs three_state_groups] } {
+    foreach group [dict get $arcs three_state_groups] {
+      foreach edge {rise fall} {
+        if { [llength [dict get $group $edge]] > 0 } {
+          lappend specs [list $group $edge [dict get $group $edge]]
+        }
+      }
+    }
+  }
+  return $specs
+}
+
+# The refinement state of every table of the run. A three_state_disable
+# table lies on the slew axis alone; every other table's load axis runs to
+# its output's max_capacitance.
 proc vacap::deck::tables { run log } {
   set maxcap [max_capacitance $run $log]
   set max_transition [dict get $run facts default_max_transition]
   set tables {}
-  foreach group [dict get $run arcs groups] {
-    foreach edge {rise fall} {
-      set id [vacap::grid::table_id $group $edge]
-      set cmax [dict get $maxcap [dict get $group output]]
-      if { $cmax eq "NOT_MEASURED" } {
-        lappend tables [dict create id $id group $group edge $edge \
-                          status not_measured reason "max_capacitance NOT_MEASURED"]
-        continue
-      }
-      set t [vacap::grid::refine $log $id [dict get $group states] $max_transition $cmax]
-      lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax $cmax]]
+  foreach spec [table_specs [dict get $run arcs]] {
+    lassign $spec group edge states
+    set id [vacap::grid::table_id $group $edge]
+    if { [dict exists $group type] && [dict get $group type] eq "three_state_disable" } {
+      set t [vacap::grid::refine_slews $log $id $states $max_transition]
+      lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax ""]]
+      continue
     }
-  }
-  set three_state_groups [expr {[dict exists $run arcs three_state_groups] \
-                                  ? [dict get $run arcs three_state_groups] : {}}]
-  foreach group $three_state_groups {
-    foreach edge {rise fall} {
-      set states [dict get $group $edge]
-      if { [llength $states] == 0 } {
-        continue
-      }
-      set id [vacap::grid::table_id $group $edge]
-      if { [dict get $group type] eq "three_state_disable" } {
-        set t [vacap::grid::refine_slews $log $id $states $max_transition]
-        lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax ""]]
-        continue
-      }
-      set cmax [dict get $maxcap [dict get $group output]]
-      if { $cmax eq "NOT_MEASURED" } {
-        lappend tables [dict create id $id group $group edge $edge \
-                          status not_measured reason "max_capacitance NOT_MEASURED"]
-        continue
-      }
-      set t [vacap::grid::refine $log $id $states $max_transition $cmax]
-      lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax $cmax]]
+    set cmax [dict get $maxcap [dict get $group output]]
+    if { $cmax eq "NOT_MEASURED" } {
+      lappend tables [dict create id $id group $group edge $edge \
+                        status not_measured reason "max_capacitance NOT_MEASURED"]
+      continue
     }
+    set t [vacap::grid::refine $log $id $states $max_transition $cmax]
+    lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax $cmax]]
   }
   return $tables
 }
