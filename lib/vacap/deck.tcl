@@ -17,6 +17,9 @@ namespace eval vacap::deck {
   # Driver-off runs go on past the ramp, so that the holding source's
   # current at the end is a level and not a charging current.
   variable settle 0.5e-9
+
+  # Phases of the tables, in the order a stage runs them
+  variable phases {screen round0 round1 round2}
 }
 
 proc vacap::deck::template { name } {
@@ -231,7 +234,7 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages method2}} } 
     DRIVER_NETLIST drivers.spice \
     PROOF_FIGURES [vacap::corner_proof::echo_lines [dict get $run ports]] \
     CAPACITANCE [expr {"capacitance" in $parts ? [capacitance_blocks $run] : ""}] \
-    MAXCAP [expr {"maxcap" in $parts ? [maxcap_blocks $run] : ""}] \
+    MAXCAP [expr {"maxcap" in $parts ? [join [list [cpu_mark maxcap/start] [maxcap_blocks $run] [cpu_mark maxcap/end]] \n] : ""}] \
     STAGES [expr {"stages" in $parts ? [stage_calls $dir] : ""}] \
     METHOD2 [expr {"method2" in $parts ? [vacap::loadmatch::stage_calls] : ""}] \
     CPU_START [cpu_mark capacitance/start] CPU_END [cpu_mark capacitance/end]]]
@@ -246,9 +249,9 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages method2}} } 
   vacap::write_text [file join $dir run.tcl] "# Run of [dict get $run cell], written by vacap deck (lib/vacap/deck.tcl).\n$run\n"
 }
 
-# Log ngspice's CPU seconds
+# Log ngspice's CPU seconds and the transients so far
 proc vacap::deck::cpu_mark { key } {
-  return "shell tclsh [file join $vacap::root bin vacap] cpu-mark . $key"
+  return "echo \"vacap: ntran/$key = \$&vc_ntran\" >> vacap.log\nshell tclsh [file join $vacap::root bin vacap] cpu-mark . $key"
 }
 
 # Run method 1 on every capacitance run of every pin, and on the Miller
@@ -636,40 +639,54 @@ proc vacap::deck::tables { run log } {
 }
 
 proc vacap::deck::stage_script { dir run log stage } {
+  variable phases
   set lines [list "*ng_script" \
     "* Stage $stage of the delay and slew tables of [dict get $run cell]," \
     "* written by vacap plan (lib/vacap/deck.tcl) from the measurements so far."]
+
+  # Sort the tables still to run by phase
+  set by_phase [dict create]
+  foreach table [tables $run $log] {
+    if { [dict get $table status] eq "need" } {
+      dict lappend by_phase [dict get $table phase] $table
+    }
+  }
+
+  # Write each phase between CPU marks
   set n 0
   set points 0
-  foreach table [tables $run $log] {
-    if { [dict get $table status] ne "need" } {
+  foreach phase $phases {
+    if { ![dict exists $by_phase $phase] } {
       continue
     }
-
-    # Group points by state
-    set by_state [dict create]
-    foreach item [dict get $table need] {
-      lassign $item state slew load
-      dict lappend by_state $state [list $slew $load]
-    }
-
-    # Write a script per state
-    dict for {state pts} $by_state {
-      incr n
-      set name s${stage}_$n.cir
-      vacap::write_text [file join $dir $name] [point_script $run $table $state]
-      lappend lines "* [dict get $table id], side state $state"
-
-      # Loop over slews and loads
-      set by_slew [dict create]
-      foreach pt $pts {
-        dict lappend by_slew [lindex $pt 0] [lindex $pt 1]
+    lappend lines [cpu_mark stage$stage/$phase/start]
+    foreach table [dict get $by_phase $phase] {
+      # Group points by state
+      set by_state [dict create]
+      foreach item [dict get $table need] {
+        lassign $item state slew load
+        dict lappend by_state $state [list $slew $load]
       }
-      dict for {slew loads} $by_slew {
-        lappend lines "set sl = $slew" "foreach ld $loads" "  source $name" "end"
-        incr points [llength $loads]
+
+      # Write a script per state
+      dict for {state pts} $by_state {
+        incr n
+        set name s${stage}_$n.cir
+        vacap::write_text [file join $dir $name] [point_script $run $table $state]
+        lappend lines "* [dict get $table id], side state $state"
+
+        # Loop over slews and loads
+        set by_slew [dict create]
+        foreach pt $pts {
+          dict lappend by_slew [lindex $pt 0] [lindex $pt 1]
+        }
+        dict for {slew loads} $by_slew {
+          lappend lines "set sl = $slew" "foreach ld $loads" "  source $name" "end"
+          incr points [llength $loads]
+        }
       }
     }
+    lappend lines [cpu_mark stage$stage/$phase/end]
   }
 
   # Log the point count

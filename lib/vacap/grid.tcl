@@ -227,7 +227,7 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
   switch -- $status {
     need {
       return [dict create status need need $detail states $states \
-                slews $slews loads $loads rounds 0]
+                slews $slews loads $loads rounds 0 phase screen]
     }
     not_measured {
       return [dict create status not_measured states $states slews $slews \
@@ -239,6 +239,7 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
     set result [check_round $log $id $chosen $slews $loads]
     dict set result states $chosen
     dict set result rounds $round
+    dict set result phase round$round
     if { [dict get $result status] ne "miss" } {
       return $result
     }
@@ -400,7 +401,7 @@ proc vacap::grid::refine_slews { log id states max_transition } {
       }
       dict set values $s $best
     }
-    set result [dict create slews $slews loads {} states $states rounds $round]
+    set result [dict create slews $slews loads {} states $states rounds $round phase round$round]
     if { [llength $need] > 0 } {
       return [dict replace $result status need need $need]
     }

@@ -1,9 +1,10 @@
-# vacap runs-report: a Markdown table of the runs in build/run, from their
-# meas.tcl files: transients, CPU seconds and memory of each ngspice run,
-# and the size and refinement rounds of its tables. A figure a run did not
-# record is NOT_MEASURED.
+# Run reports
 
 namespace eval vacap::report {}
+
+# One row of vacap runs-report: transients, CPU seconds and memory of a
+# run, and the size and refinement rounds of its tables. A figure the run
+# did not record is NOT_MEASURED.
 
 proc vacap::report::run_row { meas } {
   set sizes {}
@@ -42,4 +43,110 @@ proc vacap::cmd_runs_report { args } {
   }
   lappend lines "" "Total: $total_tran transients, [format %.1f $total_cpu] CPU s in [llength $args] runs."
   puts [join $lines \n]
+}
+
+################################################################
+# vacap profile DIR ...: transients and ngspice CPU seconds of each phase
+# of the runs in the given folders, from the CPU marks in vacap.log and
+# the whole run's CPU in cpu.txt.
+
+namespace eval vacap::report {
+  variable phases {load capacitance method2 maxcap screen round0 round1 round2 other}
+}
+
+# Phase of a mark key: capacitance/start, stage2/round0/end and the like
+proc vacap::report::mark_phase { key } {
+  set parts [split $key /]
+  if { [llength $parts] == 3 && [string match stage* [lindex $parts 0]] } {
+    return [list [lindex $parts 1] [lindex $parts 2]]
+  }
+  if { [llength $parts] == 2 } {
+    return $parts
+  }
+  error "profile: mark $key names no phase"
+}
+
+# Sum one run's marks by phase: {phase {transients cpu} ...}. A start
+# without its end, or a figure that is not a number, fails.
+proc vacap::report::run_phases { dir } {
+  set log [vacap::ngspice_log::read [file join $dir vacap.log]]
+  set sums [dict create]
+  set first ""
+  set marked 0.0
+  foreach key [dict keys $log cpu/*/start] {
+    set mark [string range $key 4 end-6]
+    set phase [lindex [mark_phase $mark/start] 0]
+    set figures {}
+    foreach what {cpu ntran} {
+      foreach end {start end} {
+        set v [vacap::ngspice_log::value $log $what/$mark/$end]
+        if { ![string is double -strict $v] } {
+          error "profile: $dir: $what/$mark/$end is $v"
+        }
+        lappend figures $v
+      }
+    }
+    lassign $figures c0 c1 n0 n1
+    if { $first eq "" || $c0 < $first } {
+      set first $c0
+    }
+    set marked [expr {$marked + $c1 - $c0}]
+    dict set sums $phase [add_pair [expr {[dict exists $sums $phase] ? [dict get $sums $phase] : {0 0}}] \
+                            [list [expr {int($n1 - $n0)}] [expr {$c1 - $c0}]]]
+  }
+  if { $first eq "" } {
+    error "profile: $dir: no CPU marks in vacap.log"
+  }
+
+  # Split the rest into the model load and what lies between the marks
+  set total [run_cpu $dir]
+  dict set sums load [list 0 $first]
+  dict set sums other [list 0 [expr {$total - $first - $marked}]]
+  return [list $sums [vacap::ngspice_log::value $log transients] $total]
+}
+
+proc vacap::report::add_pair { a b } {
+  return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+# User and system seconds of a run, from GNU time's cpu.txt
+proc vacap::report::run_cpu { dir } {
+  set text [string trim [vacap::read_text [file join $dir cpu.txt]]]
+  set fields [split [lindex [split $text \n] end]]
+  lassign $fields user system
+  if { [llength $fields] != 3 || ![string is double -strict $user] || ![string is double -strict $system] } {
+    error "profile: $dir/cpu.txt does not read as user, system and memory: $text"
+  }
+  return [expr {$user + $system}]
+}
+
+proc vacap::report::profile_text { dirs } {
+  variable phases
+  set head "| run | transients | CPU s | [join [lmap p $phases {string cat $p " n / s"}] { | }] |"
+  set lines [list $head "|[string repeat ---| [expr {[llength $phases] + 3}]]"]
+  set totals [dict create]
+  set all_tran 0
+  set all_cpu 0.0
+  foreach dir $dirs {
+    lassign [run_phases $dir] sums transients cpu
+    set cells {}
+    foreach phase $phases {
+      set pair [expr {[dict exists $sums $phase] ? [dict get $sums $phase] : {0 0}}]
+      dict set totals $phase [add_pair [expr {[dict exists $totals $phase] ? [dict get $totals $phase] : {0 0}}] $pair]
+      lappend cells [format "%d / %.1f" {*}$pair]
+    }
+    incr all_tran $transients
+    set all_cpu [expr {$all_cpu + $cpu}]
+    lappend lines "| [file join {*}[lrange [file split $dir] 2 end]] | $transients | [format %.1f $cpu] | [join $cells { | }] |"
+  }
+  set cells [lmap phase $phases {format "%d / %.1f" {*}[dict get $totals $phase]}]
+  lappend lines "| total | $all_tran | [format %.1f $all_cpu] | [join $cells { | }] |"
+  return [join $lines \n]
+}
+
+vacap::define_cmd_args "profile" {DIR ...}
+
+proc vacap::cmd_profile { args } {
+  check_argc "profile" $args 1 -1
+  puts [report::profile_text $args]
 }
