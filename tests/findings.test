@@ -180,9 +180,9 @@ test findings-measured-missing {a rise edge NOT_MEASURED: every row of the pin N
     [pick $rows fall_capacitance {measured_fF error_pct verdict}]
 } -result {{{NOT_MEASURED NOT_MEASURED NOT_MEASURED}} {{NOT_MEASURED NOT_MEASURED NOT_MEASURED}} {{1.600 0.00 NOT_MEASURED}}}
 
-test findings-garbled-meas {a meas.tcl cut short fails, naming the file} -body {
+test findings-garbled-meas {a meas.tcl cut short fails, naming the file and the line of the open brace} -body {
   vacap::cmd_findings -out [file join [test_dir findings-garbled] f.csv] [case_file findings_garbled_meas.tcl]
-} -returnCodes error -match glob -result {findings: */tests/cases/findings_garbled_meas.tcl: garbled, not a Tcl dict}
+} -returnCodes error -match glob -result {*/tests/cases/findings_garbled_meas.tcl:3: unbalanced open brace, the entry runs to the end of the file}
 
 test findings-not-the-mean {a capacitance that is the larger of rise and fall, not their mean, fails} -body {
   set path [run_folder notmean made_up_1 tt_025C_1v80 plain \

@@ -119,13 +119,13 @@ test readback-no-meas {a cell of the library without meas.tcl fails} -body {
   readback $lib $runs
 } -result [list 1 "readback: $lib fails. 1 checks can't run: $cell: no [meas_path [file join $::root build tests readback-no-meas runs]]"]
 
-test readback-garbled-meas {a meas that is not a dict, or has no pins, fails} -body {
+test readback-garbled-meas {a meas cut short fails with its line, one that has no pins fails too} -body {
   set runs [readback_runs readback-garbled-meas $matched]
   file copy -force [case_file readback_garbled_meas.tcl] [meas_path $runs]
   set garbled [readback $lib $runs]
   write_case [file dirname [meas_path $runs]] meas.tcl "cell $cell kind plain corner {name tt_025C_1v80}\n"
   list $garbled [readback $lib $runs]
-} -match glob -result [list [list 1 "readback: $lib fails. 1 checks can't run: *meas.tcl is garbled: not a dict with pins"] \
+} -match glob -result [list [list 1 "readback: $lib fails. 1 checks can't run: *meas.tcl:2: 7 elements, not a key and its value"] \
                          [list 1 "readback: $lib fails. 1 checks can't run: *meas.tcl is garbled: not a dict with pins"]]
 
 test readback-other-cell {a meas of another cell fails} -body {

@@ -171,9 +171,7 @@ proc vacap::cmd_measure { args } {
 }
 
 proc vacap::liberty_write::read_meas { path } {
-  set text [vacap::read_text $path]
-  regsub -all -line {^#.*$} $text "" text
-  return [string trim $text]
+  return [vacap::read_record $path]
 }
 
 ################################################################

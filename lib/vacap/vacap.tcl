@@ -86,6 +86,103 @@ proc vacap::write_text { path text } {
   file rename -force $tmp $path
 }
 
+# Write a record: a title comment, then one key and value a line
+proc vacap::record_text { title record } {
+  set lines {}
+  foreach line [split $title \n] {
+    lappend lines "# $line"
+  }
+  dict for {key value} $record {
+    lappend lines [list $key $value]
+  }
+  return "[join $lines \n]\n"
+}
+
+# Read a record file into a dict. A one-line record that holds the whole
+# dict (2N elements, N of at least 2) is also read, because vacap measure
+# still writes that form.
+proc vacap::read_record { path } {
+  if { ![file isfile $path] || [catch {read_text $path} text] } {
+    error "$path: no such file"
+  }
+  set entries [record_entries $path $text]
+  if { [llength $entries] == 0 } {
+    error "$path: empty record, no key in it"
+  }
+
+  # Check each entry and its key
+  set record [dict create]
+  set key_lines [dict create]
+  foreach {start entry} $entries {
+    if { [catch {llength $entry} count] } {
+      error "$path:$start: not a Tcl list ($count)"
+    }
+    if { $count == 1 } {
+      error "$path:$start: key [lindex $entry 0] has no value"
+    }
+    set one_line_dict [expr {[llength $entries] == 2 && $count >= 4 && $count % 2 == 0
+                             && ![string match *\n* $entry]}]
+    if { $count != 2 && !$one_line_dict } {
+      error "$path:$start: $count elements, not a key and its value"
+    }
+    foreach {key value} $entry {
+      if { [dict exists $key_lines $key] } {
+        error "$path:$start: key $key given twice, first on line [dict get $key_lines $key]"
+      }
+      dict set key_lines $key $start
+      dict set record $key $value
+    }
+  }
+  return $record
+}
+
+# Split record text into entries, a list of {line text ...}
+proc vacap::record_entries { path text } {
+  set entries {}
+  set entry ""
+  set number 0
+  foreach line [split $text \n] {
+    incr number
+
+    # Skip comments and blank lines between entries
+    if { $entry eq "" } {
+      if { [regexp {^\s*(#|$)} $line] } {
+        continue
+      }
+      set start $number
+      set depth 0
+      set entry $line
+    } else {
+      append entry \n $line
+    }
+
+    # Count braces outside backslash escapes. A close brace too many passes
+    # info complete and can still make a list, so it is caught here. Double
+    # quotes are not honoured, because Tcl never quotes a list element with
+    # them.
+    foreach brace [regexp -all -inline {[{}]} [regsub -all {\\.} $line ""]] {
+      incr depth [expr {$brace eq "\{" ? 1 : -1}]
+      if { $depth < 0 } {
+        error "$path:$number: stray close brace"
+      }
+    }
+
+    if { [info complete $entry] } {
+      lappend entries $start $entry
+      set entry ""
+    }
+  }
+
+  # Name where an unclosed entry starts
+  if { $entry ne "" } {
+    if { $depth > 0 } {
+      error "$path:$start: unbalanced open brace, the entry runs to the end of the file"
+    }
+    error "$path:$start: open quote or bracket, the entry runs to the end of the file"
+  }
+  return $entries
+}
+
 # Numbers in keys and indices: six significant digits, one spelling.
 proc vacap::fmt { x } {
   return [format %.6g $x]

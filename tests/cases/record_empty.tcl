@@ -1,0 +1,3 @@
+# Written here for tests/record.test: comments only, so the record is empty.
+
+# No key follows.
