@@ -13,24 +13,41 @@ LAUNCH ?=
 export OMP_NUM_THREADS := 1
 
 CELLS := $(shell $(VACAP) config cells built)
+SAMPLE_CELLS := $(shell $(VACAP) config cells ci_sample)
 CORNERS := $(shell $(VACAP) config corners)
 PREFIX := $(shell $(VACAP) config cells prefix)
 KINDS := plain extracted
 
-# The CI sample: plain at tt_025C_1v80, extracted at ss_100C_1v60 and
-# ss_125C_1v60, the corners that the locked sample limits name.
+# The CI sample: its own cells, plain at tt_025C_1v80, extracted at
+# ss_100C_1v60 and ss_125C_1v60, the corners that the locked sample limits
+# name.
 SAMPLE_plain := tt_025C_1v80
 SAMPLE_extracted := ss_100C_1v60 ss_125C_1v60
 
-# Parts of a run path KIND/CORNER/CELL.
+# Parts of a run path KIND/CORNER/CELL[/RUN]: the capacitance run lies in
+# the cell's folder, the max_capacitance run in maxcap/ and each input
+# pin's tables run in pin_PIN/ below it.
 kind = $(word 1,$(subst /, ,$1))
 corner = $(word 2,$(subst /, ,$1))
 cell = $(word 3,$(subst /, ,$1))
+run = $(word 4,$(subst /, ,$1))
+cell_dir = build/run/$(call kind,$1)/$(call corner,$1)/$(call cell,$1)
+
+# The input pins of a cell with delay tables, read once a cell from its
+# shipped function, and only for a cell that a goal needs.
+pins = $(or $(PINS_$1),$(eval PINS_$1 := $(shell $(VACAP) config pins $1))$(PINS_$1))
+pin_runs = $(foreach p,$(call pins,$(call cell,$1)),$(call cell_dir,$1)/pin_$(p))
+
+# What a run waits for beyond its deck's sources: a tables run, its cell's
+# max_capacitance record; a gather step, every run of its cell.
+maxcap_record = $(if $(filter pin_%,$(call run,$1)),$(call cell_dir,$1)/maxcap/max_capacitance.tcl)
+cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacitance.tcl) \
+  $(addsuffix /corner_proof.done,$(call pin_runs,$1))
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check map sample-map readback sample-readback method2 sample-method2 clean
-all: libraries readback map findings miller method2 signoff
+.PHONY: all libraries maxcap-records sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 clean
+all: libraries readback maxcap-check-all map findings miller method2 signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
 # subcircuit, and Magic's R and C extraction of the kit's layout, one Magic
@@ -46,8 +63,11 @@ extract: $(foreach c,$(CELLS),build/netlists/extracted/$(PREFIX)$(c).spice)
 build/arcs/%.tcl: $(SOURCES)
 	$(VACAP) arcs $* -out $@
 
-build/run/%/char.cir: build/netlists/$$(call kind,$$*)/$(PREFIX)$$(call cell,$$*).spice build/arcs/$$(call cell,$$*).tcl $(SOURCES)
-	$(VACAP) deck $(call cell,$*) $(call corner,$*) $(call kind,$*) -dir $(@D)
+# A run's deck; a tables run's deck waits for its cell's max_capacitance
+# record, whose loads its tables span.
+build/run/%/char.cir: build/netlists/$$(call kind,$$*)/$(PREFIX)$$(call cell,$$*).spice build/arcs/$$(call cell,$$*).tcl \
+                      $$(call maxcap_record,$$*) $(SOURCES)
+	$(VACAP) deck $(call cell,$*) $(call corner,$*) $(call kind,$*) -dir $(@D) $(if $(call run,$*),-run $(call run,$*))
 
 # One ngspice run in its own folder, one thread, no time-out by seconds.
 build/run/%/ngspice.done: build/run/%/char.cir
@@ -55,18 +75,24 @@ build/run/%/ngspice.done: build/run/%/char.cir
 	  && /usr/bin/time -f '%U %S %M' -o cpu.txt $(LAUNCH) ngspice -b char.cir > ngspice.log 2>&1
 	touch $@
 
-build/run/%/meas.tcl: build/run/%/ngspice.done
-	$(VACAP) measure $(@D) -out $@ -cpu "$$(awk '{print $$1 + $$2}' $(@D)/cpu.txt)" \
-	  -rss "$$(awk '{print $$3}' $(@D)/cpu.txt)"
-
-# The corner proof: deck, ngspice's own output and operating_conditions
-# against the corner. A miss fails here, and the
+# The corner proof of each run: deck, ngspice's own output and
+# operating_conditions against the corner. A miss fails here, and the
 # record corner_proof.tcl stays for the findings table.
 build/run/%/corner_proof.done: build/run/%/ngspice.done
 	$(VACAP) corner-proof $(@D)
 	touch $@
 
-# The driver-off proof: every run of a pin of a
+# The max_capacitance record that every tables run of the cell reads.
+# Each record is named here, so that make looks for its rule on its own
+# and not as one more link of a tables run's chain, in which make never
+# uses a pattern rule twice.
+build/run/%/maxcap/max_capacitance.tcl: build/run/%/maxcap/corner_proof.done
+	$(VACAP) maxcap-record $(@D)
+
+maxcap-records: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(sort $(CELLS) $(SAMPLE_CELLS)),\
+  build/run/$(k)/$(c)/$(x)/maxcap/max_capacitance.tcl)))
+
+# The driver-off proof of a capacitance run: every run of a pin of a
 # three-state output's function, and of the output itself, had the driver
 # off. A miss fails here, naming the cell and pin; a cell with no
 # three-state output passes with nothing to prove.
@@ -74,11 +100,13 @@ build/run/%/driver_off.done: build/run/%/ngspice.done
 	$(VACAP) driver-off $(@D)
 	touch $@
 
-# The cell group, or CELL.missing with the reasons it was left out; never
-# without a passed corner proof and driver-off proof.
-build/%.stamp: build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/meas.tcl \
-               build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/corner_proof.done \
-               build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/driver_off.done
+# The gather step: the cell's figures from all its runs, once each run
+# passed its corner proof.
+build/run/%/meas.tcl: build/run/%/corner_proof.done build/run/%/driver_off.done $$(call cell_runs_done,$$*)
+	$(VACAP) measure $(@D) -out $@
+
+# The cell group, or CELL.missing with the reasons it was left out.
+build/%.stamp: build/run/$$(call kind,$$*)/$$(call corner,$$*)/$$(notdir $$*)/meas.tcl
 	$(VACAP) liberty $< -out build/$*.lib
 	touch $@
 
@@ -89,30 +117,44 @@ build/$(1)/lib/$(2).lib: $(foreach c,$(CELLS),build/$(1)/$(2)/cells/$(c).stamp)
 endef
 $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(eval $(call library_rule,$(k),$(c)))))
 
+# The CI sample's own libraries, of its own cells only, so that a cell added
+# to the main job never enters CI by itself.
+define sample_library_rule
+build/sample/$(1)/lib/$(2).lib: $(foreach c,$(SAMPLE_CELLS),build/$(1)/$(2)/cells/$(c).stamp)
+	$(VACAP) merge $(1) $(2) -out $$@ $(foreach c,$(SAMPLE_CELLS),build/$(1)/$(2)/cells/$(c).lib)
+endef
+$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(eval $(call sample_library_rule,$(k),$(c)))))
+
 LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/$(k)/lib/$(c).lib))
-SAMPLE_LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/$(k)/lib/$(c).lib))
+SAMPLE_LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/sample/$(k)/lib/$(c).lib))
 
 libraries: $(LIBRARIES)
 sample: $(SAMPLE_LIBRARIES)
 
 # Everything the CI sample builds, removed so that `make sample` builds it
-# afresh: netlists, extraction, arcs, the sample's runs and libraries, and
-# its checks and findings.
+# afresh: netlists, extraction, arcs, the sample cells' runs and cell
+# groups, the sample's libraries, and its checks and findings.
 clean-sample:
-	rm -rf build/netlists build/extract build/arcs build/maxcap_check build/reports/sample \
-	  $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/run/$(k)/$(c) build/$(k)/$(c) build/$(k)/lib/$(c).lib))
+	rm -rf build/netlists build/extract build/arcs build/sample build/maxcap_check/sample build/reports/sample \
+	  $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(SAMPLE_CELLS),\
+	    build/run/$(k)/$(c)/$(x) build/$(k)/$(c)/cells/$(x).*)))
 
 # The sample's libraries written again from the measurements already in
 # build/run, with no simulation: the build of a fault planted in the writer.
 relib-sample:
-	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(CELLS),\
+	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(SAMPLE_CELLS),\
 	  $(VACAP) liberty build/run/$(k)/$(c)/$(x)/meas.tcl -out build/$(k)/$(c)/cells/$(x).lib &&)))true
 	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),\
-	  $(VACAP) merge $(k) $(c) -out build/$(k)/lib/$(c).lib $(foreach x,$(CELLS),build/$(k)/$(c)/cells/$(x).lib) &&))true
+	  $(VACAP) merge $(k) $(c) -out build/sample/$(k)/lib/$(c).lib $(foreach x,$(SAMPLE_CELLS),build/$(k)/$(c)/cells/$(x).lib) &&))true
 
 # max_capacitance of every written output against a direct run at that
-# load, one ngspice run a library of the CI sample, side by side.
-maxcap-check: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check/$(k)/$(c)/check.done))
+# load, one ngspice run a library, side by side: maxcap-check for the CI
+# sample's libraries, maxcap-check-all for every library.
+maxcap-check: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check/sample/$(k)/$(c)/check.done))
+maxcap-check-all: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/maxcap_check/$(k)/$(c)/check.done))
+build/maxcap_check/sample/%/check.done: build/sample/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
+	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$< -dir build/maxcap_check/sample
+	touch $@
 build/maxcap_check/%/check.done: build/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
 	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$<
 	touch $@
@@ -139,7 +181,7 @@ sample-readback: $(SAMPLE_LIBRARIES)
 # The findings table and its histograms, from every run of every built
 # cell; `make reports` copies the short reports into reports/.
 RUNS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/run/$(k)/$(c)/$(x))))
-SAMPLE_RUNS := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(CELLS),build/run/$(k)/$(c)/$(x))))
+SAMPLE_RUNS := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(SAMPLE_CELLS),build/run/$(k)/$(c)/$(x))))
 
 findings: build/reports/findings.csv build/reports/histograms.md
 build/reports/findings.csv: $(LIBRARIES)

@@ -1,16 +1,15 @@
-* vacap: CELL at CORNER, KIND netlist
+* vacap: TITLE
 * Written by vacap deck (lib/vacap/deck.tcl) from templates/char.cir.
-* The control block measures the input capacitance (method 1) and
-* max_capacitance, runs each stage of the delay and slew tables that
-* `vacap plan` writes from the measurements so far, and then each stage of
-* the second method that `vacap loadmatch` writes. Each input pin is
+* Every figure is a `vacap: KEY = VALUE` line in vacap.log. The tables
+* run sources each stage that `vacap plan` writes from the measurements so
+* far, and the capacitance run each stage of the second method that
+* `vacap loadmatch` writes. In the capacitance run each input pin is
 * reached from its source through a switch, so that the reference driver
-* inv_1 can drive it instead. Every figure is a `vacap: KEY = VALUE` line
-* in vacap.log.
+* inv_1 can drive it instead.
 
 .lib "MODELS" SECTION
 .include "NETLIST"
-.include "DRIVER_NETLIST"
+DRIVER_NETLIST
 .option scale=1e-6
 * Gear integration with a tight truncation error: against a 0.05 ps step,
 * ngspice's defaults missed a 25 ps output transition by up to 19 %
@@ -49,10 +48,7 @@ let vc_hi = 0
 let vc_r = 0
 let vc_sl = 0
 let vc_dl = 0
-CPU_START
 CAPACITANCE
-echo "vacap: transients/capacitance = $&vc_ntran" >> vacap.log
-CPU_END
 MAXCAP
 STAGES
 METHOD2

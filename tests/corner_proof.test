@@ -117,7 +117,7 @@ test corner-proof-tt-at-ss-figures {ngspice echoed tt's values in that run: 4.14
 test corner-proof-match {the ss_100C_1v60 deck as written passes, every check of it} -body {
   set record [vacap::corner_proof::prove $::match]
   list [dict get $record verdict] [llength [dict get $record checks]] [failed_names $record]
-} -result {PASS 32 {}}
+} -result {PASS 25 {}}
 
 ################################################################
 # ngspice's TEMP lines.
@@ -318,10 +318,14 @@ test corner-proof-section-faults {a name read later, an unparsed .param line, no
 ################################################################
 # The Liberty: vacap liberty and vacap merge.
 
+# A cell with no table, so that its one run is the capacitance run in
+# the same folder
 proc refused_meas { dir } {
+  set arcs [dict create inputs A outputs Y functions {Y A} pins {A {states - switch {} hold -}} groups {}]
   set meas [dict create cell made_up_2 corner [vacap::config::corner tt_025C_1v80] kind plain \
-              problems {{a problem that writes CELL.missing}}]
-  write_case $dir meas.tcl "$meas\n"
+              arcs $arcs runs {{name capacitance}} problems {{a problem that writes CELL.missing}}]
+  write_case $dir vacap.log "vacap: transients = 0\n"
+  write_case $dir meas.tcl [vacap::record_text "made up for tests/corner_proof.test" $meas]
   return [file join $dir meas.tcl]
 }
 

@@ -50,7 +50,7 @@ proc agreeing { pins } {
 
 # Write meas.tcl into a run folder
 proc write_meas { dir meas } {
-  return [write_case $dir meas.tcl "# written by tests/findings.test\n$meas\n"]
+  return [write_case $dir meas.tcl [vacap::record_text "written by tests/findings.test" $meas]]
 }
 
 # Write a run folder under build/tests: meas.tcl, a one-line char.cir and,

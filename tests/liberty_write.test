@@ -30,7 +30,7 @@ proc cap_run { dir lines } {
     arcs $arcs]
   write_case $dir run.tcl "$run\n"
   write_case $dir vacap.log "[join [concat $lines [method2_lines $lines]] \n]\nvacap: transients = 8\n"
-  return [vacap::liberty_write::measure $dir]
+  return [vacap::gather::measure $dir]
 }
 
 set full {
@@ -63,7 +63,7 @@ test write-not-written {a cell with a problem is not written: CELL.missing holds
   set dir [test_dir write-not-written]
   set lines [lreplace $full 1 1 "vacap: cap/A/rise/B:1 = NOT_MEASURED"]
   set meas [cap_run $dir $lines]
-  write_case $dir meas.tcl "$meas\n"
+  write_case $dir meas.tcl [vacap::record_text "written by tests/liberty_write.test" $meas]
   # vacap liberty writes a cell only beside a corner proof that reads
   # PASS: a made-up record here.
   write_case $dir corner_proof.tcl [vacap::corner_proof::record_text [dict create \
@@ -108,7 +108,7 @@ proc three_state_meas { dir lines } {
     arcs $arcs]
   write_case $dir run.tcl "$run\n"
   write_case $dir vacap.log "[join [concat $lines [method2_lines $lines]] \n]\nvacap: transients = 16\n"
-  return [vacap::liberty_write::measure $dir]
+  return [vacap::gather::measure $dir]
 }
 
 set three_state_full {
@@ -171,7 +171,7 @@ test write-left-out {a cell on config's left_out list is not written at that kin
   dict set meas cell sky130_fd_sc_hd__ebufn_8
   dict set meas kind extracted
   dict set meas corner [vacap::config::corner ss_125C_1v60]
-  write_case $dir meas.tcl "$meas\n"
+  write_case $dir meas.tcl [vacap::record_text "written by tests/liberty_write.test" $meas]
   write_case $dir corner_proof.tcl [vacap::corner_proof::record_text [dict create \
     cell sky130_fd_sc_hd__ebufn_8 corner ss_125C_1v60 kind extracted verdict PASS \
     checks {{name deck/temp expected 125 found 125 verdict PASS}}]]
@@ -244,7 +244,7 @@ test write-methods-disagree {a state whose method 2 lies 8 % above method 1 leav
   set log [vacap::read_text [file join $dir vacap.log]]
   set log [string map {"method2/A/rise/delay/B:0 = 1.5e-11" "method2/A/rise/delay/B:0 = 1.62e-11"} $log]
   write_case $dir vacap.log $log
-  dict get [vacap::liberty_write::measure $dir] problems
+  dict get [vacap::gather::measure $dir] problems
 } -result {{two methods disagree: cap/A/rise/B:0, C1 1.5 fF, C2 1.62 fF (+8.00 %), bound 5 % or 0.05 fF (inv_1, input ramp 500 ps)}}
 
 cleanupTests

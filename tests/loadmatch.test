@@ -141,7 +141,7 @@ test loadmatch-bisection-reached {the bisection gives the pin cap_slew within 1 
 test loadmatch-bisection-unreached {a bracket that cannot reach cap_slew stops after 16 runs and fails} -body {
   set dir [test_dir loadmatch-unreached]
   set run [cap_run cap5f]
-  vacap::deck::write $dir $run capacitance
+  vacap::deck::write $dir $run {capacitance drivers}
   set vacap [file join $::root bin vacap]
 
   # Cut the bisection's bracket to 20 ps in stage 2, as written
@@ -290,9 +290,10 @@ test loadmatch-report-table {the report gives each record's C1, C2, error and ve
                  error_pct 5.0 verdict AGREE driver inv_1 input_ramp_ps 700 reason ""]
   set record2 [dict replace $record1 key cap/A/rise/B:0 written 0 c1 0.001 c2 0.00094 error_pct -6.0 \
                  verdict METHODS_DISAGREE]
-  write_case $dir meas.tcl "[dict create cell made_up_2 corner {name tt_025C_1v80} kind plain \
-    method2 [list $record1 $record2] cost {capacitance_transients 8 capacitance_cpu_seconds 0.2 \
-    method2_transients 60 method2_cpu_seconds 1.5}]\n"
+  write_case $dir meas.tcl [vacap::record_text "written by tests/loadmatch.test" \
+    [dict create cell made_up_2 corner {name tt_025C_1v80} kind plain \
+       method2 [list $record1 $record2] cost {capacitance_transients 8 capacitance_cpu_seconds 0.2 \
+       method2_transients 60 method2_cpu_seconds 1.5}]]
   set md [file join [file dirname $dir] report.md]
   vacap::cmd_method2 -md $md -run "a test" $dir
   set text [vacap::read_text $md]
@@ -302,7 +303,7 @@ test loadmatch-report-table {the report gives each record's C1, C2, error and ve
 
 test loadmatch-report-garbled {a run folder whose meas.tcl has no second method fails, naming it} -body {
   set dir [test_dir loadmatch-report-garbled]
-  write_case $dir meas.tcl "cell made_up_2 kind plain\n"
+  write_case $dir meas.tcl "cell made_up_2\nkind plain\n"
   vacap::cmd_method2 -md [file join $dir report.md] $dir
 } -returnCodes error -match glob -result {method2: */meas.tcl holds no second method}
 

@@ -28,7 +28,7 @@ proc readback_runs { name c2 {cell sky130_fd_sc_hd__nand3_1} } {
   set runs [file join [test_dir $name] runs]
   set dir [file join $runs plain tt_025C_1v80 nand3_1]
   file mkdir $dir
-  write_case $dir meas.tcl "# Figures made up for tests of vacap readback.\n$meas\n"
+  write_case $dir meas.tcl [vacap::record_text "Figures made up for tests of vacap readback." $meas]
   return $runs
 }
 
@@ -110,7 +110,7 @@ test readback-c2-missing {a meas without rise_c2 fails} -body {
   set runs [readback_runs readback-c2-missing $matched]
   set meas [vacap::liberty_write::read_meas [meas_path $runs]]
   dict unset meas pins A rise_c2
-  write_case [file dirname [meas_path $runs]] meas.tcl $meas
+  write_case [file dirname [meas_path $runs]] meas.tcl [vacap::record_text "rise_c2 of A removed" $meas]
   readback $lib $runs
 } -match glob -result [list 1 "readback: $lib fails. 1 checks can't run: $cell pin A, rise_capacitance: no rise_c2 in *meas.tcl"]
 
@@ -123,7 +123,7 @@ test readback-garbled-meas {a meas cut short fails with its line, one that has n
   set runs [readback_runs readback-garbled-meas $matched]
   file copy -force [case_file readback_garbled_meas.tcl] [meas_path $runs]
   set garbled [readback $lib $runs]
-  write_case [file dirname [meas_path $runs]] meas.tcl "cell $cell kind plain corner {name tt_025C_1v80}\n"
+  write_case [file dirname [meas_path $runs]] meas.tcl "cell $cell\nkind plain\ncorner {name tt_025C_1v80}\n"
   list $garbled [readback $lib $runs]
 } -match glob -result [list [list 1 "readback: $lib fails. 1 checks can't run: *meas.tcl:2: 7 elements, not a key and its value"] \
                          [list 1 "readback: $lib fails. 1 checks can't run: *meas.tcl is garbled: not a dict with pins"]]

@@ -37,12 +37,10 @@ test record-round-trip-hazards {values holding braces, newlines, blank lines and
   list [expr {$back eq $record}] [string equal [dict keys $back] [dict keys $record]]
 } -result {1 1}
 
-test record-one-line {a record of one line: 2 and 4 elements are read, 3 and 5 fail} -body {
-  list [read_written record-one-line-4 "# one line\ncell made_up_2 kind plain\n"] \
-    [read_written record-one-line-2 "# one line\ncell made_up_2\n"] \
-    [read_written record-one-line-3 "# one line\ncell made_up_2 kind\n"] \
-    [read_written record-one-line-5 "# one line\ncell made_up_2 kind plain pins\n"]
-} -result {{cell made_up_2 kind plain} {cell made_up_2} {FILE:2: 3 elements, not a key and its value} {FILE:2: 5 elements, not a key and its value}}
+test record-one-line {a record of one line holds one key and its value: 4 elements fail, as the old one-line form of meas.tcl does} -body {
+  list [read_written record-one-line-2 "# one line\ncell made_up_2\n"] \
+    [read_written record-one-line-4 "# one line\ncell made_up_2 kind plain\n"]
+} -result {{cell made_up_2} {FILE:2: 4 elements, not a key and its value}}
 
 puts "record.test: garbled records"
 
@@ -70,14 +68,14 @@ test record-empty {a record of comments only fails, naming the file} -body {
   vacap::read_record [case_file record_empty.tcl]
 } -returnCodes error -result "[case_file record_empty.tcl]: empty record, no key in it"
 
-test record-bad-entries {more entries that fail: 3 elements, a braced word with a tail, an open quote, a stray brace after the first line, a key twice on one line, 4 elements beside another entry} -body {
+test record-bad-entries {more entries that fail: 3 elements, a braced word with a tail, an open quote, a stray brace after the first line, a key on two lines, 4 elements beside another entry} -body {
   list [read_written record-three "# three\ncell made_up_2\nkind plain extracted\n"] \
     [read_written record-word "# word\ncell {made_up}_2\n"] \
     [read_written record-quote "# quote\ncell made_up_2\nkind \"plain\n"] \
     [read_written record-later "# later\npins \{\n  A \{\}\n\}\}\n"] \
-    [read_written record-one-line-twice "# twice\ncell made_up_2 kind plain cell made_up_1\n"] \
+    [read_written record-twice-lines "# twice\ncell made_up_2\ncell made_up_1\n"] \
     [read_written record-two-entries "# two\ncell made_up_2 kind plain\nproblems {}\n"]
-} -result {{FILE:3: 3 elements, not a key and its value} {FILE:2: not a Tcl list (list element in braces followed by "_2" instead of space)} {FILE:3: open quote or bracket, the entry runs to the end of the file} {FILE:4: stray close brace} {FILE:2: key cell given twice, first on line 2} {FILE:2: 4 elements, not a key and its value}}
+} -result {{FILE:3: 3 elements, not a key and its value} {FILE:2: not a Tcl list (list element in braces followed by "_2" instead of space)} {FILE:3: open quote or bracket, the entry runs to the end of the file} {FILE:4: stray close brace} {FILE:3: key cell given twice, first on line 2} {FILE:2: 4 elements, not a key and its value}}
 
 puts "record.test: readers of meas.tcl"
 

@@ -158,7 +158,7 @@ proc vacap::config::kit_file { what {name ""} } {
 ################################################################
 # vacap config WHAT: lists for make.
 
-vacap::define_cmd_args "config" {cells LIST | corners | corner NAME KEY}
+vacap::define_cmd_args "config" {cells LIST | corners | corner NAME KEY | pins CELL}
 
 proc vacap::cmd_config { args } {
   check_argc "config" $args 1 3
@@ -173,6 +173,10 @@ proc vacap::cmd_config { args } {
     corner {
       check_argc "config" $args 3 3
       puts [dict get [config::corner [lindex $args 1]] [lindex $args 2]]
+    }
+    pins {
+      check_argc "config" $args 2 2
+      puts [deck::table_pins [arcs::for_cell [config::full_name [lindex $args 1]]]]
     }
     default {
       error [cmd_usage config]

@@ -50,17 +50,81 @@ proc vacap::deck::num { x } {
 ################################################################
 # Run facts
 
-proc vacap::deck::run_facts { cell corner_name kind netlist arcs_path } {
+proc vacap::deck::run_facts { cell corner_name kind netlist arcs_path {sort capacitance} {pin ""} } {
   set corner [vacap::config::corner $corner_name]
   set header_path [vacap::config::kit_file lib [dict get $corner header]]
   set facts [vacap::liberty::header_facts [vacap::liberty::read_header $header_path]]
   set arcs [vacap::arcs::read $arcs_path]
   set ports [vacap::netlist::ports $netlist $cell]
-  return [dict create cell $cell corner $corner kind $kind \
-            netlist [file normalize $netlist] ports $ports \
-            header [file tail $header_path] facts $facts arcs $arcs \
-            vdd [dict get $corner vdd] cap_slew [vacap::config::cap_slew] \
-            models [vacap::config::kit_file models]]
+  set run [dict create cell $cell corner $corner kind $kind \
+             netlist [file normalize $netlist] ports $ports \
+             header [file tail $header_path] facts $facts arcs $arcs \
+             vdd [dict get $corner vdd] cap_slew [vacap::config::cap_slew] \
+             models [vacap::config::kit_file models] sort $sort]
+
+  # Name the tables run's pin and its max_capacitance record
+  switch -- $sort {
+    capacitance - maxcap {
+      if { $pin ne "" } {
+        error "deck: a $sort run of $cell names no pin (given $pin)"
+      }
+    }
+    tables {
+      if { $pin ni [table_pins $arcs] } {
+        error "deck: $cell has no table of input pin '$pin'"
+      }
+      dict set run pin $pin
+      dict set run maxcap_record [file join .. [run_folder maxcap] max_capacitance.tcl]
+    }
+    default {
+      error "deck: no run sort '$sort' (capacitance, maxcap or tables)"
+    }
+  }
+  return $run
+}
+
+# A cell's runs: its capacitance run in the cell's folder, its
+# max_capacitance run and one tables run an input pin in folders below it.
+proc vacap::deck::run_folder { sort {pin ""} } {
+  switch -- $sort {
+    capacitance { return . }
+    maxcap { return maxcap }
+    tables { return pin_$pin }
+  }
+  error "deck: no run sort '$sort'"
+}
+
+proc vacap::deck::cell_runs { arcs } {
+  set runs [list [list capacitance .]]
+  if { [llength [table_specs $arcs]] > 0 } {
+    lappend runs [list maxcap [run_folder maxcap]]
+  }
+  foreach pin [table_pins $arcs] {
+    lappend runs [list tables [run_folder tables $pin] $pin]
+  }
+  return $runs
+}
+
+# The input pins with a delay table, in the order of their tables
+proc vacap::deck::table_pins { arcs } {
+  set pins {}
+  foreach spec [table_specs $arcs] {
+    set pin [dict get [lindex $spec 0] pin]
+    if { $pin ni $pins } {
+      lappend pins $pin
+    }
+  }
+  return $pins
+}
+
+# What a run's deck holds: the capacitance run carries the reference
+# drivers for the second method, and the others none.
+proc vacap::deck::run_parts { run } {
+  switch -- [dict get $run sort] {
+    capacitance { return {capacitance method2} }
+    maxcap { return maxcap }
+    tables { return stages }
+  }
 }
 
 proc vacap::deck::read_run { dir } {
@@ -202,7 +266,7 @@ proc vacap::deck::circuit_parts { run sizes } {
 
   # Drive and save the inputs
   lassign [vacap::loadmatch::circuit_lines $run $sizes] inputs drivers
-  set saves {v(drv_in) v(cref)}
+  set saves [expr {[llength $sizes] ? {v(drv_in) v(cref)} : {}}]
   foreach pin [dict get $arcs inputs] {
     lappend saves "v([node $pin])" "i([source_name $pin])"
   }
@@ -228,18 +292,29 @@ proc vacap::deck::circuit_parts { run sizes } {
     SAVES "save [join $saves]" CSPARAMS [vacap::corner_proof::csparam_lines]]
 }
 
-proc vacap::deck::write { dir run {parts {capacitance maxcap stages method2}} } {
+# Write a run's deck. Its parts default to those of the run's sort; the
+# part "drivers" places the reference drivers without the second method's
+# stages.
+proc vacap::deck::write { dir run {parts ""} } {
+  if { $parts eq "" && [dict exists $run sort] } {
+    set parts [run_parts $run]
+  }
+  set drivers [expr {"method2" in $parts || "drivers" in $parts}]
+
   # Write the decks
-  set mapping [dict merge [circuit_parts $run $vacap::loadmatch::small] [dict create \
-    DRIVER_NETLIST drivers.spice \
+  set mapping [dict merge [circuit_parts $run [expr {$drivers ? $vacap::loadmatch::small : {}}]] [dict create \
+    TITLE [run_title $run $parts] \
+    DRIVER_NETLIST [expr {$drivers ? ".include \"drivers.spice\"" : "* no reference driver"}] \
     PROOF_FIGURES [vacap::corner_proof::echo_lines [dict get $run ports]] \
-    CAPACITANCE [expr {"capacitance" in $parts ? [capacitance_blocks $run] : ""}] \
-    MAXCAP [expr {"maxcap" in $parts ? [join [list [cpu_mark maxcap/start] [maxcap_blocks $run] [cpu_mark maxcap/end]] \n] : ""}] \
+    CAPACITANCE [expr {"capacitance" in $parts ? [phase capacitance [capacitance_blocks $run] \
+      "echo \"vacap: transients/capacitance = \$&vc_ntran\" >> vacap.log"] : ""}] \
+    MAXCAP [expr {"maxcap" in $parts ? [phase maxcap [maxcap_blocks $run]] : ""}] \
     STAGES [expr {"stages" in $parts ? [stage_calls $dir] : ""}] \
-    METHOD2 [expr {"method2" in $parts ? [vacap::loadmatch::stage_calls] : ""}] \
-    CPU_START [cpu_mark capacitance/start] CPU_END [cpu_mark capacitance/end]]]
+    METHOD2 [expr {"method2" in $parts ? [vacap::loadmatch::stage_calls] : ""}]]]
   vacap::write_text [file join $dir char.cir] [fill [template char.cir] $mapping]
-  vacap::loadmatch::write_circuit $dir $run
+  if { $drivers } {
+    vacap::loadmatch::write_circuit $dir $run
+  }
 
   # Copy the kit's settings to .spiceinit, because ngspice reads them (hsa
   # compatibility) only from the folder it runs in.
@@ -247,6 +322,23 @@ proc vacap::deck::write { dir run {parts {capacitance maxcap stages method2}} } 
 
   # Write the run facts
   vacap::write_text [file join $dir run.tcl] "# Run of [dict get $run cell], written by vacap deck (lib/vacap/deck.tcl).\n$run\n"
+}
+
+# The deck's title line
+proc vacap::deck::run_title { run parts } {
+  set what [dict create capacitance "input capacitance (method 1)" method2 "the second method" \
+              maxcap max_capacitance stages "delay and slew tables"]
+  set title "[dict get $run cell] at [dict get $run corner name], [dict get $run kind] netlist:"
+  append title " [join [lmap part $parts {expr {[dict exists $what $part] ? [dict get $what $part] : [continue]}}] { and }]"
+  if { [dict exists $run pin] && [dict get $run pin] ne "" } {
+    append title " of pin [dict get $run pin]"
+  }
+  return $title
+}
+
+# Put a phase between CPU marks
+proc vacap::deck::phase { name args } {
+  return [join [list [cpu_mark $name/start] {*}$args [cpu_mark $name/end]] \n]
 }
 
 # Log ngspice's CPU seconds and the transients so far
@@ -515,10 +607,10 @@ proc vacap::deck::stage_calls { dir } {
 ################################################################
 # vacap deck CELL CORNER KIND
 
-vacap::define_cmd_args "deck" {CELL CORNER KIND [-netlist file] [-arcs file] [-dir folder]}
+vacap::define_cmd_args "deck" {CELL CORNER KIND [-run capacitance|maxcap|pin_PIN] [-netlist file] [-arcs file] [-dir folder]}
 
 proc vacap::cmd_deck { args } {
-  parse_key_args "deck" args keys {-netlist -arcs -dir}
+  parse_key_args "deck" args keys {-run -netlist -arcs -dir}
   check_argc "deck" $args 3 3
 
   # Resolve the names and paths
@@ -529,8 +621,15 @@ proc vacap::cmd_deck { args } {
                        : [netlist::path $kind $cell]}]
   set arcs [expr {[dict exists $keys -arcs] ? [dict get $keys -arcs] \
                     : [file join build arcs $short.tcl]}]
+  lassign [deck::parse_run_name [expr {[dict exists $keys -run] ? [dict get $keys -run] : "capacitance"}]] sort pin
   set dir [expr {[dict exists $keys -dir] ? [dict get $keys -dir] \
-                   : [file join build run $kind $corner $short]}]
+                   : [file join build run $kind $corner $short [deck::run_folder $sort $pin]]}]
+  set run [deck::run_facts $cell $corner $kind $netlist $arcs $sort $pin]
+
+  # Require the max_capacitance record of a tables run
+  if { $sort eq "tables" } {
+    deck::run_max_capacitance $dir $run
+  }
 
   # Clear the last run's outputs
   file mkdir $dir
@@ -539,7 +638,18 @@ proc vacap::cmd_deck { args } {
   }
 
   # Write the deck
-  deck::write $dir [deck::run_facts $cell $corner $kind $netlist $arcs]
+  deck::write $dir $run
+}
+
+# Sort and pin of a run name: capacitance, maxcap or pin_PIN
+proc vacap::deck::parse_run_name { name } {
+  if { $name in {capacitance maxcap} } {
+    return [list $name ""]
+  }
+  if { [regexp {^pin_(\S+)$} $name -> pin] } {
+    return [list tables $pin]
+  }
+  error "deck: no run '$name' (capacitance, maxcap or pin_PIN)"
 }
 
 ################################################################
@@ -553,8 +663,72 @@ proc vacap::cmd_plan { args } {
   file delete [file join $dir stage$stage.cir]
   set run [deck::read_run $dir]
   set log [ngspice_log::read [file join $dir vacap.log]]
-  set script [deck::stage_script $dir $run $log $stage]
+  set script [deck::stage_script $dir $run $log $stage [deck::run_max_capacitance $dir $run]]
   write_text [file join $dir stage$stage.cir] $script
+}
+
+################################################################
+# The max_capacitance record
+
+# Read the max_capacitance that a tables run's own record names by path
+proc vacap::deck::run_max_capacitance { dir run } {
+  if { ![dict exists $run maxcap_record] } {
+    error "deck: the run in $dir is no tables run: it names no max_capacitance record"
+  }
+  set path [file normalize [file join $dir [dict get $run maxcap_record]]]
+  set what "[dict get $run cell] pin [dict get $run pin] at [dict get $run corner name], [dict get $run kind] (tables run $dir)"
+  if { ![file exists $path] } {
+    error "deck: $what: no max_capacitance record $path"
+  }
+  set record [read_maxcap_record $path]
+  foreach {key want} [list cell [dict get $run cell] corner [dict get $run corner name] kind [dict get $run kind]] {
+    if { [dict get $record $key] ne $want } {
+      error "deck: $what: max_capacitance record $path is of $key [dict get $record $key], not $want"
+    }
+  }
+  return [dict get $record max_capacitance]
+}
+
+proc vacap::deck::read_maxcap_record { path } {
+  set record [vacap::read_record $path]
+  foreach key {cell corner kind max_capacitance} {
+    if { ![dict exists $record $key] } {
+      error "deck: max_capacitance record $path has no $key"
+    }
+  }
+  dict for {out value} [dict get $record max_capacitance] {
+    if { $value ne "NOT_MEASURED" && ![string is double -strict $value] } {
+      error "deck: max_capacitance record $path: $out is '$value', neither a number nor NOT_MEASURED"
+    }
+  }
+  return $record
+}
+
+vacap::define_cmd_args "maxcap-record" {DIR}
+
+# Write DIR/max_capacitance.tcl from a max_capacitance run: each output's
+# least load over its arcs, and each arc's own.
+proc vacap::cmd_maxcap_record { args } {
+  check_argc "maxcap-record" $args 1 1
+  set dir [lindex $args 0]
+  set run [deck::read_run $dir]
+  if { [dict get $run sort] ne "maxcap" } {
+    error "maxcap-record: the run in $dir is a [dict get $run sort] run, not a max_capacitance run"
+  }
+  set log [ngspice_log::read [file join $dir vacap.log]]
+  set arcs [dict create]
+  foreach key [lsort [dict keys $log maxcap/*]] {
+    if { ![string match */runs $key] } {
+      dict set arcs $key [dict get $log $key]
+    }
+  }
+  set record [dict create cell [dict get $run cell] corner [dict get $run corner name] \
+                kind [dict get $run kind] max_capacitance [deck::max_capacitance $run $log] arcs $arcs]
+  write_text [file join $dir max_capacitance.tcl] \
+    [record_text "max_capacitance of [dict get $run cell], written by vacap maxcap-record (lib/vacap/deck.tcl)" $record]
+  dict for {out value} [dict get $record max_capacitance] {
+    puts "vacap: max_capacitance of [config::short_name [dict get $run cell]] $out at [dict get $run corner name], [dict get $run kind]: $value pF"
+  }
 }
 
 # Find each output's smallest load in pF. One arc that is NOT_MEASURED
@@ -609,13 +783,17 @@ proc vacap::deck::table_specs { arcs } {
   return $specs
 }
 
-# Refine every table
-proc vacap::deck::tables { run log } {
-  set maxcap [max_capacitance $run $log]
+# Refine every table of the run's pin, or of every pin where the run names
+# none, up to each output's max_capacitance (pF)
+proc vacap::deck::tables { run log maxcap } {
   set max_transition [dict get $run facts default_max_transition]
+  set pin [expr {[dict exists $run pin] ? [dict get $run pin] : ""}]
   set tables {}
   foreach spec [table_specs [dict get $run arcs]] {
     lassign $spec group edge states
+    if { $pin ne "" && [dict get $group pin] ne $pin } {
+      continue
+    }
     set id [vacap::grid::table_id $group $edge]
 
     # Refine a disable table
@@ -626,7 +804,8 @@ proc vacap::deck::tables { run log } {
     }
 
     # Refine up to max_capacitance
-    set cmax [dict get $maxcap [dict get $group output]]
+    set out [dict get $group output]
+    set cmax [expr {[dict exists $maxcap $out] ? [dict get $maxcap $out] : "NOT_MEASURED"}]
     if { $cmax eq "NOT_MEASURED" } {
       lappend tables [dict create id $id group $group edge $edge \
                         status not_measured reason "max_capacitance NOT_MEASURED"]
@@ -638,7 +817,7 @@ proc vacap::deck::tables { run log } {
   return $tables
 }
 
-proc vacap::deck::stage_script { dir run log stage } {
+proc vacap::deck::stage_script { dir run log stage maxcap } {
   variable phases
   set lines [list "*ng_script" \
     "* Stage $stage of the delay and slew tables of [dict get $run cell]," \
@@ -646,7 +825,7 @@ proc vacap::deck::stage_script { dir run log stage } {
 
   # Sort the tables still to run by phase
   set by_phase [dict create]
-  foreach table [tables $run $log] {
+  foreach table [tables $run $log $maxcap] {
     if { [dict get $table status] eq "need" } {
       dict lappend by_phase [dict get $table phase] $table
     }

@@ -3,101 +3,7 @@
 namespace eval vacap::liberty_write {}
 
 ################################################################
-# vacap measure DIR
-
-# rise_capacitance and fall_capacitance are the largest over the side
-# states, and capacitance is their mean, as in the kit's own Liberty.
-proc vacap::liberty_write::measure { dir } {
-  # Read the run
-  set run [vacap::deck::read_run $dir]
-  set log [vacap::ngspice_log::read [file join $dir vacap.log]]
-  set arcs [dict get $run arcs]
-  set facts [dict get $run facts]
-  set problems {}
-  set method2 [vacap::loadmatch::records $run $log]
-
-  # Take each pin's capacitance
-  set pins [dict create]
-  dict for {pin runs} [vacap::arcs::cap_runs $arcs] {
-    set entry [dict create]
-    foreach edge {rise fall} {
-      lassign [largest_run $log $pin [allowed_runs $runs $edge]] best written
-      if { $best eq "" } {
-        lappend problems "capacitance of $pin, $edge edge: no run"
-        set best NOT_MEASURED
-      } elseif { $best eq "NOT_MEASURED" } {
-        lassign $written - state hold
-        lappend problems "capacitance of $pin, $edge edge, side state $state[expr {$hold ne "" ? ", $hold" : ""}] NOT_MEASURED"
-      }
-      dict set entry ${edge}_capacitance $best
-      dict set entry ${edge}_state [expr {$best eq "NOT_MEASURED" ? "" : [string trimright [join [lrange $written 1 end] /] /]}]
-      dict set entry ${edge}_c2 [vacap::loadmatch::written_c2 $method2 $pin $edge]
-    }
-
-    # Average the two edges
-    if { [dict get $entry rise_capacitance] ne "NOT_MEASURED" \
-           && [dict get $entry fall_capacitance] ne "NOT_MEASURED" } {
-      dict set entry capacitance [expr {([dict get $entry rise_capacitance] \
-                                           + [dict get $entry fall_capacitance]) / 2.0}]
-    } else {
-      dict set entry capacitance NOT_MEASURED
-    }
-    dict set pins $pin $entry
-  }
-
-  # Collect the other problems
-  lappend problems {*}[vacap::loadmatch::problems $method2]
-  set maxcap [vacap::deck::max_capacitance $run $log]
-  dict for {out v} $maxcap {
-    if { $v eq "NOT_MEASURED" } {
-      lappend problems "max_capacitance of $out NOT_MEASURED"
-    }
-  }
-
-  # Take the refined tables
-  set derate [dict get $facts slew_derate_from_library]
-  set timing {}
-  foreach table [vacap::deck::tables $run $log] {
-    set id [dict get $table id]
-    set status [dict get $table status]
-    if { $status ne "ok" } {
-      set reason [expr {[dict exists $table reason] ? [dict get $table reason] : $status}]
-      if { $status eq "need" } {
-        set reason "[llength [dict get $table need]] points never run"
-      }
-      if { [dict exists $table worst] } {
-        append reason "; worst centre: [vacap::grid::describe_worst [dict get $table worst]]"
-      }
-      lappend problems "table $id: $reason"
-      continue
-    }
-    set group [dict get $table group]
-    lassign [vacap::deck::table_edges $table] - oedge
-    set type [expr {[dict exists $group type] ? [dict get $group type] : "combinational"}]
-
-    # Divide transitions by the derate
-    set transition {}
-    foreach row [dict get $table transition] {
-      set written {}
-      foreach v $row {
-        lappend written [expr {$v / $derate}]
-      }
-      lappend transition $written
-    }
-    lappend timing [dict create pin [dict get $group pin] output [dict get $group output] \
-      sense [dict get $group sense] type $type edge $oedge states [dict get $table states] \
-      index_1 [dict get $table slews] index_2 [dict get $table loads] \
-      delay [dict get $table delay] transition $transition rounds [dict get $table rounds] \
-      worst [dict get $table worst]]
-  }
-
-  # Gather the figures
-  return [dict create cell [dict get $run cell] corner [dict get $run corner] \
-            kind [dict get $run kind] header [dict get $run header] facts $facts \
-            arcs $arcs pins $pins method2 $method2 max_capacitance $maxcap timing $timing \
-            transients [vacap::ngspice_log::value $log transients] \
-            cost [cost $log] problems $problems]
-}
+# Figures of a run
 
 # Return the largest method-1 value in pF and its run. The first run that
 # is not measured gives NOT_MEASURED, and no run gives two empty strings.
@@ -143,31 +49,6 @@ proc vacap::liberty_write::allowed_runs { runs edge } {
     }
   }
   return $list
-}
-
-vacap::define_cmd_args "measure" {DIR [-out file] [-cpu seconds] [-rss kbytes]}
-
-proc vacap::cmd_measure { args } {
-  parse_key_args "measure" args keys {-out -cpu -rss}
-  check_argc "measure" $args 1 1
-
-  # Add CPU and memory figures
-  set dir [lindex $args 0]
-  set meas [liberty_write::measure $dir]
-  foreach {key name} {-cpu cpu_seconds -rss max_rss_kb} {
-    dict set meas $name [expr {[dict exists $keys $key] ? [dict get $keys $key] : "NOT_MEASURED"}]
-  }
-
-  # Write meas.tcl
-  set out [expr {[dict exists $keys -out] ? [dict get $keys -out] : [file join $dir meas.tcl]}]
-  write_text $out "# Figures of [dict get $meas cell], written by vacap measure (lib/vacap/liberty_write.tcl).\n$meas\n"
-
-  # Print a summary
-  puts [format "vacap: run %s %s %s: %s transients, %s CPU s, %s kB at most%s" \
-          [config::short_name [dict get $meas cell]] [dict get $meas corner name] \
-          [dict get $meas kind] [dict get $meas transients] [dict get $meas cpu_seconds] \
-          [dict get $meas max_rss_kb] \
-          [expr {[llength [dict get $meas problems]] ? ", [llength [dict get $meas problems]] problems" : ""}]]
 }
 
 proc vacap::liberty_write::read_meas { path } {
@@ -443,7 +324,7 @@ proc vacap::cmd_liberty { args } {
   set meas [liberty_write::read_meas [lindex $args 0]]
   set missing [file rootname $out].missing
   file delete $out $missing
-  liberty_write::require_corner_proof [file join [file dirname [lindex $args 0]] corner_proof.tcl] $meas
+  liberty_write::require_runs [file dirname [lindex $args 0]] $meas
 
   # Write CELL.missing instead
   set problems [dict get $meas problems]
@@ -462,9 +343,30 @@ proc vacap::cmd_liberty { args } {
   write_text $out "[liberty_write::cell_text $meas $area]\n"
 }
 
-# Refuse a cell whose corner proof is missing, unreadable or failed. Neither
-# CELL.lib nor CELL.missing is written, so that the merge cannot pass the
-# cell by.
+# Refuse a cell that lacks one of its runs, or whose runs' corner proofs
+# are missing, unreadable or failed. Neither CELL.lib nor CELL.missing is
+# written, so that the merge cannot pass the cell by.
+proc vacap::liberty_write::require_runs { dir meas } {
+  set what "liberty: [dict get $meas cell] at [dict get $meas corner name], [dict get $meas kind]: not written"
+  if { ![dict exists $meas runs] } {
+    error "$what: [file join $dir meas.tcl] names no runs"
+  }
+  set gathered [lmap item [dict get $meas runs] {dict get $item name}]
+  foreach item [vacap::deck::cell_runs [dict get $meas arcs]] {
+    lassign $item sort folder pin
+    set name [expr {$sort eq "tables" ? "pin_$pin" : $sort}]
+    if { $name ni $gathered } {
+      error "$what: its $name run was never gathered"
+    }
+    set run_dir [file normalize [file join $dir $folder]]
+    if { ![file exists [file join $run_dir vacap.log]] } {
+      error "$what: its $name run is missing: no [file join $dir $folder vacap.log]"
+    }
+    require_corner_proof [file join $dir $folder corner_proof.tcl] $meas
+  }
+}
+
+# Refuse a run whose corner proof is missing, unreadable or failed
 proc vacap::liberty_write::require_corner_proof { path meas } {
   set cell [dict get $meas cell]
   set corner [dict get $meas corner name]

@@ -101,6 +101,14 @@ proc vacap::loadmatch::circuit_lines { run sizes } {
   variable open
   set arcs [dict get $run arcs]
 
+  # Drive each input straight from its source where no driver is placed
+  if { [llength $sizes] == 0 } {
+    set inputs [lmap pin [dict get $arcs inputs] {
+      string cat [vacap::deck::source_name $pin] " " [vacap::deck::node $pin] " 0 pulse(0 0 0 1p 1p 1 2)"
+    }]
+    return [list [join $inputs \n] "* no reference driver"]
+  }
+
   # Put a switch behind each input source
   set inputs {}
   foreach pin [dict get $arcs inputs] {

@@ -99,7 +99,7 @@ proc vacap::report::run_phases { dir } {
   }
 
   # Split the rest into the model load and what lies between the marks
-  set total [run_cpu $dir]
+  set total [lindex [run_time $dir] 0]
   dict set sums load [list 0 $first]
   dict set sums other [list 0 [expr {$total - $first - $marked}]]
   return [list $sums [vacap::ngspice_log::value $log transients] $total]
@@ -109,15 +109,17 @@ proc vacap::report::add_pair { a b } {
   return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
 }
 
-# User and system seconds of a run, from GNU time's cpu.txt
-proc vacap::report::run_cpu { dir } {
+# User and system seconds and the largest memory in kB of a run, from
+# GNU time's cpu.txt
+proc vacap::report::run_time { dir } {
   set text [string trim [vacap::read_text [file join $dir cpu.txt]]]
   set fields [split [lindex [split $text \n] end]]
-  lassign $fields user system
-  if { [llength $fields] != 3 || ![string is double -strict $user] || ![string is double -strict $system] } {
+  lassign $fields user system rss
+  if { [llength $fields] != 3 || ![string is double -strict $user] || ![string is double -strict $system] \
+         || ![string is entier -strict $rss] } {
     error "profile: $dir/cpu.txt does not read as user, system and memory: $text"
   }
-  return [expr {$user + $system}]
+  return [list [expr {$user + $system}] $rss]
 }
 
 proc vacap::report::profile_text { dirs } {
@@ -137,7 +139,7 @@ proc vacap::report::profile_text { dirs } {
     }
     incr all_tran $transients
     set all_cpu [expr {$all_cpu + $cpu}]
-    lappend lines "| [file join {*}[lrange [file split $dir] 2 end]] | $transients | [format %.1f $cpu] | [join $cells { | }] |"
+    lappend lines "| [regsub {^.*build/run/} $dir ""] | $transients | [format %.1f $cpu] | [join $cells { | }] |"
   }
   set cells [lmap phase $phases {format "%d / %.1f" {*}[dict get $totals $phase]}]
   lappend lines "| total | $all_tran | [format %.1f $all_cpu] | [join $cells { | }] |"

@@ -98,9 +98,7 @@ proc vacap::record_text { title record } {
   return "[join $lines \n]\n"
 }
 
-# Read a record file into a dict. A one-line record that holds the whole
-# dict (2N elements, N of at least 2) is also read, because vacap measure
-# still writes that form.
+# Read a record file into a dict
 proc vacap::read_record { path } {
   if { ![file isfile $path] || [catch {read_text $path} text] } {
     error "$path: no such file"
@@ -120,18 +118,15 @@ proc vacap::read_record { path } {
     if { $count == 1 } {
       error "$path:$start: key [lindex $entry 0] has no value"
     }
-    set one_line_dict [expr {[llength $entries] == 2 && $count >= 4 && $count % 2 == 0
-                             && ![string match *\n* $entry]}]
-    if { $count != 2 && !$one_line_dict } {
+    if { $count != 2 } {
       error "$path:$start: $count elements, not a key and its value"
     }
-    foreach {key value} $entry {
-      if { [dict exists $key_lines $key] } {
-        error "$path:$start: key $key given twice, first on line [dict get $key_lines $key]"
-      }
-      dict set key_lines $key $start
-      dict set record $key $value
+    lassign $entry key value
+    if { [dict exists $key_lines $key] } {
+      error "$path:$start: key $key given twice, first on line [dict get $key_lines $key]"
     }
+    dict set key_lines $key $start
+    dict set record $key $value
   }
   return $record
 }
@@ -212,7 +207,7 @@ proc vacap::main { argv } {
 foreach part {
   config liberty_read func arcs netlist interp grid deck ngspice_log
   liberty_write maxcap_check pending report corner_proof findings histogram
-  driver_off map miller loadmatch readback
+  driver_off map miller loadmatch readback gather compare
 } {
   source [file join $vacap::lib_dir $part.tcl]
 }

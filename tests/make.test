@@ -1,0 +1,44 @@
+# Job control
+source [file join [file dirname [info script]] common.tcl]
+
+# The commands of make -n -B TARGET with the built list widened; -B prints
+# every command, built or not.
+proc make_commands { target cells } {
+  puts "make.test: make -n -B $target with CELLS = $cells"
+  return [exec make -n -B $target "CELLS=$cells" 2>@1]
+}
+
+proc named_cells { text cells } {
+  set named {}
+  foreach cell $cells {
+    if { [regexp "\\m$cell\\M" $text] } {
+      lappend named $cell
+    }
+  }
+  return $named
+}
+
+test make-sample-own-cells {make sample names every cell of ci_sample and no other, with a made-up and a real extra cell in the built list} -body {
+  set sample [vacap::config::cell_list ci_sample]
+  set text [make_commands sample [concat [vacap::config::cell_list built] made_up_9 o2bb2ai_4]]
+  list [expr {[named_cells $text $sample] eq $sample}] [named_cells $text {made_up_9 o2bb2ai_4}]
+} -result {1 {}}
+
+test make-sample-libraries {the CI sample merges its own libraries under build/sample} -body {
+  set text [make_commands sample [concat [vacap::config::cell_list built] made_up_9]]
+  lsort [regexp -all -inline {build/sample/\S+/lib/\S+\.lib} $text]
+} -result {build/sample/extracted/lib/ss_100C_1v60.lib build/sample/extracted/lib/ss_125C_1v60.lib build/sample/plain/lib/tt_025C_1v80.lib}
+
+test make-libraries-extra-cell {the main job's libraries do take an extra cell of the built list} -body {
+  set text [make_commands build/plain/lib/tt_025C_1v80.lib [concat [vacap::config::cell_list built] o2bb2ai_4]]
+  named_cells $text o2bb2ai_4
+} -result o2bb2ai_4
+
+test make-tables-after-maxcap {a tables run's deck waits for its cell's max_capacitance record} -body {
+  set text [make_commands build/run/plain/tt_025C_1v80/inv_1/pin_A/ngspice.done [vacap::config::cell_list built]]
+  set record [string first "maxcap-record build/run/plain/tt_025C_1v80/inv_1/maxcap" $text]
+  set deck [string first "deck inv_1 tt_025C_1v80 plain -dir build/run/plain/tt_025C_1v80/inv_1/pin_A -run pin_A" $text]
+  list [expr {$record >= 0}] [expr {$deck > $record}]
+} -result {1 1}
+
+cleanupTests

@@ -46,15 +46,18 @@ HOME.
 | `build/netlists/extracted/CELL.spice` | Magic's R and C extraction (extresist) of the kit's .mag view, flat, in the kit's port order; its ports and devices compared with the kit's subcircuit |
 | `build/extract/CELL/` | the one Magic run of a cell: its driver, log and .ext files |
 | `build/arcs/CELL.tcl` | for each input pin: every side state, those that switch an output (with the sense) and those that hold every output, from the shipped function only |
-| `build/run/KIND/CORNER/CELL/char.cir` | the one ngspice control script of a cell, corner and netlist kind; `stageN.cir` and `sN_M.cir` are the stages that `vacap plan` writes while it runs, `loadmatchN.cir` those of the second method that `vacap loadmatch` writes |
-| `build/run/KIND/CORNER/CELL/drivers.spice`, `drivers_large.spice`, `method2_large.cir` | the second method's reference drivers (the kit's plain inv_1, and inv_2 to inv_16, renamed `vacap_driver_inv_N`), and the circuit of the larger ones, which a run loads only where inv_1 is too weak |
-| `build/run/KIND/CORNER/CELL/vacap.log` | every measured figure, `vacap: KEY = VALUE`, and nothing else |
-| `build/run/KIND/CORNER/CELL/meas.tcl` | the figures of the cell as the Liberty writer reads them |
-| `build/run/KIND/CORNER/CELL/corner_proof.tcl` | the corner proof: each check with what was expected and found, and its verdict |
+| `build/run/KIND/CORNER/CELL/` | the capacitance run of a cell, corner and netlist kind: one ngspice control script, `char.cir`, that loops over every pin, edge and side state for method 1, the Miller report's clamped and driver-on runs, the driver-off runs of a three-state output and the second method; `loadmatchN.cir` are the second method's stages that `vacap loadmatch` writes while it runs |
+| `build/run/KIND/CORNER/CELL/maxcap/` | the max_capacitance run, and its record `max_capacitance.tcl` (each output's least load over its arcs) |
+| `build/run/KIND/CORNER/CELL/pin_PIN/` | the tables run of one input pin: screening and the delay and slew tables of that pin, with no reference driver in the circuit; `stageN.cir` and `sN_M.cir` are the stages that `vacap plan` writes while it runs. It reads max_capacitance from the record above by path, and make starts it after that run |
+| `drivers.spice`, `drivers_large.spice`, `method2_large.cir` (capacitance run) | the second method's reference drivers (the kit's plain inv_1, and inv_2 to inv_16, renamed `vacap_driver_inv_N`), and the circuit of the larger ones, which a run loads only where inv_1 is too weak |
+| `vacap.log`, `cpu.txt` (each run) | every measured figure, `vacap: KEY = VALUE`, and nothing else; the run's CPU seconds and memory from GNU time |
+| `corner_proof.tcl` (each run) | the corner proof: each check with what was expected and found, and its verdict |
 | `build/run/KIND/CORNER/CELL/driver_off.tcl` | the driver-off proof of a three-state cell: runs counted, the largest driver-off and least driver-on current, the bound |
+| `build/run/KIND/CORNER/CELL/meas.tcl` | the gather step (`vacap measure`): the figures of the cell from all its runs, as the Liberty writer reads them, with each run's deck, transients and CPU seconds |
 | `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
-| `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, the cells under one header |
-| `build/maxcap_check/` | the direct runs at each written max_capacitance |
+| `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, every built cell under one header |
+| `build/sample/KIND/lib/CORNER.lib` | the CI sample's own library of the same name: the cells of `ci_sample` alone, so that a cell added to the main job never enters CI by itself |
+| `build/maxcap_check/` | the direct runs at each written max_capacitance (`make maxcap-check-all` for every library, `build/maxcap_check/sample/` from `make maxcap-check` for the CI sample's) |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
@@ -64,9 +67,11 @@ HOME.
 | `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
 | `reports/` | short reports, each naming the run that made it |
 
-A cell is written only when every figure was measured, both capacitance
-methods agree at every pin, edge and side state, every table passed its
-refinement and its run's corner proof and driver-off proof passed;
+A cell is written only when all its runs are in and each passed its corner
+proof, every figure was measured, both capacitance methods agree at every
+pin, edge and side state, every table passed its refinement and its
+driver-off proof passed; `vacap liberty` refuses, naming the run, a cell
+that lacks one of its runs;
 otherwise it is left out of that library, and the merge fails unless
 signoff/pending lists it with its measured error. A failed corner proof or
 driver-off proof stops the build. A cell that signoff's arcs check missed in
