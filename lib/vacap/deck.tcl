@@ -485,7 +485,7 @@ proc vacap::deck::maxcap_blocks { run } {
           CLOAD [load_name $out] OUTNODE [node $out] OUTEDGE $oedge \
           VT1 [num $vt1] VT2 [num $vt2] TARGET [num $target] \
           LOAD_START [num $load_start] GROW_STEPS $grow_steps \
-          BISECT_STEPS $bisect_steps \
+          BISECT_STEPS $bisect_steps TOL [num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
           TSTEP [num [expr {$tstop / 400}]] TSTOP [num $tstop] \
           KEY "maxcap/[vacap::grid::table_id $group $edge]/$state"]]
       }
