@@ -1,9 +1,8 @@
-# The max_capacitance search of templates/maxcap.cir, driven directly on a
-# circuit whose answer is known by hand (tests/cases/maxcap_search.cir): no
-# cell and no model file.
+# The max_capacitance search
 source [file join [file dirname [info script]] common.tcl]
 
-# The hand circuit: I = 100 uA into the load after a 10 ps ramp, VT1 0.5 V
+# The template runs on tests/cases/maxcap_search.cir, with no cell and no
+# model file. The hand circuit: I = 100 uA into the load after a 10 ps ramp, VT1 0.5 V
 # and VT2 1.5 V rising, TARGET 1 ns. The transition is C x 1 V / 100 uA,
 # so it reaches TARGET at C* = TARGET I / (VT2 - VT1) = 1e-9 x 1e-4 / 1
 # = 100 fF, and a load is within the check's 1 % below TARGET when it lies
