@@ -12,6 +12,17 @@ VACAP := tclsh bin/vacap
 LAUNCH ?=
 export OMP_NUM_THREADS := 1
 
+# ngspice runs on jemalloc (Debian's libjemalloc2): loading the models and
+# each transient take about a fifth less CPU, and every figure of vacap.log
+# comes out the same. Set JEMALLOC= to run on the C library's allocator.
+JEMALLOC ?= /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+NGSPICE := $(if $(JEMALLOC),env LD_PRELOAD=$(JEMALLOC) )ngspice
+ifneq ($(JEMALLOC),)
+ifeq ($(wildcard $(JEMALLOC)),)
+$(error no $(JEMALLOC): install libjemalloc2, or set JEMALLOC= to run ngspice on the C library's allocator)
+endif
+endif
+
 CELLS := $(shell $(VACAP) config cells built)
 SAMPLE_CELLS := $(shell $(VACAP) config cells ci_sample)
 CORNERS := $(shell $(VACAP) config corners)
@@ -72,7 +83,7 @@ build/run/%/char.cir: build/netlists/$$(call kind,$$*)/$(PREFIX)$$(call cell,$$*
 # One ngspice run in its own folder, one thread, no time-out by seconds.
 build/run/%/ngspice.done: build/run/%/char.cir
 	cd $(@D) && rm -f vacap.log ngspice.done stage*.cir s*_*.cir loadmatch*.cir \
-	  && /usr/bin/time -f '%U %S %M' -o cpu.txt $(LAUNCH) ngspice -b char.cir > ngspice.log 2>&1
+	  && /usr/bin/time -f '%U %S %M' -o cpu.txt $(LAUNCH) $(NGSPICE) -b char.cir > ngspice.log 2>&1
 	touch $@
 
 # The corner proof of each run: deck, ngspice's own output and

@@ -1,7 +1,8 @@
-# The tcltest suite: each tests/*.test in a tclsh of its own. A test that
-# fails fails the suite unless signoff/pending lists it as a miss
-# (vacap:test:NAME); a listed test that passes fails the suite too, so that
-# its row is removed. The last line counts the tests.
+# The tcltest suite
+
+# A test that fails fails the suite unless signoff/pending lists it as a
+# miss (vacap:test:NAME); a listed test that passes fails the suite too, so
+# that its row is removed. The last line counts the tests.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root lib]
@@ -14,12 +15,50 @@ foreach row [vacap::pending::parse [vacap::read_text [file join $root signoff pe
   }
 }
 
+# Run the files side by side, one a core, each in a tclsh of its own; each
+# prints its output whole when it ends.
+set cores [string trim [exec env -u OMP_NUM_THREADS nproc]]
+set queue [lsort [glob -directory $here *.test]]
+set running 0
+set outputs [dict create]
+
+proc start_next {} {
+  global queue running
+  if { [llength $queue] == 0 } {
+    return
+  }
+  set queue [lassign $queue file]
+  set channel [open [list | [info nameofexecutable] $file -verbose {pass error} 2>@1] r]
+  fconfigure $channel -blocking 0
+  fileevent $channel readable [list collect $channel $file]
+  incr running
+}
+
+proc collect { channel file } {
+  global outputs running
+  dict append outputs $file [read $channel]
+  if { ![eof $channel] } {
+    return
+  }
+  fconfigure $channel -blocking 1
+  catch {close $channel}
+  puts [dict get $outputs $file]
+  incr running -1
+  start_next
+}
+
+for { set k 0 } { $k < $cores } { incr k } {
+  start_next
+}
+while { $running > 0 } {
+  vwait running
+}
+
 set passed {}
 set failed {}
 set broken {}
-foreach file [lsort [glob -directory $here *.test]] {
-  set status [catch {exec [info nameofexecutable] $file -verbose {pass error} 2>@1} output]
-  puts $output
+foreach file [lsort [dict keys $outputs]] {
+  set output [dict get $outputs $file]
   set seen 0
   foreach line [split $output \n] {
     if { [regexp {^\+\+\+\+ (\S+) PASSED} $line -> name] } {

@@ -185,13 +185,18 @@ proc vacap::findings::relative { path } {
   return $path
 }
 
-# Read one run: figures, proof verdict and deck
+# Read one run: figures, proof verdict and the deck of the capacitance run,
+# which measured every value of a row
 proc vacap::findings::read_run { meas_path } {
   set meas [read_run_meas $meas_path]
   set dir [file dirname $meas_path]
-  set deck [file join $dir char.cir]
+  if { [dict exists $meas decks capacitance] } {
+    set deck [file join $vacap::root [dict get $meas decks capacitance]]
+  } else {
+    set deck [file join $dir char.cir]
+  }
   if { ![file exists $deck] } {
-    error "findings: no deck $deck beside $meas_path"
+    error "findings: no deck $deck of $meas_path"
   }
   return [dict create meas $meas meas_path $meas_path \
             proof [read_proof [file join $dir corner_proof.tcl] $meas] deck [relative $deck]]

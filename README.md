@@ -130,7 +130,10 @@ measured error, and stands on signoff/pending.
   axis. The centres after the last insertion are run too; a table that still
   misses 5 % and 2 ps there leaves its cell out.
 - max_capacitance: the load at which the output transition at the largest
-  slew index reaches default_max_transition, by bisection limited by count;
+  slew index reaches default_max_transition, by doubling and bisection
+  limited by count. The search stops at the first load whose transition
+  lies below default_max_transition and within 1 % of it, the tolerance of
+  its own check; a count that runs out first gives NOT_MEASURED.
   `make maxcap-check` runs each written value directly and holds it to 1 %.
 - Corner proof: every run's deck text, ngspice's own "Doing analysis at
   TEMP" line of each transient, the supplies and model parameters that
