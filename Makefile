@@ -229,7 +229,7 @@ sample-method2: $(SAMPLE_LIBRARIES)
 reports: findings miller method2
 	cp build/reports/findings.csv build/reports/histograms.md build/reports/miller.md build/reports/method2.md reports/
 
-signoff: libraries
+signoff: libraries sample
 	signoff run signoff/sample_plain.toml
 	signoff run signoff/sample_extracted.toml
 	signoff run signoff/hd_plain.toml
