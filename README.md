@@ -12,13 +12,14 @@ table of that review).
 
     make            # the main job: every built cell at every corner in both
                     # netlist kinds, the readback of each library against
-                    # the second method, the map of a small design with
-                    # each library, the findings table, the Miller report,
-                    # and signoff
+                    # the second method, max_capacitance against direct
+                    # runs, the map of a small design with each library,
+                    # the findings table, the Miller report, and signoff
     make test       # the tests: tcltest suite, the CI sample afresh, its
                     # checks and findings, signoff on it
 
-`make -j$(nproc)` runs one ngspice a job. Each ngspice run can be sent
+`make -j$(nproc)` runs one ngspice a job, on jemalloc (Debian's
+libjemalloc2; `make JEMALLOC=` runs it on the C library's allocator). Each ngspice run can be sent
 elsewhere with a prefix, e.g. `make LAUNCH='srun -n1 -c1'`; it is empty by
 default. `.ci/run` installs what CI needs and runs `make test` with an empty
 HOME.
@@ -35,8 +36,8 @@ HOME.
   stands on signoff/pending, which is not a sign-off.
 - Magic 8.3 (`vacap extract`, run under `setarch -R`: with address
   randomisation off Magic writes the same netlist every time), gnuplot (the
-  histograms' PNG), OpenSTA (`sta`) and Yosys. `.ci/run` installs gnuplot
-  and checks for the others.
+  histograms' PNG), jemalloc (libjemalloc2), OpenSTA (`sta`) and Yosys.
+  `.ci/run` installs gnuplot and jemalloc and checks for the others.
 
 ## What it writes
 
@@ -77,6 +78,17 @@ signoff/pending lists it with its measured error. A failed corner proof or
 driver-off proof stops the build. A cell that signoff's arcs check missed in
 one library is left out of it by `left_out` in config/cells.tcl, with the
 measured error, and stands on signoff/pending.
+
+## Cost and comparisons
+
+`vacap profile DIR ...` tabulates the transients and ngspice CPU seconds of
+each run by phase (the model load, capacitance, the second method,
+max_capacitance, screening and each refinement round), from the CPU marks
+that every deck prints. `vacap compare OLD.lib NEW.lib` lists every figure
+of two libraries or cell groups that differs by more than 0.1 % and, for a
+delay or transition, by more than 0.1 ps; it fails when one does. Both
+serve the run records, which give each lever on the budgets with its
+measured saving and the figures it moved.
 
 ## The method, in short
 

@@ -1,8 +1,8 @@
 # vacap: the review table
 
 One row per finding of "vacap: design review of the plan", then the cases of
-the second review of the plan, then what building the first cells and the
-extracted path found.
+the second review of the plan, then what building the first cells, the
+extracted path, the three-state cell, the map and the split runs found.
 Each row names the test or run that guards the finding now, or the row of
 signoff/pending that holds it until its part is built. A test named here is
 a tcltest case of tests/ (`make unit`); a run is named by its report.
@@ -35,8 +35,20 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 |---|---|---|---|
 | R3 | Method 1 over the slew window and method 2 with the driver's own edge cannot agree: the slew window weights voltages that no delay sees, and a faster pin edge moves both figures. | method 1's window runs from the ramp's start to the pin's delay threshold (templates/cap.cir); method 2 sets the driver's input ramp by bisection so that the pin's 20 to 80 % time is cap_slew within 1 %, and matches the delay to the pin's threshold against ideal capacitors (lib/vacap/loadmatch.tcl); tests `loadmatch-second-simulation` (nand2_1 A rising, B high: the slew window, 2.210 fF, and inv_1's own edge, 1.74 fF, both lie outside 3 % of the figures kept), `loadmatch-hand-5fF`, `hand-cap-5fF`, `interp-inverse-*`, `loadmatch-bisection-*`; run K1 (largest disagreement outside ebufn_8 Z: +2.37 %, nand2_1 A falling with B low, tt_025C_1v80 plain) | built |
 | V1 | The delay window misses signoff's capacitance check (charge over the full swing, factor 1.35) on ebufn_8 TE_B falling. | every configuration declares `[models] differs` for capacitance with the delay window as the reason; the two-method agreement and `vacap readback` hold each written value; fault `ff_as_pf` is caught by `vacap readback` on nand2_1 A (run K3) | built |
+| V2 | The main job could not meet 30 minutes on 8 cores with the nine cells: 281 to 290 CPU-min by the plan's figures against 240, and max_capacitance bisected to 1e-4 of the load while its check holds 1 %. | max_capacitance stops at the first load within its check's 1 % (templates/maxcap.cir; tests `maxcap-search-*`; `make maxcap-check-all` in the main job); ngspice on jemalloc; the tables runs split by pin with no reference driver; phase profiles of mux4_2 and of the CI sample, and the main job before and after (runs S0, S3 and S5 of reports/run-split.md) | open: measured on the six built cells; the nine cells are the next issue's (pending `vacap:build:budget_main_job`) |
 | V3 | The reference drivers of the same netlist kind would need extracted inverters that nothing extracts. | the kit's plain inv_1, and inv_2 to inv_16 where inv_1 is too weak, drive the pin in both kinds (drivers.spice and drivers_large.spice of every run folder); tests `loadmatch-heavy-takes-inv-2` (a 12 fF pin), `loadmatch-too-heavy` (a 1 pF pin fails by name); run K1 (inv_1 on most pin edges, inv_2 and inv_4 on ebufn_8 TE_B and Z) | built |
 | V5 | Z held during its own method-2 run makes no edge, so the bisection can never reach cap_slew. | ebufn_8 A is driven with Z held, as in method 1; for Z the inverter drives Z with TE_B at the disable level and nothing holds Z; test `loadmatch-ebufn8-z` (the deck's alters, and C2 agreeing with method 1 on all four Z runs at tt_025C_1v80 plain) | built |
+
+## Review of the next release's plan, and of the split runs
+
+| id | finding, in short | guarded by | status |
+|---|---|---|---|
+| V7 | The next release's main job cannot meet 60 minutes on 8 cores by the plan's figures (about 600 CPU-min against 480). | the levers of the split runs come first: the main job of six cells went from 72.1 to 65.4 CPU-min and from 11 min 29 s to 8 min 52 s for its libraries on 8 cores (runs S0 and S5 of reports/run-split.md) | open: each next-release issue records its CPU-min against what is left of the 480 |
+| V11 | A run a pin would leave ebufn_8's Z, its driver-off runs and its second method in no run, and every reader of the cell's folder would break. | one capacitance run a cell, corner and kind in the cell's folder, as before; only max_capacitance (maxcap/) and the tables of each input pin (pin_PIN/) run apart; the gather step `vacap measure` writes meas.tcl from all runs; tests `split-*`; sample_plain's four faults caught on the split build, and `make sample-miller`, `sample-readback` and `relib-sample` passing (run S6) | built |
+| V12 | The CI sample was every built cell, so a cell added to the main job entered CI by itself. | the sample takes its cells from `ci_sample` and merges its own libraries under build/sample; tests `make-sample-own-cells` (a made-up and a real extra cell in the built list, neither named by `make -n sample`) and `make-sample-libraries` | built |
+| V13 | The tables need max_capacitance, so a pin run without it writes no table. | each tables run reads its cell's max_capacitance record by path, and make starts it after that run; tests `split-plan-no-record`, `split-plan-garbled-record`, `split-plan-other-corner`, `make-tables-after-maxcap`; the critical path of run S5 | built |
+| V14 | Taking the reference driver out of runs that also hold the second method needs a second circuit or a second run, and the named levers covered only part of the CPU. | the second method stays in the capacitance run; max_capacitance and tables runs carry no driver; `vacap profile` splits every run's CPU by phase (tests `profile-*`; runs S0, S3 and S5) | built |
+| V15 | The doubled-length fault's patch touches the netlist copier, on which every run depends. | not built: the fault is the next issue's, with a recipe of its own (pending `vacap:fault:doubled_length`) | open |
 
 ## Review of the repair, Miller and second-method issues
 
@@ -84,3 +96,10 @@ was checked on the built method where it could be.
 |---|---|---|---|
 | F8 | Under `env -i`, as CI runs, Yosys 0.69's ABC hung when TMPDIR was a long path (56 characters hung, 31 ran; run M1 of reports/run-mapping.md); with TERM=xterm it ran. | `vacap map` gives Yosys a short TMPDIR of its own under /tmp, removed after the map | `.ci/run` on a clean clone (its map step and tests `map-*`) |
 
+
+## Found while splitting the runs
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F9 | Taking inv_1 and its switches out of the tables runs moved 2 of ebufn_8's 606 figures at tt_025C_1v80 plain past 0.1 % or 0.1 ps, both A to Z rise_transition: 36.417 to 36.300 ps (-0.32 %) and 169.643 to 169.855 ps (+0.21 ps); nand4b_2's 1,291 and inv_1's 435 did not move (run S1 of reports/run-split.md). The same tables at a four times finer step read 36.195 and 169.484 ps (run S2): both builds lie within 0.6 % of it, and 29 of that cell's figures differ from the finer step by more than 0.1 % or 0.1 ps, so the move is the integration's own scatter, not the split's. | none: the deck's step is unchanged; signoff's arcs check passed on the split build (run S6) | `vacap compare` (tests `compare-*`) |
+| F10 | The max_capacitance search now stops at the first load whose transition lies within 1 % below default_max_transition, and maxcap-check runs that load again in another deck at another step. In the main job after the change all 33 written outputs passed, the closest at -0.974 % against the bound of 1 % (inv_1 Y, plain ss_125C_1v60; run S5 of reports/run-split.md); the CI sample's closest is xnor3_1 X at plain tt_025C_1v80, -0.95 %. The search and the check are deterministic, so a value either passes on every build or fails on every build. | none: the bound stays the check's own | `make maxcap-check` in `make test`, `make maxcap-check-all` in the main job |
