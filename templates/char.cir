@@ -1,11 +1,5 @@
 * vacap: TITLE
 * Written by vacap deck (lib/vacap/deck.tcl) from templates/char.cir.
-* Every figure is a `vacap: KEY = VALUE` line in vacap.log. The tables
-* run sources each stage that `vacap plan` writes from the measurements so
-* far, and the capacitance run each stage of the second method that
-* `vacap loadmatch` writes. In the capacitance run each input pin is
-* reached from its source through a switch, so that the reference driver
-* inv_1 can drive it instead.
 
 .lib "MODELS" SECTION
 .include "NETLIST"
@@ -21,6 +15,8 @@ DRIVER_NETLIST
 CSPARAMS
 
 SUPPLIES
+* In a capacitance run each input pin is reached from its source through a
+* switch, so that the reference driver inv_1 can drive it instead.
 INPUTS
 XDUT PORTS CELL
 LOADS
@@ -28,6 +24,10 @@ HOLDS
 DRIVERS
 
 .control
+* Every figure is a `vacap: KEY = VALUE` line in vacap.log. A tables run
+* sources each stage that `vacap plan` writes from the measurements so far,
+* a capacitance run each stage of the second method that `vacap loadmatch`
+* writes.
 set num_threads=1
 PROOF_FIGURES
 SAVES

@@ -1,16 +1,6 @@
-* max_capacitance of OUT through PIN, side state STATE, input EDGE: the
-* load at which the output transition at the largest slew index reaches
+* max_capacitance of OUT through PIN, side state STATE, input EDGE
+* The load at which the output transition at the largest slew index reaches
 * TARGET s lower-to-upper (default_max_transition times the derate).
-* The load doubles from LOAD_START until the transition passes TARGET (at
-* most GROW_STEPS times), then bisection halves the bracket (at most
-* BISECT_STEPS steps), both by count.
-* The search stops at the tolerance of max_capacitance's own check: the
-* first run whose transition lies below TARGET and within the fraction TOL
-* of it (TARGET - transition <= TOL * TARGET), in growth or in bisection,
-* ends it, and its load is the value. Only such a load is printed, so the
-* value always lies on the safe side. A count that runs out before a run
-* meets the tolerance, or a run with no transition, prints NOT_MEASURED.
-* The number of transients the search took follows as KEY/runs.
 SIDES
 HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
@@ -21,6 +11,8 @@ let vc_hi = LOAD_START
 let vc_cload_f = vc_hi
 let vc_grow = 0
 let vc_nstep = 0
+* Double the load from LOAD_START (at most GROW_STEPS times), then halve
+* the bracket (at most BISECT_STEPS steps)
 let vc_phase = 1
 while (vc_phase > 0) & (vc_runs < GROW_STEPS + BISECT_STEPS + 1)
   let vc_runs = vc_runs + 1
@@ -34,6 +26,9 @@ while (vc_phase > 0) & (vc_runs < GROW_STEPS + BISECT_STEPS + 1)
   if vc_tr < -1e29
     let vc_phase = -1
   else
+    * Stop at the first load whose transition lies below TARGET and within
+    * the share TOL of it, the tolerance of max_capacitance's own check, so
+    * that the value always lies on the safe side
     if (vc_tr < TARGET) & (TARGET - vc_tr <= TOL * TARGET)
       let vc_lo = vc_cload_f
       let vc_phase = 0
@@ -69,6 +64,8 @@ while (vc_phase > 0) & (vc_runs < GROW_STEPS + BISECT_STEPS + 1)
     let vc_cload_f = (vc_lo + vc_hi) / 2
   end
 end
+* Print the load, or NOT_MEASURED where a count ran out or a run had no
+* transition, and the transients the search took
 if vc_phase = 0
   echo "vacap: KEY = $&vc_lo" >> vacap.log
 else

@@ -134,4 +134,20 @@ test split-cell-runs {a cell's runs: its capacitance run, its max_capacitance ru
   vacap::deck::cell_runs [vacap::arcs::derive_from {A B} {Y {!(A&B)}}]
 } -result {{capacitance .} {maxcap maxcap} {tables pin_A A} {tables pin_B B}}
 
+test split-largest-both-orders {a cell's largest memory is the largest run's, in either order; a run without it makes it NOT_MEASURED} -body {
+  set a [dict create max_rss_kb 80000 cpu_seconds 1.5]
+  set b [dict create max_rss_kb 90000 cpu_seconds 2.25]
+  set none [dict create max_rss_kb NOT_MEASURED cpu_seconds NOT_MEASURED]
+  list [vacap::gather::largest [list $a $b] max_rss_kb] [vacap::gather::largest [list $b $a] max_rss_kb] \
+    [vacap::gather::total [list $a $b] cpu_seconds] [vacap::gather::largest [list $a $none] max_rss_kb] \
+    [vacap::gather::total [list $none $b] cpu_seconds]
+} -result {90000 90000 3.75 NOT_MEASURED NOT_MEASURED}
+
+test split-run-cost-garbled {a run whose cpu.txt does not read as GNU time's line fails the gather} -body {
+  set dir [test_dir split-cost-garbled]
+  made_up_cell $dir
+  write_case [file join $dir pin_A] cpu.txt "Command terminated by signal 9\n"
+  vacap::gather::measure $dir
+} -returnCodes error -match glob -result {profile: */pin_A/cpu.txt does not read as user, system and memory: *}
+
 cleanupTests

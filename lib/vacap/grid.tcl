@@ -1,19 +1,16 @@
-# Index grids of the delay and slew tables, screening of side states, and
-# refinement (vacap: architecture, section 6, Delay and slew tables).
-#
-# A table is one timing group and one input edge. Its points are measured
-# in the deck under keys delay/ID/STATE/SLEW/LOAD and
-# transition/ID/STATE/SLEW/LOAD (seconds), ID = PIN/OUTPUT/SENSE/EDGE,
-# SLEW the index in ns and LOAD in pF, both spelt by vacap::fmt.
-#
-# Everything here is a function of the measurements so far: the planner
-# that writes the next round of the deck and the reader that writes the
-# Liberty replay the same steps and reach the same index.
+# Table grids and refinement
+
+# A table is one timing group and one input edge. Its points are logged
+# as delay/ID/STATE/SLEW/LOAD and transition/ID/STATE/SLEW/LOAD (seconds),
+# ID = PIN/OUTPUT/SENSE/EDGE, SLEW in ns and LOAD in pF, both spelt by
+# vacap::fmt. Everything here is a function of the measurements so far,
+# so that the planner and the reader that writes the Liberty replay the
+# same steps and reach the same index.
 
 namespace eval vacap::grid {
-  # The method's constants (architecture, section 6): 7 by 7 geometric
-  # grids from 10 ps and 0.5 fF; a miss is more than 5 % and more than 2 ps;
-  # at most two rounds of insertion and 13 points an axis, by count.
+  # 7 by 7 geometric grids from 10 ps and 0.5 fF; a miss is more than 5 %
+  # and more than 2 ps; at most two rounds of insertion and 13 points an
+  # axis, by count.
   variable slew_min 0.01
   variable load_min 0.0005
   variable points 7
@@ -357,13 +354,12 @@ proc vacap::grid::insert { slews loads misses } {
 
 ################################################################
 # A table on the slew axis alone: three_state_disable, whose delay is
-# taken with the output held by an ideal source and so has no load axis
-# (vacap: architecture, section 6; deck.tcl, disable_mapping). Its points
-# are delay/ID/STATE/SLEW/- and transition/ID/STATE/SLEW/- ; every state
-# is run at every point (no
-# screening), the table is their maximum, and refinement checks the
-# midpoint of each interval against linear interpolation, with the same
-# bound, rounds and count as the two-axis tables.
+# taken with the output held by an ideal source and so has no load axis.
+# Its points are delay/ID/STATE/SLEW/- and transition/ID/STATE/SLEW/-;
+# every state is run at every point (no screening), the table is their
+# maximum, and refinement checks the midpoint of each interval against
+# linear interpolation, with the same bound, rounds and count as the
+# two-axis tables.
 
 # One point of one state on the slew axis: {delay transition} in ns, as
 # point does.
