@@ -42,7 +42,8 @@ proc made_up_cell { dir } {
   write_case $pin run.tcl "[dict replace $run sort tables pin A maxcap_record ../maxcap/max_capacitance.tcl]\n"
   write_case $pin char.cir "* tables deck of made_up_1 pin A, written by tests/split.test\n"
   write_case $pin corner_proof.tcl $proof
-  write_case $pin vacap.log "vacap: transients = 0\n"
+  write_case $pin vacap.log [join [concat [lmap n [vacap::deck::stage_numbers] {string cat "vacap: stage$n/points = 0"}] \
+    [list "vacap: transients = 0" ""]] \n]
   return $run
 }
 
@@ -68,6 +69,13 @@ test split-gather-missing-maxcap {the gather step fails naming a missing max_cap
   file delete [file join $dir maxcap max_capacitance.tcl]
   vacap::gather::measure $dir
 } -returnCodes error -match glob -result {measure: made_up_1 at tt_025C_1v80, plain: no max_capacitance run: no record */maxcap/max_capacitance.tcl}
+
+test split-gather-stage-unplanned {the gather step fails on a tables run whose last stage was never planned, naming it} -body {
+  set dir [test_dir split-gather-stage]
+  made_up_cell $dir
+  write_case [file join $dir pin_A] vacap.log "vacap: stage1/points = 0\nvacap: stage2/points = 0\nvacap: stage3/points = 0\nvacap: transients = 0\n"
+  vacap::gather::measure $dir
+} -returnCodes error -match glob -result {measure: made_up_1 at tt_025C_1v80, plain: the tables run of pin A never ran its stage 4 (see */pin_A/ngspice.log)}
 
 test split-liberty-missing-run {vacap liberty refuses a cell whose tables run of A is gone, naming the run} -body {
   set dir [test_dir split-liberty-missing]

@@ -593,11 +593,16 @@ proc vacap::deck::transition_levels { facts vdd oedge } {
   return [expr {$oedge eq "rise" ? [list $lower $upper] : [list $upper $lower]}]
 }
 
-# Plan and source four stages
+# The stages of a tables run: screening, the first grid and two rounds
+proc vacap::deck::stage_numbers {} {
+  return {1 2 3 4}
+}
+
+# Plan and source each stage
 proc vacap::deck::stage_calls { dir } {
   set vacap [file join $vacap::root bin vacap]
   set lines {}
-  foreach stage {1 2 3 4} {
+  foreach stage [stage_numbers] {
     lappend lines "shell tclsh $vacap plan . $stage"
     lappend lines "source stage$stage.cir"
   }

@@ -115,7 +115,16 @@ proc vacap::gather::tables_log { run pin dir } {
   if { [dict get $pin_run corner name] ne [dict get $run corner name] } {
     error "[what $run]: $dir is a run at [dict get $pin_run corner name]"
   }
-  return [vacap::ngspice_log::read $path]
+
+  # Require every stage to have been planned, because a stage that vacap
+  # plan could not write leaves ngspice going on without it
+  set log [vacap::ngspice_log::read $path]
+  foreach stage [vacap::deck::stage_numbers] {
+    if { ![dict exists $log stage$stage/points] } {
+      error "[what $run]: the tables run of pin $pin never ran its stage $stage (see [file join $dir ngspice.log])"
+    }
+  }
+  return $log
 }
 
 # One refined table as the writer takes it, or the reason it is left out.
