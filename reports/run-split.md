@@ -15,11 +15,12 @@ its evidence does not establish.
 | S0 | `make -k -j8 libraries`, then `make -k -j8`, from an empty build/, at 0bebbcc (the landed tree with CPU marks by phase, one run a cell, corner and kind) | 2026-12-20, a clone beside ../shared, 8 cores, nothing else running; the histograms' PNG made again once gnuplot was installed | 11 min 29 s and 2 min 7 s |
 | S1 | the split tree (e901daf, no other lever) on inv_1, nand4b_2 and ebufn_8 at tt_025C_1v80 plain; each written cell group against S0's with `tclsh bin/vacap compare S0.lib S1.lib` | 2026-12-20, beside S0's last runs | 1 min 9 s |
 | S2 | ebufn_8 pin A's tables run of S1 again with the deck's step at tstop / 800 instead of tstop / 200 (a scratch copy, not committed), compared with S0 and S1 | 2026-12-20 | 1 min |
-| S3 | mux4_2 at tt_025C_1v80, plain and extracted, at 0bebbcc, one run each in a scratch clone (mux4_2 is not in the built set) | 2026-12-20, two cores; the extracted run was stopped (SIGSTOP) while S5 ran | see below |
+| S3 | mux4_2 at tt_025C_1v80, plain and extracted, at 0bebbcc, one run each in a scratch clone (mux4_2 is not in the built set) | 2026-12-20, two cores; the extracted run was stopped (SIGSTOP) while S5 ran | 22 min 1 s plain, 70 min 9 s extracted with its stops |
 | S4 | nand4b_2 pin B's tables run of S1, twice side by side, once on the C library's allocator and once with jemalloc preloaded | 2026-12-20 | 45 s |
 | S5 | `make -k -j8 libraries`, then `make -k -j8`, from an empty build/, at 3d4e9b9 (the split, the max_capacitance stop and jemalloc); its `signoff` target stopped at sample_plain, whose CI sample libraries it did not yet build, and ran whole once that was mended (dbb7e29) | 2026-12-20, a clone beside ../shared, 8 cores, S3's one remaining run stopped | 8 min 52 s, 1 min 46 s and 1 min 35 s |
 | S6 | `.ci/run` on a clean clone of 3d4e9b9 under `env -i`, 8 cores, S3 running beside it | 2026-12-20 | 12 min 45 s (`make test`) |
-| S7 | `.ci/run` on clean clones of e92e381 (before) and c704e50 (after), side by side under `env -i`, each pinned to two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) | 2026-12-20 | see below |
+| S7 | `.ci/run` on clean clones of e92e381 (before) and c704e50 (after), side by side under `env -i`, each pinned to two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) | 2026-12-20 | 29 min 11 s before, 24 min 1 s after |
+| S8 | `.ci/run` on a clean clone of the commit that completes this record, under `env -i`, pinned to two cores | 2026-12-20 | S8_WALL |
 
 Each run's CPU seconds come from GNU time (`cpu.txt`) and its phases from
 the CPU marks that every deck prints (`vacap profile`). CPU seconds taken
@@ -34,19 +35,30 @@ record), or as a count of transients, which is exact.
 mux4_2 at tt_025C_1v80 plain, one run before the split (S3; transients /
 CPU s):
 
-| phase | transients | CPU s |
-|---|---|---|
-| model load | | 6.1 |
-| capacitance (method 1, the Miller runs) | 560 | 199.4 |
-| second method | 546 | 79.2 |
-| max_capacitance | 2,240 | 297.6 |
-| screening | 640 | 70.1 |
-| tables, first grid and its centres | 5,280 | 596.4 |
-| tables, refinement rounds 1 and 2 | 0 | 0 |
-| between the marks | | 5.7 |
-| the run | 9,266 | 1,254.5 |
+| phase | plain transients | plain CPU s | extracted transients | extracted CPU s |
+|---|---|---|---|---|
+| model load | | 6.1 | | 9.3 |
+| capacitance (method 1, the Miller runs) | 560 | 199.4 | 584 | 693.1 |
+| second method | 546 | 79.2 | 550 | 186.2 |
+| max_capacitance | 2,240 | 297.6 | 2,240 | 942.5 |
+| screening | 640 | 70.1 | 640 | 200.0 |
+| tables, first grid and its centres | 5,280 | 596.4 | 4,720 | 1,267.4 |
+| tables, refinement rounds 1 and 2 | 0 | 0 | 361 | 96.0 |
+| between the marks | | 5.7 | | 4.6 |
+| the run | 9,266 | 1,254.5 | 9,095 | 3,399.0 |
 
-MUX4_EXTRACTED
+An extracted transient of mux4_2 costs 2.76 times a plain one (0.374
+against 0.135 CPU s a transient over the whole run). max_capacitance was
+the second largest phase, a quarter of each run, because every arc and side
+state is searched: 128 searches, 8 side states on each edge of each of the
+four data pins and of each sense of the two select pins, 17.5 transients
+each. The 1 % stop halves the phase's transients in the six built cells
+(below). Screening costs little (70 and
+200 CPU s), and the first grid is the largest phase. On the split runs
+mux4_2's capacitance run keeps its capacitance and second method, 879 CPU s
+extracted before jemalloc, and is likely to be the longest run of the
+main job once mux4_2 is built; that is an estimate from these phases, not
+a measurement.
 
 The CI sample (plain tt_025C_1v80, extracted ss_100C_1v60 and
 ss_125C_1v60, six cells), its runs in S0 and S5:
@@ -135,7 +147,23 @@ issue 21 measures it.
 
 `.ci/run` on two cores:
 
-CI_TABLE
+| step | before (e92e381, S7) | after (c704e50, S7) |
+|---|---|---|
+| tcltest suite | 6 min 10 s (343 passed, the one listed miss) | 4 min 2 s (395 passed, the one listed miss) |
+| the CI sample built afresh | 19 min 16 s | 16 min 39 s |
+| its checks: max_capacitance, map, readback, findings, Miller, both methods | 1 min 43 s | 2 min 9 s |
+| signoff on sample_plain (faults 4 of 4) and sample_extracted | 2 min 2 s | 1 min 11 s |
+| `make test` | 29 min 11 s | 24 min 1 s |
+
+Both ran at once on two cores each of the same machine, the rest of it
+running S3's extracted mux4_2 and, for about ten minutes, a make in S5's
+folder. The step times are read from the files each step wrote. The before
+figure is lower than the project's earlier records of the same tree (35 min
+13 s, and 39 min 33 s in review), which ran on other days and loads. The
+aim of 30 minutes on two cores is met; the sample's build is still 69 % of
+it, and in it the first grids (40 % of the sample's ngspice CPU), the model
+loads (17 %) and the capacitance runs with the second method (32 %).
+
 
 ## What this record does not establish
 
