@@ -20,7 +20,7 @@ its evidence does not establish.
 | S5 | `make -k -j8 libraries`, then `make -k -j8`, from an empty build/, at 3d4e9b9 (the split, the max_capacitance stop and jemalloc); its `signoff` target stopped at sample_plain, whose CI sample libraries it did not yet build, and ran whole once that was mended (dbb7e29) | 2026-12-20, a clone beside ../shared, 8 cores, S3's one remaining run stopped | 8 min 52 s, 1 min 46 s and 1 min 35 s |
 | S6 | `.ci/run` on a clean clone of 3d4e9b9 under `env -i`, 8 cores, S3 running beside it | 2026-12-20 | 12 min 45 s (`make test`) |
 | S7 | `.ci/run` on clean clones of e92e381 (before) and c704e50 (after), side by side under `env -i`, each pinned to two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`) | 2026-12-20 | 29 min 11 s before, 24 min 1 s after |
-| S8 | `.ci/run` on a clean clone of the commit that completes this record, under `env -i`, pinned to two cores | 2026-12-20 | S8_WALL |
+| S8 | `.ci/run` on a clean clone of 62b3fa9, the last commit before this record was completed (what came after changes only this file), under `env -i`, pinned to two cores, nothing else running: "409 passed, 1 failed" (the listed miss), sample_plain SIGNOFF PASS with faults 4 of 4, sample_extracted SIGNOFF OPEN | 2026-12-20 | 25 min 5 s |
 
 Each run's CPU seconds come from GNU time (`cpu.txt`) and its phases from
 the CPU marks that every deck prints (`vacap profile`). CPU seconds taken
@@ -75,10 +75,11 @@ ss_125C_1v60, six cells), its runs in S0 and S5:
 | between the marks | | 26.9 | | 35.7 |
 | all runs | 13,802 (18 runs) | 2,424.3 | 12,769 (75 runs) | 2,090.5 |
 
-In S0 ebufn_8's second method took 47.6, 93.0 and 85.2 CPU s at the
-sample's three pairs, of which the larger drivers' circuit, loaded once a
-run, is about 18 s; after the split it is still the capacitance run's
-largest part on that cell. The whole main job (36 cell runs in S0, 150 runs
+ebufn_8's second method took 47.6, 93.0 and 85.2 CPU s at the sample's
+three pairs in S0, the load of the larger drivers' circuit (about 18 s a
+run) included, and 30.4, 63.6 and 75.1 CPU s in S5 on jemalloc. It is
+still the largest part of that cell's capacitance run (42.3, 99.3 and
+107.3 CPU s in all), the longest run of the CI sample. The whole main job (36 cell runs in S0, 150 runs
 in S5):
 
 | phase | S0 transients | S0 CPU s | S5 transients | S5 CPU s |
@@ -121,9 +122,13 @@ the deck's own integration. Every check still passes on the split build
 | the tcltest suite runs its files side by side, one a core | CI's wall time only (S7) | none |
 
 Not taken: a smaller step count or a shorter stop per point (each moves
-the tables: the deck's own step already scatters by up to 0.6 %, S2), and a
+the tables: the deck's own step already scatters by up to 0.6 %, S2); a
 model file cut to the cell's devices (the corner proof and signoff load
-libs.tech/combined/sky130.lib.spice whole).
+libs.tech/combined/sky130.lib.spice whole); and a secant search in place of
+the second method's bisection of the driver's input ramp, whose 1,152
+transients were 37 % of the second method's in S0 (6.9 steps a pin edge).
+The last would move C2 within the bisection's 1 % and no written figure;
+its saving was not measured here.
 
 ## The budgets before and after
 
@@ -141,11 +146,11 @@ The main job, `make -j8` from an empty build/ on 8 cores:
 
 With six cells the main job is limited by its CPU over 8 cores, not by its
 critical path. The budget of 30 minutes is for nine cells; mux4_2's
-capacitance run alone will be the longest of the main job (S3: its
-capacitance phase took 702 CPU s extracted before the second method), and
-issue 21 measures it.
+capacitance run is likely to be the longest of the main job (S3: its
+capacitance phase took 693 CPU s extracted before the second method), an
+estimate that issue 21 will measure.
 
-`.ci/run` on two cores:
+`.ci/run` on two cores (its `make test`, which is all but a second of it):
 
 | step | before (e92e381, S7) | after (c704e50, S7) |
 |---|---|---|
