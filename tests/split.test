@@ -77,6 +77,14 @@ test split-gather-stage-unplanned {the gather step fails on a tables run whose l
   vacap::gather::measure $dir
 } -returnCodes error -match glob -result {measure: made_up_1 at tt_025C_1v80, plain: the tables run of pin A never ran its stage 4 (see */pin_A/ngspice.log)}
 
+test split-gather-other-corner {the gather step fails on a max_capacitance record of another corner} -body {
+  set dir [test_dir split-gather-corner]
+  made_up_cell $dir
+  write_case [file join $dir maxcap] max_capacitance.tcl [vacap::record_text "another corner, written by tests/split.test" \
+    [dict create cell made_up_1 corner ss_100C_1v60 kind plain max_capacitance {Y 0.15} arcs {}]]
+  vacap::gather::measure $dir
+} -returnCodes error -match glob -result {measure: made_up_1 at tt_025C_1v80, plain: max_capacitance record */maxcap/max_capacitance.tcl is of corner ss_100C_1v60, not tt_025C_1v80}
+
 test split-liberty-missing-run {vacap liberty refuses a cell whose tables run of A is gone, naming the run} -body {
   set dir [test_dir split-liberty-missing]
   made_up_cell $dir

@@ -685,10 +685,16 @@ proc vacap::deck::run_max_capacitance { dir run } {
   if { ![file exists $path] } {
     error "deck: $what: no max_capacitance record $path"
   }
+  return [maxcap_for $path $run "deck: $what"]
+}
+
+# Each output's max_capacitance from a record, which must be of the run's
+# cell, corner and kind
+proc vacap::deck::maxcap_for { path run what } {
   set record [read_maxcap_record $path]
   foreach {key want} [list cell [dict get $run cell] corner [dict get $run corner name] kind [dict get $run kind]] {
     if { [dict get $record $key] ne $want } {
-      error "deck: $what: max_capacitance record $path is of $key [dict get $record $key], not $want"
+      error "$what: max_capacitance record $path is of $key [dict get $record $key], not $want"
     }
   }
   return [dict get $record max_capacitance]

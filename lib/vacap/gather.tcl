@@ -57,7 +57,7 @@ proc vacap::gather::measure { dir } {
     if { ![file exists $path] } {
       error "[what $run]: no max_capacitance run: no record $path"
     }
-    set maxcap [dict get [vacap::deck::read_maxcap_record $path] max_capacitance]
+    set maxcap [vacap::deck::maxcap_for $path $run [what $run]]
     lappend runs [run_record maxcap $maxcap_dir [vacap::ngspice_log::read [file join $maxcap_dir vacap.log]]]
   }
   dict for {out v} $maxcap {

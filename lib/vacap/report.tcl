@@ -1,6 +1,9 @@
 # Run reports
 
-namespace eval vacap::report {}
+namespace eval vacap::report {
+  # The phases of vacap profile, in the order of its columns
+  variable phases {load capacitance method2 maxcap screen round0 round1 round2 other}
+}
 
 # One row of vacap runs-report: transients, CPU seconds and memory of a
 # run, and the size and refinement rounds of its tables. A figure the run
@@ -49,10 +52,6 @@ proc vacap::cmd_runs_report { args } {
 # vacap profile DIR ...: transients and ngspice CPU seconds of each phase
 # of the runs in the given folders, from the CPU marks in vacap.log and
 # the whole run's CPU in cpu.txt.
-
-namespace eval vacap::report {
-  variable phases {load capacitance method2 maxcap screen round0 round1 round2 other}
-}
 
 # Phase of a mark key: capacitance/start, stage2/round0/end and the like
 proc vacap::report::mark_phase { key } {
