@@ -57,7 +57,7 @@ cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacit
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries maxcap-records sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 clean
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 clean
 all: libraries readback maxcap-check-all map findings miller method2 signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
@@ -93,15 +93,15 @@ build/run/%/corner_proof.done: build/run/%/ngspice.done
 	$(VACAP) corner-proof $(@D)
 	touch $@
 
-# The max_capacitance record that every tables run of the cell reads.
-# Each record is named here, so that make looks for its rule on its own
-# and not as one more link of a tables run's chain, in which make never
-# uses a pattern rule twice.
-build/run/%/maxcap/max_capacitance.tcl: build/run/%/maxcap/corner_proof.done
-	$(VACAP) maxcap-record $(@D)
-
-maxcap-records: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(sort $(CELLS) $(SAMPLE_CELLS)),\
+# The max_capacitance record that every tables run of the cell reads, one
+# static rule for every record of every cell: an explicit rule, so that a
+# tables run's chain never needs this one's pattern a second time, which
+# make refuses (it then said "No rule to make target" for a record whose
+# run had been cut short).
+MAXCAP_RECORDS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(sort $(CELLS) $(SAMPLE_CELLS)),\
   build/run/$(k)/$(c)/$(x)/maxcap/max_capacitance.tcl)))
+$(MAXCAP_RECORDS): build/run/%/maxcap/max_capacitance.tcl: build/run/%/maxcap/corner_proof.done
+	$(VACAP) maxcap-record $(@D)
 
 # The driver-off proof of a capacitance run: every run of a pin of a
 # three-state output's function, and of the output itself, had the driver

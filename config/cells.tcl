@@ -12,9 +12,8 @@ set mapping_base {inv_1 nand2_1 buf_1}
 # a three-state driver, with the mapping base.
 set ci_sample {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8}
 
-# The cells the method builds now. The others of the brief stand on
-# signoff/pending with their reason until their part is built.
-set built {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8}
+# The cells the method builds: the first set and the mapping base.
+set built {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4 fa_1 mux4_2}
 
 # Cells built but left out of the library of one netlist kind and corner,
 # each {kind corner cell reason}: signoff's arcs check missed there. Each

@@ -41,4 +41,17 @@ test make-tables-after-maxcap {a tables run's deck waits for its cell's max_capa
   list [expr {$record >= 0}] [expr {$deck > $record}]
 } -result {1 1}
 
+test make-tables-after-cut-maxcap {a tables run's goal still finds its max_capacitance record's rule when that run's deck was written and the run was cut short} -body {
+  set dir [test_dir make-tables-after-cut-maxcap]
+  foreach name {Makefile bin lib config templates extract} {
+    file link -symbolic [file join $dir $name] [file join $::root $name]
+  }
+  set maxcap [file join $dir build/run/plain/tt_025C_1v80/inv_1/maxcap]
+  file mkdir $maxcap
+  close [open [file join $maxcap char.cir] w]
+  puts "make.test: make -n -B a pin_A run in $dir, its cell's maxcap/char.cir alone written"
+  set text [exec make -C $dir -n -B build/run/plain/tt_025C_1v80/inv_1/pin_A/ngspice.done 2>@1]
+  expr {[string first "maxcap-record build/run/plain/tt_025C_1v80/inv_1/maxcap" $text] >= 0}
+} -result 1
+
 cleanupTests

@@ -54,9 +54,16 @@ test map-timeout-garbled {a timeout that is not a whole number above 0 fails} -b
 } -result [list 1 "map: [case_file map_base.lib]: -timeout is not a whole number of seconds above 0: 0" \
              1 "map: [case_file map_base.lib]: -timeout is not a whole number of seconds above 0: 1.5"]
 
-test map-multi-output {ABC's warning on a two-output cell (fa_1) fails the map} -body {
+test map-multi-output {a two-output cell (fa_1) is kept out of ABC, named, and the map passes with no ABC warning} -body {
   map_case map-multi-output [case_file map_multi_output.lib]
-} -returnCodes error -match glob -result "map: [case_file map_multi_output.lib]: yosys map: ABC: Warning: Detected 1 multi-output cells (for example, \"sky130_fd_sc_hd__fa_1\").*"
+  set dir [file join $::root build tests map-multi-output]
+  list [regexp -line {^abc -liberty \S+ -dont_use sky130_fd_sc_hd__fa_1$} [vacap::read_text [file join $dir map.ys]]] \
+    [string match "*Detected * multi-output cells*" [vacap::read_text [file join $dir map.log]]]
+} -match glob -output "map PASS * area *; kept out of ABC, more than one output: sky130_fd_sc_hd__fa_1; yosys *" -result {1 0}
+
+test map-multi-output-warning {ABC's multi-output warning, should a cell reach ABC, fails the map} -body {
+  vacap::map::yosys_problems "" "ABC: Warning: Detected 1 multi-output cells (for example, \"sky130_fd_sc_hd__fa_1\").\nEnd of script." "yosys map" {}
+} -result {{yosys map: ABC: Warning: Detected 1 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").}}
 
 test map-sta-warning {a library that OpenSTA warns about fails at the link} -body {
   map_case map-sta-warning [case_file map_related_pin.lib]

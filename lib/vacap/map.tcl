@@ -42,14 +42,37 @@ namespace eval vacap::map {
 # The library.
 
 # The library group of path, read with vacap's Liberty reader: a missing
-# or garbled file fails here. Returns {name cells}.
+# or garbled file fails here. Returns {name cells multi}, multi being the
+# cells with more than one output pin.
 proc vacap::map::read_library { path } {
   set library [vacap::liberty::read_file $path]
   set cells {}
+  set multi {}
   foreach cell [vacap::liberty::groups $library cell] {
-    lappend cells [vacap::liberty::name $cell]
+    set name [vacap::liberty::name $cell]
+    lappend cells $name
+    set outputs 0
+    foreach pin [vacap::liberty::cell_pins $cell] {
+      if { [dict get $pin direction] eq "output" } {
+        incr outputs
+      }
+    }
+    if { $outputs > 1 } {
+      lappend multi $name
+    }
   }
-  return [list [vacap::liberty::name $library] $cells]
+  return [list [vacap::liberty::name $library] $cells $multi]
+}
+
+# ABC's options that keep the multi-output cells out of the map: ABC maps
+# onto one-output gates only and warns on any other cell, and a warning
+# fails the map. The proof still reads every cell's function.
+proc vacap::map::dont_use { multi } {
+  set options {}
+  foreach name $multi {
+    lappend options -dont_use $name
+  }
+  return [join $options " "]
 }
 
 # The mapping-base cells (config/cells.tcl) that cells lacks, by full name.
@@ -407,7 +430,7 @@ proc vacap::map::map { lib keys } {
   }
   set prove_lib [expr {[dict exists $keys -prove-lib] ? [dict get $keys -prove-lib] : $lib}]
 
-  lassign [read_library $lib] name lib_cells
+  lassign [read_library $lib] name lib_cells multi
   set missing [missing_base $lib_cells]
   if { [llength $missing] > 0 } {
     error "lacks the mapping-base cell[expr {[llength $missing] > 1 ? "s" : ""}] [join $missing {, }]; Yosys not run"
@@ -440,7 +463,7 @@ proc vacap::map::map { lib keys } {
   vacap::write_text [dict get $paths ys] [fill [vacap::read_text $script] \
     [list DESIGN [dict get $paths design] TOP $top MAP_LIB [dict get $paths lib] \
        STAT [dict get $paths stat] NETLIST [dict get $paths netlist] \
-       PROVE_LIB [dict get $paths prove_lib] \
+       PROVE_LIB [dict get $paths prove_lib] DONT_USE [dont_use $multi] \
        TIMEOUT [expr {$timeout eq "" ? "" : "-timeout $timeout"}]]]
   set known [list {*}[dict values $paths] [file normalize $out]]
   # Yosys keeps converted libraries in TMPDIR (yosys-liberty-scl-cache-*):
@@ -451,14 +474,14 @@ proc vacap::map::map { lib keys } {
   set tmp [exec mktemp -d /tmp/vacap-map.XXXXXX]
   set env [dict create TMPDIR $tmp]
   try {
-    return [map_steps $lib $name $lib_cells $prove_lib $paths $known $env $top $timeout $out]
+    return [map_steps $lib $name $lib_cells $multi $prove_lib $paths $known $env $top $timeout $out]
   } finally {
     file delete -force $tmp
   }
 }
 
 # The map, the proof and the link of one library, in TMPDIR env.
-proc vacap::map::map_steps { lib name lib_cells prove_lib paths known env top timeout out } {
+proc vacap::map::map_steps { lib name lib_cells multi prove_lib paths known env top timeout out } {
 
   # Map.
   set log [file join $out map.log]
@@ -509,7 +532,8 @@ proc vacap::map::map_steps { lib name lib_cells prove_lib paths known env top ti
   dict for {type count} [dict get $stat cells] {
     lappend cells "$type $count"
   }
-  return [format "map PASS %s (%s): %s; %d cells, area %s; yosys %.2f s, proof %.2f s, sta link %.2f s (wall); netlist %s" \
-            $name $lib [join [lsort $cells] ", "] $instances [dict get $stat area] \
+  set kept [expr {[llength $multi] == 0 ? "" : "; kept out of ABC, more than one output: [join $multi {, }]"}]
+  return [format "map PASS %s (%s): %s; %d cells, area %s%s; yosys %.2f s, proof %.2f s, sta link %.2f s (wall); netlist %s" \
+            $name $lib [join [lsort $cells] ", "] $instances [dict get $stat area] $kept \
             $map_seconds $prove_seconds $sta_seconds [dict get $paths netlist]]
 }
