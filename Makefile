@@ -139,7 +139,12 @@ $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(eval $(call sample_library_rul
 LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/$(k)/lib/$(c).lib))
 SAMPLE_LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/sample/$(k)/lib/$(c).lib))
 
-libraries: $(LIBRARIES)
+# Start the longest chains first: each cell of start_first, extracted
+# before plain, ahead of the libraries in the order make meets them.
+FIRST_CELLS := $(filter $(CELLS),$(shell $(VACAP) config cells start_first))
+FIRST_RUNS := $(foreach x,$(FIRST_CELLS),$(foreach k,extracted plain,$(foreach c,$(CORNERS),build/run/$(k)/$(c)/$(x)/meas.tcl)))
+
+libraries: $(FIRST_RUNS) $(LIBRARIES)
 sample: $(SAMPLE_LIBRARIES)
 
 # Everything the CI sample builds, removed so that `make sample` builds it

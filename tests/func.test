@@ -57,6 +57,11 @@ test arcs-xnor3-groups {xnor3_1: one group a pin and sense, six in all, as the k
   set result
 } -result {{A negative_unate B:0,C:0 B:1,C:1} {A positive_unate B:0,C:1 B:1,C:0} {B negative_unate A:0,C:0 A:1,C:1} {B positive_unate A:0,C:1 A:1,C:0} {C negative_unate A:0,B:0 A:1,B:1} {C positive_unate A:0,B:1 A:1,B:0}}
 
+test arcs-fa1-clamps-switching-only {fa_1 A: each clamped run clamps the outputs that switch in its state and leaves COUT free where COUT holds} -body {
+  set arcs [shipped_arcs sky130_fd_sc_hd__fa_1]
+  lmap run [dict get $arcs miller_runs A] {lindex $run 2}
+} -result {clamp:SUM:0 clamp:SUM:1 clamp:COUT:0,clamp:SUM:1 clamp:COUT:1,clamp:SUM:0 clamp:COUT:0,clamp:SUM:1 clamp:COUT:1,clamp:SUM:0 clamp:SUM:0 clamp:SUM:1}
+
 test arcs-ebufn8-enable-disable {ebufn_8: enable on TE_B falling, disable on rising, each edge's side state from the function} -body {
   set arcs [shipped_arcs sky130_fd_sc_hd__ebufn_8]
   set result {}

@@ -41,6 +41,14 @@ test make-tables-after-maxcap {a tables run's deck waits for its cell's max_capa
   list [expr {$record >= 0}] [expr {$deck > $record}]
 } -result {1 1}
 
+test make-start-first {the main job meets the runs of start_first's first cell before any run of the mapping base} -body {
+  set text [make_commands libraries [vacap::config::cell_list built]]
+  set first [lindex [vacap::config::cell_list start_first] 0]
+  set heavy [string first "cd build/run/extracted/tt_025C_1v80/$first " $text]
+  set light [string first "cd build/run/plain/tt_025C_1v80/inv_1 " $text]
+  list [expr {$heavy >= 0}] [expr {$heavy < $light}]
+} -result {1 1}
+
 test make-tables-after-cut-maxcap {a tables run's goal still finds its max_capacitance record's rule when that run's deck was written and the run was cut short} -body {
   set dir [test_dir make-tables-after-cut-maxcap]
   foreach name {Makefile bin lib config templates extract} {

@@ -287,8 +287,10 @@ proc vacap::arcs::cap_runs_from { arcs asts off_asts } {
 #   for its capacitance, runs again with the driver on in each state that
 #   switches the output, the output free (design review M2);
 # - a pin that no side state holds (a parity function) runs in each state
-#   that switches it with every output clamped at the rail it starts from
-#   (clamp:OUT:LEVEL), for its held value (design review O2).
+#   that switches it with each output that switches there clamped at the
+#   rail it starts from (clamp:OUT:LEVEL), for its held value (design
+#   review O2). An output that holds in that state stays free: its clamp
+#   would carry no current, so an open clamp could not be told from it.
 proc vacap::arcs::miller_runs_from { arcs asts off_asts } {
   set runs [dict create]
   foreach pin [dict get $arcs inputs] {
@@ -314,7 +316,10 @@ proc vacap::arcs::miller_runs_from { arcs asts off_asts } {
           set start [expr {$edge eq "rise" ? 0 : 1}]
           set clamps {}
           dict for {out ast} $asts {
-            lappend clamps clamp:$out:[vacap::func::evaluate $ast [dict replace $env $pin $start]]
+            set from [vacap::func::evaluate $ast [dict replace $env $pin $start]]
+            if { [vacap::func::evaluate $ast [dict replace $env $pin [expr {1 - $start}]]] != $from } {
+              lappend clamps clamp:$out:$from
+            }
           }
           lappend list [list $edge $state [join $clamps ,]]
         }

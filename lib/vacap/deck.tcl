@@ -7,6 +7,12 @@ namespace eval vacap::deck {
   variable retries 3
   variable steps 200
 
+  # Longest step of a capacitance run, as a share of its ramp. Halving it
+  # to ramp/400 moved no capacitance by more than 0.024 % on xnor3_1 and
+  # nand4b_2 and cost 78 % more CPU in that phase (run P2 of the record of
+  # all nine cells).
+  variable cap_steps 200
+
   # max_capacitance search limits
   variable grow_steps 8
   variable bisect_steps 24
@@ -384,6 +390,7 @@ proc vacap::deck::cap_run_blocks { run pin cap_run } {
   variable td
   variable settle
   variable retries
+  variable cap_steps
   set facts [dict get $run facts]
   set vdd [dict get $run vdd]
   set arcs [dict get $run arcs]
@@ -417,7 +424,7 @@ proc vacap::deck::cap_run_blocks { run pin cap_run } {
     HOLDS [hold_alters $arcs $hold $vdd] \
     SRC $src NODE [node $pin] V1 $v1 V2 $v2 \
     TD [num $td] RAMP [num $ramp] CLOAD [first_load $arcs] LOAD $load \
-    TSTEP [num [expr {$ramp / 400}]] TSTOP [num $tstop] RETRIES [expr {$retries + 1}] \
+    TSTEP [num [expr {$ramp / $cap_steps}]] TSTOP [num $tstop] RETRIES [expr {$retries + 1}] \
     FOLLOW [expr {[dict size $switching] > 0 ? 0 : 1}] \
     SETTLE [settle_lines $switching $vdd] \
     VCLOSE [num $close] SWING [num [expr {abs($close - $v1)}]] \
