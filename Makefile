@@ -57,7 +57,7 @@ cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacit
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 clean
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 screen-interior clean
 all: libraries readback maxcap-check-all map findings miller method2 signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
@@ -225,6 +225,16 @@ build/reports/method2.md: $(LIBRARIES)
 
 sample-method2: $(SAMPLE_LIBRARIES)
 	$(VACAP) method2 -md build/reports/sample/method2.md -run "make sample-method2" $(SAMPLE_RUNS)
+
+# Every side state of one table at every centre of its index, against the
+# table: make screen-interior RUN=plain/tt_025C_1v80/mux4_2
+# TABLE=A0/X/positive_unate/rise. Not part of all. The run folder is read as
+# it stands and never rebuilt from here, because a copied folder looks
+# older than the sources and make would run it again.
+screen-interior:
+	$(if $(RUN),,$(error screen-interior needs RUN=KIND/CORNER/CELL))
+	$(if $(TABLE),,$(error screen-interior needs TABLE=PIN/OUTPUT/SENSE/EDGE))
+	$(VACAP) screen-interior build/run/$(RUN) $(TABLE) -ngspice '$(strip $(LAUNCH) $(NGSPICE))'
 
 reports: findings miller method2
 	cp build/reports/findings.csv build/reports/histograms.md build/reports/miller.md build/reports/method2.md reports/

@@ -65,6 +65,8 @@ HOME.
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
 | `build/reports/sample/` | the same for the CI sample (`make sample-findings`, `make sample-miller`, `make sample-method2`) |
 | `build/signoff/NAME/` | signoff's report and the decks it ran |
+| `build/screen_interior/KIND/CORNER/CELL/PIN/OUTPUT/SENSE/EDGE/` | `vacap screen-interior`: the deck `interior.cir` that runs every side state of one table at every centre of its index, its point scripts, `vacap.log` and `cpu.txt` |
+| `build/reports/screen_interior/KIND_CORNER_CELL_PIN_OUTPUT_SENSE_EDGE.md` | its report, which names the run folder and the deck |
 | `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
 | `reports/` | short reports, each naming the run that made it |
 
@@ -89,6 +91,31 @@ of two libraries or cell groups that differs by more than 0.1 % and, for a
 delay or transition, by more than 0.1 ps; it fails when one does. Both
 serve the run records, which give each lever on the budgets with its
 measured saving and the figures it moved.
+
+## Side states between the screening points
+
+Screening runs the side states of a table at five points only, so a state
+that is slowest only between them is never characterised. You can measure
+what that costs on one table of a finished run folder:
+
+    make screen-interior RUN=plain/tt_025C_1v80/mux4_2 TABLE=A0/X/positive_unate/rise
+
+`vacap screen-interior` reads the table from the folder's `meas.tcl`, every
+sensitising side state of its group from the arcs file, and max_capacitance
+and the circuit from the table's own tables run. One ngspice run (one model
+load, one thread) then runs every state at every centre of the table's
+final index with the tables run's own point script. At each centre the
+slowest state is set against the table's bilinear interpolation. For delay
+and for transition the command prints the worst shortfall (slowest state
+minus table, in ps and in percent of the slowest) with its state and point,
+the number of centres where the table lies below the slowest state, how
+many of those miss by more than 5 % and 2 ps, and the centres where a state
+that screening left out is the slowest. The same run also repeats the
+chosen state at the middle grid point of the table, and the command fails
+when that delay or transition differs from the tables run's by more than
+0.1 % and 0.1 ps. A point that is NOT_MEASURED, or a missing or garbled
+`meas.tcl`, arcs file, table or log, fails the command. The folder is read
+as it stands, so make never rebuilds it from this target.
 
 ## The method, in short
 
