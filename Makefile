@@ -228,13 +228,14 @@ sample-method2: $(SAMPLE_LIBRARIES)
 
 # Every side state of one table at every centre of its index, against the
 # table: make screen-interior RUN=plain/tt_025C_1v80/mux4_2
-# TABLE=A0/X/positive_unate/rise. Not part of all. The run folder is read as
-# it stands and never rebuilt from here, because a copied folder looks
-# older than the sources and make would run it again.
+# TABLE=A0/X/positive_unate/rise, and NETLIST=file where the netlist that
+# the run names has moved. Not part of all. The run folder is read as it
+# stands and never rebuilt from here, because a copied folder looks older
+# than the sources and make would run it again.
 screen-interior:
 	$(if $(RUN),,$(error screen-interior needs RUN=KIND/CORNER/CELL))
 	$(if $(TABLE),,$(error screen-interior needs TABLE=PIN/OUTPUT/SENSE/EDGE))
-	$(VACAP) screen-interior build/run/$(RUN) $(TABLE) -ngspice '$(strip $(LAUNCH) $(NGSPICE))'
+	$(VACAP) screen-interior build/run/$(RUN) $(TABLE) $(if $(NETLIST),-netlist $(NETLIST)) -ngspice '$(strip $(LAUNCH) $(NGSPICE))'
 
 reports: findings miller method2
 	cp build/reports/findings.csv build/reports/histograms.md build/reports/miller.md build/reports/method2.md reports/

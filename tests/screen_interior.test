@@ -251,6 +251,12 @@ test screen-interior-arcs-disagree {an arcs file whose group has other side stat
   vacap::screen_interior::inputs $cell $id [file join $dir arcs.tcl]
 } -returnCodes error -match glob -result {screen-interior: */arcs.tcl gives A/Y/positive_unate/rise the side states {B:1,C:1}, the run in */pin_A {B:0,C:1 B:1,C:0 B:1,C:1}}
 
+test screen-interior-no-netlist {a netlist that is not there fails, naming it} -body {
+  set dir [test_dir screen-interior-no-netlist]
+  set cell [made_up_run $dir]
+  vacap::cmd_screen_interior $cell $id -arcs [file join $dir arcs.tcl] -netlist [file join $dir gone.spice]
+} -returnCodes error -match glob -result {screen-interior: no netlist */gone.spice}
+
 test screen-interior-bad-id {a table name that is not PIN/OUTPUT/SENSE/EDGE fails} -body {
   vacap::screen_interior::parse_id A/Y/rise
 } -returnCodes error -result {screen-interior: table 'A/Y/rise' is not PIN/OUTPUT/SENSE/EDGE (EDGE rise or fall)}
@@ -266,12 +272,29 @@ proc planted { inputs delay } {
 test screen-interior-check-just-past {a self-check 0.101 ps (0.101 %) off the tables run's 100 ps fails} -body {
   set inputs [made_up_inputs screen-interior-check-past]
   vacap::screen_interior::self_check $inputs [planted $inputs 1.00101e-10] test.log
-} -returnCodes error -match glob -result {screen-interior: self-check failed: delay of A/Y/positive_unate/rise, side state B:1,C:1, at slew 0.1 ns and load 0.01 pF: 100.0000 ps in the tables run in */pin_A, 100.1010 ps in test.log (+0.101 %, +0.1010 ps; bound 0.1 % or 0.1 ps)}
+} -returnCodes error -match glob -result {screen-interior: self-check failed: delay of A/Y/positive_unate/rise, side state B:1,C:1, at slew 0.1 ns and load 0.01 pF: 100.0000 ps in the tables run in */pin_A, 100.1010 ps in test.log (+0.101 %, +0.1010 ps; bound 0.1 % and 0.1 ps)}
 
 test screen-interior-check-just-inside {a self-check 0.099 ps (0.099 %) off the tables run's 100 ps passes} -body {
   set inputs [made_up_inputs screen-interior-check-inside]
   lindex [vacap::screen_interior::self_check $inputs [planted $inputs 1.00099e-10] test.log] 0
 } -result B:1,C:1
+
+test screen-interior-check-ps-alone {0.101 ps off a 1 ns delay fails, though only 0.0101 %} -body {
+  set inputs [made_up_inputs screen-interior-check-ps]
+  set log [planted $inputs 1e-9]
+  dict set inputs pin_log [planted $inputs 1.000101e-9]
+  vacap::screen_interior::self_check $inputs $log test.log
+} -returnCodes error -match glob -result {screen-interior: self-check failed: delay of * 1000.1010 ps in the tables run in */pin_A, 1000.0000 ps in test.log (-0.010 %, -0.1010 ps; bound 0.1 % and 0.1 ps)}
+
+test screen-interior-check-pct-alone {0.0101 ps off a 10 ps transition fails, though only 0.0101 ps} -body {
+  set inputs [made_up_inputs screen-interior-check-pct]
+  set log [planted $inputs 1e-10]
+  dict set log [vacap::grid::key transition $::id B:1,C:1 0.1 0.01] 1.00101e-11
+  set old [planted $inputs 1e-10]
+  dict set old [vacap::grid::key transition $::id B:1,C:1 0.1 0.01] 1e-11
+  dict set inputs pin_log $old
+  vacap::screen_interior::self_check $inputs $log test.log
+} -returnCodes error -match glob -result {screen-interior: self-check failed: transition of * 10.0000 ps in the tables run in */pin_A, 10.0101 ps in test.log (+0.101 %, +0.0101 ps; bound 0.1 % and 0.1 ps)}
 
 test screen-interior-check-missing {a self-check point the deck never logged fails} -body {
   set inputs [made_up_inputs screen-interior-check-missing]

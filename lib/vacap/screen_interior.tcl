@@ -1,6 +1,11 @@
 # Side states between the screening points
 
-namespace eval vacap::screen_interior {}
+namespace eval vacap::screen_interior {
+  # The same deck at the same point must agree within 0.1 % and within
+  # 0.1 ps, each of them
+  variable check_pct 0.1
+  variable check_ns 1e-4
+}
 
 # Split a table name PIN/OUTPUT/SENSE/EDGE
 proc vacap::screen_interior::parse_id { id } {
@@ -369,20 +374,29 @@ proc vacap::screen_interior::judge { entry states log id derate where } {
   return $figures
 }
 
+# Whether a repeated point agrees with the first run of it (ns)
+proc vacap::screen_interior::agrees { old new } {
+  variable check_pct
+  variable check_ns
+  set diff [expr {abs($new - $old)}]
+  return [expr {$diff <= $check_ns && $diff <= $check_pct / 100.0 * abs($old)}]
+}
+
 # The second simulation of one grid point: the deck's delay and transition
 # there against the tables run's. Returns {state slew load old new} with
-# old and new {delay transition} in ns, or fails past 0.1 % and 0.1 ps.
+# old and new {delay transition} in ns, or fails past 0.1 % or 0.1 ps.
 proc vacap::screen_interior::self_check { inputs log where } {
+  variable check_pct
+  variable check_ns
   lassign [check_point $inputs] state slew load
   set id [dict get $inputs table id]
   set old [measured [dict get $inputs pin_log] $id $state $slew $load 1.0 "the tables run in [dict get $inputs pin_dir]"]
   set new [measured $log $id $state $slew $load 1.0 $where]
   foreach quantity {delay transition} a $old b $new {
-    if { ![vacap::compare::within $a $b 1] } {
-      error [format "screen-interior: self-check failed: %s of %s, side state %s, at slew %s ns and load %s pF: %.4f ps in the tables run in %s, %.4f ps in %s (%+.3f %%, %+.4f ps; bound %s %% or %s ps)" \
+    if { ![agrees $a $b] } {
+      error [format "screen-interior: self-check failed: %s of %s, side state %s, at slew %s ns and load %s pF: %.4f ps in the tables run in %s, %.4f ps in %s (%+.3f %%, %+.4f ps; bound %s %% and %s ps)" \
         $quantity $id $state $slew $load [expr {1000 * $a}] [dict get $inputs pin_dir] [expr {1000 * $b}] $where \
-        [expr {100.0 * ($b - $a) / $a}] [expr {1000 * ($b - $a)}] \
-        $vacap::compare::bound_pct [expr {1000 * $vacap::compare::bound_ns}]]
+        [expr {100.0 * ($b - $a) / $a}] [expr {1000 * ($b - $a)}] $check_pct [expr {1000 * $check_ns}]]
     }
   }
   return [list $state $slew $load $old $new]
@@ -391,12 +405,13 @@ proc vacap::screen_interior::self_check { inputs log where } {
 ################################################################
 # Words
 
+# Times to 0.001 ps, the resolution of the six digits that ngspice logs
 proc vacap::screen_interior::ps { ns } {
-  return [format %.2f [expr {1000.0 * $ns}]]
+  return [format %.3f [expr {1000.0 * $ns}]]
 }
 
 proc vacap::screen_interior::pct { part whole } {
-  return [format %.2f [expr {100.0 * $part / $whole}]]
+  return [format %.3f [expr {100.0 * $part / $whole}]]
 }
 
 # One line a figure
@@ -438,7 +453,8 @@ proc vacap::screen_interior::markdown { inputs figures check deck cost command }
     "centre of the table's final index ([llength [dict get $entry index_1]] slews by [llength [dict get $entry index_2]] loads, [dict get $figures delay centres] centres) as the tables run measures a point,\n" \
     "in $transients transients and $cpu CPU s (`$command`).\n\n"
   append text "A shortfall is the slowest state's value less the table's bilinear interpolation at the centre,\n" \
-    "in ps and in percent of the slowest value. A miss lies below by more than 5 % and more than 2 ps.\n" \
+    "in ps and in percent of the slowest value, and the worst is the largest in ps. A miss lies below by more\n" \
+    "than 5 % and more than 2 ps.\n" \
     "Transitions are the written ones (lower-to-upper time over the derate).\n\n"
   append text "| figure | delay | transition |\n|---|---|---|\n"
   set cells [dict create]
@@ -466,17 +482,18 @@ proc vacap::screen_interior::markdown { inputs figures check deck cost command }
   lassign $check state slew load old new
   append text "\nThe deck also ran side state $state at the grid point slew $slew ns, load $load pF, which the tables run\n" \
     "ran too: delay [ps [lindex $old 0]] ps there and [ps [lindex $new 0]] ps here, transition [ps [lindex $old 1]] ps and [ps [lindex $new 1]] ps\n" \
-    "(bound 0.1 % or 0.1 ps).\n"
+    "(the command fails where one differs by more than 0.1 % or by more than 0.1 ps).\n"
   return $text
 }
 
 ################################################################
 # vacap screen-interior DIR TABLE
 
-vacap::define_cmd_args "screen-interior" {DIR PIN/OUTPUT/SENSE/EDGE [-arcs file] [-dir folder] [-md file] [-ngspice command]}
+vacap::define_cmd_args "screen-interior" {DIR PIN/OUTPUT/SENSE/EDGE [-arcs file] [-netlist file] [-dir folder] [-md file] [-ngspice command]}
 
 proc vacap::cmd_screen_interior { args } {
-  parse_key_args "screen-interior" args keys {-arcs -dir -md -ngspice}
+  set command [list vacap screen-interior {*}$args]
+  parse_key_args "screen-interior" args keys {-arcs -netlist -dir -md -ngspice}
   check_argc "screen-interior" $args 2 2
   lassign $args dir id
   screen_interior::parse_id $id
@@ -485,6 +502,17 @@ proc vacap::cmd_screen_interior { args } {
   set short [file tail [file normalize $dir]]
   set arcs [expr {[dict exists $keys -arcs] ? [dict get $keys -arcs] : [file join build arcs $short.tcl]}]
   set inputs [screen_interior::inputs $dir $id $arcs]
+
+  # Take the netlist that the run names, or the one given in its place
+  if { [dict exists $keys -netlist] } {
+    dict set inputs run netlist [file normalize [dict get $keys -netlist]]
+  } elseif { ![dict exists $inputs run netlist] } {
+    error "screen-interior: the tables run in [dict get $inputs pin_dir] names no netlist"
+  }
+  set netlist [dict get $inputs run netlist]
+  if { ![file isfile $netlist] } {
+    error "screen-interior: no netlist $netlist"
+  }
   set run [dict get $inputs run]
   set short [config::short_name [dict get $run cell]]
   set place [list [dict get $run kind] [dict get $run corner name] $short]
@@ -511,7 +539,6 @@ proc vacap::cmd_screen_interior { args } {
     puts "  $line"
   }
   puts "  transients [lindex $cost 0], CPU [lindex $cost 1] s"
-  set command "vacap screen-interior [join $args]"
   write_text $md [screen_interior::markdown $inputs $figures $check $deck $cost $command]
   puts "  report $md"
 }

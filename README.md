@@ -113,9 +113,11 @@ many of those miss by more than 5 % and 2 ps, and the centres where a state
 that screening left out is the slowest. The same run also repeats the
 chosen state at the middle grid point of the table, and the command fails
 when that delay or transition differs from the tables run's by more than
-0.1 % and 0.1 ps. A point that is NOT_MEASURED, or a missing or garbled
+0.1 % or by more than 0.1 ps. A point that is NOT_MEASURED, or a missing or garbled
 `meas.tcl`, arcs file, table or log, fails the command. The folder is read
-as it stands, so make never rebuilds it from this target.
+as it stands, so make never rebuilds it from this target. The deck includes
+the netlist that the tables run names, or the one you give with `-netlist`
+where that path has moved.
 
 ## The method, in short
 
