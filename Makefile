@@ -145,6 +145,17 @@ FIRST_CELLS := $(filter $(CELLS),$(shell $(VACAP) config cells start_first))
 FIRST_RUNS := $(foreach x,$(FIRST_CELLS),$(foreach k,extracted plain,$(foreach c,$(CORNERS),build/run/$(k)/$(c)/$(x)/meas.tcl)))
 
 libraries: $(FIRST_RUNS) $(LIBRARIES)
+
+# In the main job, hold every other cell until the max_capacitance records
+# of the first cell of start_first are in. make returns to a chain only
+# after a pass over every goal, so a record made early otherwise waits that
+# long before its tables runs start (run P1: mux4_2's extracted tables at
+# ss_125C_1v60 started 25 minutes after their record could be made).
+ifeq ($(filter-out all libraries,$(or $(MAKECMDGOALS),all)),)
+LEAD := $(firstword $(FIRST_CELLS))
+LEAD_RECORDS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/run/$(k)/$(c)/$(LEAD)/maxcap/max_capacitance.tcl))
+$(foreach k,$(KINDS),$(foreach x,$(filter-out $(LEAD),$(sort $(CELLS) $(SAMPLE_CELLS))),build/netlists/$(k)/$(PREFIX)$(x).spice)): | $(LEAD_RECORDS)
+endif
 sample: $(SAMPLE_LIBRARIES)
 
 # Everything the CI sample builds, removed so that `make sample` builds it
@@ -164,15 +175,16 @@ relib-sample:
 	  $(VACAP) merge $(k) $(c) -out build/sample/$(k)/lib/$(c).lib $(foreach x,$(SAMPLE_CELLS),build/$(k)/$(c)/cells/$(x).lib) &&))true
 
 # max_capacitance of every written output against a direct run at that
-# load, one ngspice run a library, side by side: maxcap-check for the CI
-# sample's libraries, maxcap-check-all for every library.
+# load: maxcap-check for the CI sample's libraries, one ngspice run a
+# library; maxcap-check-all for every cell of every library, one run a cell
+# group as soon as it is written (a cell left out has nothing to check).
 maxcap-check: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check/sample/$(k)/$(c)/check.done))
-maxcap-check-all: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/maxcap_check/$(k)/$(c)/check.done))
+maxcap-check-all: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/maxcap_check/$(k)/$(c)/$(x)/check.done)))
 build/maxcap_check/sample/%/check.done: build/sample/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
 	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$< -dir build/maxcap_check/sample
 	touch $@
-build/maxcap_check/%/check.done: build/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
-	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$<
+build/maxcap_check/%/check.done: build/$$(call kind,$$*)/$$(call corner,$$*)/cells/$$(call cell,$$*).stamp
+	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):build/$(call kind,$*)/$(call corner,$*)/cells/$(call cell,$*).lib
 	touch $@
 
 # Yosys maps sta/map_small.v with each written library alone, proves the

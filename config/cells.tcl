@@ -8,9 +8,10 @@ set prefix sky130_fd_sc_hd__
 set first_set {mux4_2 fa_1 o2bb2ai_4 ebufn_8 xnor3_1 nand4b_2}
 set mapping_base {inv_1 nand2_1 buf_1}
 
-# The CI sample: a complex gate with an inverted input, a non-unate gate and
-# a three-state driver, with the mapping base.
-set ci_sample {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8}
+# The CI sample: a complex gate with an inverted input, a non-unate gate,
+# a three-state driver and the cell of the first set with the heaviest
+# pins, with the mapping base.
+set ci_sample {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4}
 
 # The cells the method builds: the first set and the mapping base.
 set built {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4 fa_1 mux4_2}

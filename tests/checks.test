@@ -97,4 +97,40 @@ test deck-fill-longest-first {a placeholder inside a longer one is left alone} -
   vacap::deck::fill {EDGE OUTEDGE RAMP RAMP_PER_NS} {EDGE rise OUTEDGE fall RAMP 1 RAMP_PER_NS 2}
 } -result {rise fall 1 2}
 
+# One cell group alone, as vacap liberty writes it, and a library.
+proc write_cell_group { dir name } {
+  set lib [vacap::read_text [case_file map_base.lib]]
+  set start [string first {cell ("sky130_fd_sc_hd__inv_1")} $lib]
+  set end [string first {cell ("sky130_fd_sc_hd__nand2_1")} $lib]
+  write_case $dir $name [string range $lib $start [expr {$end - 1}]]
+  return [file join $dir $name]
+}
+
+test maxcap-cell-group {a cell group alone is read as its one cell, and its check has a folder of its own} -body {
+  set dir [test_dir maxcap-cell-group]
+  set path [write_cell_group $dir inv_1.lib]
+  list [llength [vacap::maxcap_check::cell_groups $path]] \
+    [llength [vacap::maxcap_check::cell_groups [case_file map_base.lib]]] \
+    [vacap::maxcap_check::folder base plain tt_025C_1v80 $path] \
+    [vacap::maxcap_check::folder base plain tt_025C_1v80 [case_file map_base.lib]]
+} -result {1 3 base/plain/tt_025C_1v80/inv_1 base/plain/tt_025C_1v80}
+
+test maxcap-left-out {a cell that vacap liberty left out is named with its reason and not checked} -body {
+  set dir [test_dir maxcap-left-out]
+  write_case $dir ebufn_8.missing "two methods disagree: made up for this test\n"
+  vacap::cmd_maxcap_check -lib extracted:tt_025C_1v80:[file join $dir ebufn_8.lib] -dir $dir
+} -output "vacap maxcap-check, extracted tt_025C_1v80: ebufn_8 not written, nothing to check (*/maxcap-left-out/ebufn_8.missing: two methods disagree: made up for this test)\n" -match glob
+
+test maxcap-neither {a cell with neither its group nor a .missing file fails} -body {
+  set dir [test_dir maxcap-neither]
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:[file join $dir nokit_1.lib] -dir $dir
+} -returnCodes error -match glob -result "vacap: no such file */maxcap-neither/nokit_1.lib"
+
+test maxcap-two-cell-groups {a file of two bare cell groups fails} -body {
+  set dir [test_dir maxcap-two-cell-groups]
+  set one [vacap::read_text [write_cell_group $dir inv_1.lib]]
+  write_case $dir two.lib "$one\n$one"
+  vacap::maxcap_check::cell_groups [file join $dir two.lib]
+} -returnCodes error -match glob -result "maxcap-check: */two.lib is neither one library group nor one cell group"
+
 cleanupTests

@@ -18,21 +18,23 @@ proc named_cells { text cells } {
   return $named
 }
 
-test make-sample-own-cells {make sample names every cell of ci_sample and no other, with a made-up and a real extra cell in the built list} -body {
+test make-sample-own-cells {make sample names every cell of ci_sample and no other, with the built cells outside the sample and a made-up cell in the built list} -body {
   set sample [vacap::config::cell_list ci_sample]
-  set text [make_commands sample [concat [vacap::config::cell_list built] made_up_9 o2bb2ai_4]]
-  list [expr {[named_cells $text $sample] eq $sample}] [named_cells $text {made_up_9 o2bb2ai_4}]
-} -result {1 {}}
+  set outside [lmap cell [vacap::config::cell_list built] {expr {$cell in $sample ? [continue] : $cell}}]
+  set text [make_commands sample [concat [vacap::config::cell_list built] made_up_9]]
+  list [expr {[named_cells $text $sample] eq $sample}] [llength $outside] [named_cells $text [concat $outside made_up_9]]
+} -result {1 2 {}}
 
 test make-sample-libraries {the CI sample merges its own libraries under build/sample} -body {
   set text [make_commands sample [concat [vacap::config::cell_list built] made_up_9]]
   lsort [regexp -all -inline {build/sample/\S+/lib/\S+\.lib} $text]
 } -result {build/sample/extracted/lib/ss_100C_1v60.lib build/sample/extracted/lib/ss_125C_1v60.lib build/sample/plain/lib/tt_025C_1v80.lib}
 
-test make-libraries-extra-cell {the main job's libraries do take an extra cell of the built list} -body {
-  set text [make_commands build/plain/lib/tt_025C_1v80.lib [concat [vacap::config::cell_list built] o2bb2ai_4]]
-  named_cells $text o2bb2ai_4
-} -result o2bb2ai_4
+test make-libraries-every-built-cell {the main job's library names every cell of the built list, those outside the CI sample too} -body {
+  set built [vacap::config::cell_list built]
+  set text [make_commands build/plain/lib/tt_025C_1v80.lib $built]
+  expr {[named_cells $text $built] eq $built}
+} -result 1
 
 test make-tables-after-maxcap {a tables run's deck waits for its cell's max_capacitance record} -body {
   set text [make_commands build/run/plain/tt_025C_1v80/inv_1/pin_A/ngspice.done [vacap::config::cell_list built]]
@@ -48,6 +50,21 @@ test make-start-first {the main job meets the runs of start_first's first cell b
   set light [string first "cd build/run/plain/tt_025C_1v80/inv_1 " $text]
   list [expr {$heavy >= 0}] [expr {$heavy < $light}]
 } -result {1 1}
+
+# The order-only prerequisites of inv_1's plain netlist in make's database
+# for a goal.
+proc netlist_holds { goal } {
+  puts "make.test: make -p -n $goal, the rule of inv_1's plain netlist"
+  set text [exec make -p -n $goal 2>/dev/null]
+  regexp -line {^build/netlists/plain/sky130_fd_sc_hd__inv_1\.spice:[^|\n]*(?:\|(.*))?$} $text -> held
+  return [regexp -all -inline {\S+/maxcap/max_capacitance\.tcl} $held]
+}
+
+test make-lead-holds-main-job {in the main job every other cell waits for the first cell's max_capacitance records; the CI sample waits for none} -body {
+  set lead [lindex [vacap::config::cell_list start_first] 0]
+  set main [netlist_holds all]
+  list [llength $main] [llength [lsearch -all -inline $main "*/$lead/maxcap/*"]] [netlist_holds sample]
+} -result {6 6 {}}
 
 test make-tables-after-cut-maxcap {a tables run's goal still finds its max_capacitance record's rule when that run's deck was written and the run was cut short} -body {
   set dir [test_dir make-tables-after-cut-maxcap]

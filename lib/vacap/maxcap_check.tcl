@@ -111,12 +111,25 @@ proc vacap::maxcap_check::deck { kind corner cells } {
   return [list [join $lines \n] $facts]
 }
 
-# The cells of a written library with their max_capacitance, arcs and
-# netlists.
+# The cell groups of a written file: a library's, or one cell group alone
+# as vacap liberty writes it.
+proc vacap::maxcap_check::cell_groups { lib_path } {
+  set groups [vacap::liberty::parse [vacap::read_text $lib_path] $lib_path]
+  if { [llength $groups] == 1 } {
+    set group [lindex $groups 0]
+    switch -- [dict get $group type] {
+      library { return [vacap::liberty::groups $group cell] }
+      cell { return [list $group] }
+    }
+  }
+  error "maxcap-check: $lib_path is neither one library group nor one cell group"
+}
+
+# The cells of a written library or cell group with their
+# max_capacitance, arcs and netlists.
 proc vacap::maxcap_check::library_cells { kind lib_path } {
-  set library [vacap::liberty::read_file $lib_path]
   set cells [dict create]
-  foreach cell [vacap::liberty::groups $library cell] {
+  foreach cell [cell_groups $lib_path] {
     set name [vacap::liberty::name $cell]
     set short [vacap::config::short_name $name]
     set entry [dict create arcs [vacap::arcs::read [file join build arcs $short.tcl]] \
@@ -177,6 +190,29 @@ proc vacap::fmt_or { value } {
 
 vacap::define_cmd_args "maxcap-check" {-lib KIND:CORNER:PATH [-lib ...] [-dir folder]}
 
+# The folder of one check: base/KIND/CORNER for a library, and
+# base/KIND/CORNER/CELL for a cell group, which make checks as soon as the
+# cell is written.
+proc vacap::maxcap_check::folder { base kind corner path } {
+  set groups [cell_groups $path]
+  if { [llength $groups] == 1 && [dict get [lindex $groups 0] type] eq "cell" } {
+    return [file join $base $kind $corner [vacap::config::short_name [vacap::liberty::name [lindex $groups 0]]]]
+  }
+  return [file join $base $kind $corner]
+}
+
+# A cell group that vacap liberty left out: CELL.missing in place of
+# CELL.lib. Nothing of it is written, so nothing is checked; returns its
+# line, or "" where PATH is not such a cell.
+proc vacap::maxcap_check::left_out { kind corner path } {
+  set missing [file rootname $path].missing
+  if { [file exists $path] || ![file exists $missing] } {
+    return ""
+  }
+  set reason [lindex [split [string trim [vacap::read_text $missing]] \n] 0]
+  return "vacap maxcap-check, $kind $corner: [file tail [file rootname $path]] not written, nothing to check ($missing: $reason)"
+}
+
 proc vacap::cmd_maxcap_check { args } {
   set libs {}
   while { [lindex $args 0] eq "-lib" } {
@@ -192,9 +228,14 @@ proc vacap::cmd_maxcap_check { args } {
   set failures 0
   foreach spec $libs {
     lassign [split $spec :] kind corner path
+    set line [maxcap_check::left_out $kind $corner $path]
+    if { $line ne "" } {
+      puts $line
+      continue
+    }
     set cells [maxcap_check::library_cells $kind $path]
     lassign [maxcap_check::deck $kind $corner $cells] text facts
-    set dir [file join $base $kind $corner]
+    set dir [maxcap_check::folder $base $kind $corner $path]
     file delete -force $dir
     file mkdir $dir
     write_text [file join $dir check.cir] $text

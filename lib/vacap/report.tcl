@@ -151,3 +151,88 @@ proc vacap::cmd_profile { args } {
   check_argc "profile" $args 1 -1
   puts [report::profile_text $args]
 }
+
+################################################################
+# Kit medians by cell
+
+# The rows of one of signoff's reference CSVs (cell, ..., own_ps, kit_ps),
+# as {cell own kit} triples. A missing column, a value that is not a number
+# or a kit value that is not above 0 fails with its line.
+proc vacap::report::reference_rows { path } {
+  set lines [split [string trimright [vacap::read_text $path] \n] \n]
+  set header [split [lindex $lines 0] ,]
+  foreach column {cell own_ps kit_ps} {
+    if { [lsearch -exact $header $column] < 0 } {
+      error "kit-medians: $path: line 1: no column $column"
+    }
+  }
+  set columns [llength $header]
+  set at [lmap column {cell own_ps kit_ps} {lsearch -exact $header $column}]
+  set rows {}
+  set number 1
+  foreach line [lrange $lines 1 end] {
+    incr number
+    set fields [split $line ,]
+    if { [llength $fields] != $columns } {
+      error "kit-medians: $path: line $number: [llength $fields] fields, not $columns"
+    }
+    lassign [lmap i $at {lindex $fields $i}] cell own kit
+    if { ![string is double -strict $own] || ![string is double -strict $kit] || $kit <= 0 } {
+      error "kit-medians: $path: line $number: own_ps $own and kit_ps $kit are not two numbers with kit_ps above 0"
+    }
+    lappend rows [list $cell $own $kit]
+  }
+  if { [llength $rows] == 0 } {
+    error "kit-medians: $path: no entry"
+  }
+  return $rows
+}
+
+proc vacap::report::median { values } {
+  set sorted [lsort -real $values]
+  set n [llength $sorted]
+  set middle [expr {$n / 2}]
+  if { $n % 2 } {
+    return [lindex $sorted $middle]
+  }
+  return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# A table of one reference CSV: for each cell and for all, the entries,
+# the median of |own - kit| / kit (signoff's kit median) and the median of
+# (own - kit) / kit, in %.
+proc vacap::report::kit_median_rows { path } {
+  set errors [dict create]
+  set signed [dict create]
+  foreach row [reference_rows $path] {
+    lassign $row cell own kit
+    set e [expr {100.0 * ($own - $kit) / $kit}]
+    foreach key [list $cell all] {
+      dict lappend errors $key [expr {abs($e)}]
+      dict lappend signed $key $e
+    }
+  }
+  set rows {}
+  foreach key [concat [lsort [lsearch -all -inline -not -exact [dict keys $errors] all]] all] {
+    lappend rows [list $key [llength [dict get $errors $key]] \
+                    [format %.3f [median [dict get $errors $key]]] \
+                    [format %+.3f [median [dict get $signed $key]]]]
+  }
+  return $rows
+}
+
+vacap::define_cmd_args "kit-medians" {reference.CORNER.csv ...}
+
+proc vacap::cmd_kit_medians { args } {
+  check_argc "kit-medians" $args 1 -1
+  foreach path $args {
+    puts "$path"
+    puts ""
+    puts "| cell | entries | kit median, % | signed median, (vacap - kit) / kit, % |"
+    puts "|---|---|---|---|"
+    foreach row [report::kit_median_rows $path] {
+      puts "| [join $row { | }] |"
+    }
+    puts ""
+  }
+}

@@ -1,0 +1,30 @@
+# Kit medians by cell
+source [file join [file dirname [info script]] common.tcl]
+
+# Hand values: cell_a +10, -5, +25 %; cell_b -50, +100 %.
+test kit-median-hand {per cell and overall, against a hand calculation: odd and even counts} -body {
+  vacap::report::kit_median_rows [case_file reference_hand.csv]
+} -result {{cell_a 3 10.000 +10.000} {cell_b 2 75.000 +25.000} {all 5 25.000 +10.000}}
+
+test kit-median-order {the median does not depend on the rows' order} -body {
+  list [vacap::report::median {3 1 2}] [vacap::report::median {2 3 1}] \
+    [vacap::report::median {4 1}] [vacap::report::median {1 4}]
+} -result {2 2 2.5 2.5}
+
+test kit-median-garbled {a value that is not a number fails with its line} -body {
+  vacap::report::kit_median_rows [case_file reference_garbled.csv]
+} -returnCodes error -result "kit-medians: [case_file reference_garbled.csv]: line 3: own_ps NaNps and kit_ps 100 are not two numbers with kit_ps above 0"
+
+test kit-median-kit-zero {a kit value of 0 fails} -body {
+  vacap::report::kit_median_rows [case_file reference_kit_zero.csv]
+} -returnCodes error -match glob -result "*line 2: own_ps 110 and kit_ps 0 are not two numbers*"
+
+test kit-median-no-column {a CSV without kit_ps fails} -body {
+  vacap::report::kit_median_rows [case_file reference_no_kit.csv]
+} -returnCodes error -result "kit-medians: [case_file reference_no_kit.csv]: line 1: no column kit_ps"
+
+test kit-median-missing {a missing file fails} -body {
+  vacap::report::kit_median_rows /nonexistent/reference.nokit.csv
+} -returnCodes error -result {vacap: no such file /nonexistent/reference.nokit.csv}
+
+cleanupTests

@@ -18,6 +18,11 @@ table of that review).
     make test       # the tests: tcltest suite, the CI sample afresh, its
                     # checks and findings, signoff on it
 
+The main job builds the nine cells of config/cells.tcl (the first set and
+the mapping base) at three corners in both netlist kinds. It starts the
+chains of the cells in `start_first` (mux4_2 first) ahead of the others,
+because make starts jobs in the order it meets them.
+
 `make -j$(nproc)` runs one ngspice a job, on jemalloc (Debian's
 libjemalloc2; `make JEMALLOC=` runs it on the C library's allocator). Each ngspice run can be sent
 elsewhere with a prefix, e.g. `make LAUNCH='srun -n1 -c1'`; it is empty by
@@ -59,7 +64,7 @@ HOME.
 | `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, every built cell under one header |
 | `build/sample/KIND/lib/CORNER.lib` | the CI sample's own library of the same name: the cells of `ci_sample` alone, so that a cell added to the main job never enters CI by itself |
 | `build/maxcap_check/` | the direct runs at each written max_capacitance (`make maxcap-check-all` for every library, `build/maxcap_check/sample/` from `make maxcap-check` for the CI sample's) |
-| `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link |
+| `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
@@ -122,7 +127,8 @@ where that path has moved.
 ## The method, in short
 
 - Capacitance (method 1): an ideal ramp of 100 ps from the lower to the upper
-  slew threshold drives the pin, the output carries the smallest load index;
+  slew threshold drives the pin, the output carries the smallest load index,
+  and the longest step is 1/200 of the ramp's time from rail to rail;
   the charge from the start of the ramp to the pin's crossing of its input
   delay threshold (`input_threshold_pct_rise` or `_fall`), over the voltage
   swept in that time. This is the window that a driver's delay sees.
@@ -187,7 +193,9 @@ where that path has moved.
   doubles, by count; the charge window is unchanged). `vacap miller`
   classifies each run from the shipped function (Miller on: an output
   switches; off: none does; output clamped: a parity pin's sensitising
-  state run again with the outputs held at the rail they start from;
+  state run again with each output that switches there held at the rail
+  it starts from, as for xnor3_1 X and fa_1 SUM, while an output that holds
+  in that state (fa_1 COUT with both other inputs low) stays free;
   ebufn_8 A: driver-on runs for the report, its driver-off value held),
   proves each (crossed 50 %, stayed within 10 % of its rail, clamp
   current), and reports C_switch - C_held; it fails on a failed proof or a

@@ -2,7 +2,8 @@
 
 One row per finding of "vacap: design review of the plan", then the cases of
 the second review of the plan, then what building the first cells, the
-extracted path, the three-state cell, the map and the split runs found.
+extracted path, the three-state cell, the map, the split runs and the last
+three cells found.
 Each row names the test or run that guards the finding now, or the row of
 signoff/pending that holds it until its part is built. A test named here is
 a tcltest case of tests/ (`make unit`); a run is named by its report.
@@ -23,8 +24,8 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
 | L4 | A Miller-proof miss only made a value NOT_MEASURED; the proof must re-derive the Boolean difference. | `vacap miller` classifies every capacitance run from the shipped Liberty function (func.tcl, never build/arcs), proves each run from its output figures (crossed 50 % in the intended direction; held within 10 % of its rail; clamp current; driver-off record) and exits non-zero on a failed proof or a pin with no passed Miller-on run on an edge, in `make` and `make test`; fault `side_inputs_non_sensitising` in signoff/sample_plain.toml, caught on B (run N2 of reports/run-miller.md) | built |
 | L5 | The corner proof: BSIM4 has no `temp`, `process` is 1.0 at tt and ss, a miss only set a verdict. | `vacap corner-proof` in every run (temperature from ngspice's TEMP line of each transient, supplies and sw_tox_lv_corner with the nfet and pfet vth0 shifts echoed by ngspice and matched against the section of the model file, deck text, the kit's and vacap's operating_conditions); tests `corner-proof-hot-deck-at-100C`, `corner-proof-tt-at-ss`, `corner-proof-no-temp-line`, `corner-proof-match`, `corner-proof-liberty-fail`; runs X2 (30 of 30 PASS) and X3 of reports/run-extracted.md | built; a miss stops the build and the cell is not written |
-| B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain and sample_extracted (reports/run-first-cells.md, reports/run-extracted.md) | built: plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60 in CI |
-| B2 | mux4_2's deck as planned: 6,704 transients. | transients and CPU seconds of every run in reports/run-first-cells.md; pending `vacap:cell:mux4_2` | open: mux4_2 not built |
+| B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain and sample_extracted (reports/run-first-cells.md, reports/run-extracted.md); `vacap screen-interior` on mux4_2 A0 to X at tt_025C_1v80 plain, all 8 side states at the 36 centres of each table: the table lies up to 12.571 ps (1.516 %) below the slowest state, in a state that screening chose, and a state that screening left out is slower than the chosen ones by at most 0.021 ps (run I1 of reports/run-screen-interior.md); the listed miss `vacap:test:grid-screen-interior-slower` stays | built: plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60 in CI; all nine cells in the main job |
+| B2 | mux4_2's deck as planned: 6,704 transients. | mux4_2 built by pin at three corners in both kinds: 8,750 transients and 963 to 2,770 CPU s a corner and kind, 56 % of the main job's ngspice CPU (run P3 of reports/run-all-cells.md); pending `vacap:build:budget_main_job` | built; the main job misses its 30 minutes (pending row) |
 | B3 | The doubled-length fault must rebuild only nand4b_2's plain path. | pending `vacap:fault:doubled_length` | open |
 | B4 | Fanout ladders grow as N squared; the flip is found in OpenSTA alone. | pending `vacap:build:sta_study` | open |
 | B5 | Each `tran` kept its plot; `destroy all` each iteration and `save` only what is measured. | templates/cap.cir, maxcap.cir and point.cir end each run with `destroy all`; the deck saves the pins' nodes and sources only; every run's largest memory (77 to 78 MB, flat from inv_1 to xnor3_1, run A of reports/run-first-cells.md) | built |
@@ -103,3 +104,12 @@ was checked on the built method where it could be.
 |---|---|---|---|
 | F9 | Taking inv_1 and its switches out of the tables runs moved 2 of ebufn_8's 606 figures at tt_025C_1v80 plain past 0.1 % or 0.1 ps, both A to Z rise_transition: 36.417 to 36.300 ps (-0.32 %) and 169.643 to 169.855 ps (+0.21 ps); nand4b_2's 1,291 and inv_1's 435 did not move (run S1 of reports/run-split.md). The same tables at a four times finer step read 36.195 and 169.484 ps (run S2): both builds lie within 0.6 % of it, and 29 of that cell's figures differ from the finer step by more than 0.1 % or 0.1 ps, so the move is the integration's own scatter, not the split's. | none: the deck's step is unchanged; signoff's arcs check passed on the split build (run S6) | `vacap compare` (tests `compare-*`) |
 | F10 | The max_capacitance search now stops at the first load whose transition lies within 1 % below default_max_transition, and maxcap-check runs that load again in another deck at another step. In the main job after the change all 33 written outputs passed, the closest at -0.974 % against the bound of 1 % (inv_1 Y, plain ss_125C_1v60; run S5 of reports/run-split.md); the CI sample's closest is xnor3_1 X at plain tt_025C_1v80, -0.95 %. The search and the check are deterministic, so a value either passes on every build or fails on every build. | none: the bound stays the check's own | `make maxcap-check` in `make test`, `make maxcap-check-all` in the main job |
+
+## Found while building the last three cells
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F11 | fa_1's clamped Miller runs clamped both outputs in every state of a pin. Where COUT holds (A rising with B and CIN low, say), its driver agrees with the clamp, which carried 0.06 to 19 nA against the bound of 1 uA, so 36 held proofs failed on every corner and kind (run P1 of reports/run-all-cells.md). | a clamped run clamps the outputs that switch in its state at the rail they start from and leaves the others free, whose rails the free-output proof checks; all 300 held proofs pass (run P3) | test `arcs-fa1-clamps-switching-only`; `vacap miller` in `make` |
+| F12 | make starts its jobs in the order it meets them and comes back to a chain only after a pass over every goal. In run P1 the tables runs of mux4_2, extracted, at ss_100C_1v60 started 23 minutes after their max_capacitance record could be written, and the main job ended on them. A tables run's goal also failed with "No rule to make target" for a record whose run had been cut short. | the records are one static rule; the main job meets the chains of `start_first` first and holds the other cells until the first cell's records are in | tests `make-tables-after-cut-maxcap`, `make-start-first`, `make-lead-holds-main-job`; run P4 |
+| F13 | The capacitance runs stepped at 1/400 of the ramp. At 1/200, xnor3_1's and nand4b_2's capacitances at tt_025C_1v80 plain moved by at most 0.024 %, and the phase took 44 % less CPU (run P2). Over the main job the phase went from 5,834 to 3,088 CPU s at the same 6,029 transients (runs P1 and P3). | `cap_steps` 200 in lib/vacap/deck.tcl | readback (method 2 is unchanged) and `vacap compare` of the libraries of runs P1 and P3 |
+
