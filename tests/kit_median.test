@@ -13,11 +13,17 @@ test kit-median-order {the median does not depend on the rows' order} -body {
 
 test kit-median-garbled {a value that is not a number fails with its line} -body {
   vacap::report::kit_median_rows [case_file reference_garbled.csv]
-} -returnCodes error -result "kit-medians: [case_file reference_garbled.csv]: line 3: own_ps NaNps and kit_ps 100 are not two numbers with kit_ps above 0"
+} -returnCodes error -result "kit-medians: [case_file reference_garbled.csv]: line 3: own_ps NaNps and kit_ps 100 are not two numbers with kit_ps other than 0"
 
 test kit-median-kit-zero {a kit value of 0 fails} -body {
   vacap::report::kit_median_rows [case_file reference_kit_zero.csv]
 } -returnCodes error -match glob -result "*line 2: own_ps 110 and kit_ps 0 are not two numbers*"
+
+# Hand values: own -12 ps against kit -10 ps is 2 ps faster than the kit,
+# -20 % of |kit|; own 9 ps against kit 10 ps is -10 %.
+test kit-median-negative-kit {a negative kit delay: the error is over |kit|, with its sign} -body {
+  vacap::report::kit_median_rows [case_file reference_negative.csv]
+} -result {{cell_a 2 15.000 -15.000} {all 2 15.000 -15.000}}
 
 test kit-median-no-column {a CSV without kit_ps fails} -body {
   vacap::report::kit_median_rows [case_file reference_no_kit.csv]

@@ -157,7 +157,9 @@ proc vacap::cmd_profile { args } {
 
 # The rows of one of signoff's reference CSVs (cell, ..., own_ps, kit_ps),
 # as {cell own kit} triples. A missing column, a value that is not a number
-# or a kit value that is not above 0 fails with its line.
+# or a kit value of 0 fails with its line. A delay can be negative (a slow
+# input ramp into a light load), so errors are taken over |kit|, as
+# signoff takes them.
 proc vacap::report::reference_rows { path } {
   set lines [split [string trimright [vacap::read_text $path] \n] \n]
   set header [split [lindex $lines 0] ,]
@@ -177,8 +179,8 @@ proc vacap::report::reference_rows { path } {
       error "kit-medians: $path: line $number: [llength $fields] fields, not $columns"
     }
     lassign [lmap i $at {lindex $fields $i}] cell own kit
-    if { ![string is double -strict $own] || ![string is double -strict $kit] || $kit <= 0 } {
-      error "kit-medians: $path: line $number: own_ps $own and kit_ps $kit are not two numbers with kit_ps above 0"
+    if { ![string is double -strict $own] || ![string is double -strict $kit] || $kit == 0 } {
+      error "kit-medians: $path: line $number: own_ps $own and kit_ps $kit are not two numbers with kit_ps other than 0"
     }
     lappend rows [list $cell $own $kit]
   }
@@ -199,14 +201,14 @@ proc vacap::report::median { values } {
 }
 
 # A table of one reference CSV: for each cell and for all, the entries,
-# the median of |own - kit| / kit (signoff's kit median) and the median of
-# (own - kit) / kit, in %.
+# the median of |own - kit| / |kit| (signoff's kit median) and the median
+# of (own - kit) / |kit|, in %.
 proc vacap::report::kit_median_rows { path } {
   set errors [dict create]
   set signed [dict create]
   foreach row [reference_rows $path] {
     lassign $row cell own kit
-    set e [expr {100.0 * ($own - $kit) / $kit}]
+    set e [expr {100.0 * ($own - $kit) / abs($kit)}]
     foreach key [list $cell all] {
       dict lappend errors $key [expr {abs($e)}]
       dict lappend signed $key $e

@@ -63,7 +63,7 @@ HOME.
 | `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
 | `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, every built cell under one header |
 | `build/sample/KIND/lib/CORNER.lib` | the CI sample's own library of the same name: the cells of `ci_sample` alone, so that a cell added to the main job never enters CI by itself |
-| `build/maxcap_check/` | the direct runs at each written max_capacitance (`make maxcap-check-all` for every library, `build/maxcap_check/sample/` from `make maxcap-check` for the CI sample's) |
+| `build/maxcap_check/` | the direct runs at each written max_capacitance: `KIND/CORNER/CELL/` from `make maxcap-check-all`, one run a cell group as soon as it is written (a cell left out has nothing written to check, and the check says so), and `sample/KIND/CORNER/` from `make maxcap-check`, one run a library of the CI sample |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
@@ -95,7 +95,10 @@ that every deck prints. `vacap compare OLD.lib NEW.lib` lists every figure
 of two libraries or cell groups that differs by more than 0.1 % and, for a
 delay or transition, by more than 0.1 ps; it fails when one does. Both
 serve the run records, which give each lever on the budgets with its
-measured saving and the figures it moved.
+measured saving and the figures it moved. `vacap kit-medians CSV ...` reads
+the reference CSVs that signoff writes (build/signoff/NAME/models/) and
+gives, for each cell and for the whole library, the kit median that
+signoff judges (the median of |vacap - kit| / |kit|) and the signed median.
 
 ## Side states between the screening points
 
