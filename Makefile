@@ -139,23 +139,7 @@ $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(eval $(call sample_library_rul
 LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/$(k)/lib/$(c).lib))
 SAMPLE_LIBRARIES := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/sample/$(k)/lib/$(c).lib))
 
-# Start the longest chains first: each cell of start_first, extracted
-# before plain, ahead of the libraries in the order make meets them.
-FIRST_CELLS := $(filter $(CELLS),$(shell $(VACAP) config cells start_first))
-FIRST_RUNS := $(foreach x,$(FIRST_CELLS),$(foreach k,extracted plain,$(foreach c,$(CORNERS),build/run/$(k)/$(c)/$(x)/meas.tcl)))
-
-libraries: $(FIRST_RUNS) $(LIBRARIES)
-
-# In the main job, hold every other cell until the max_capacitance records
-# of the first cell of start_first are in. make returns to a chain only
-# after a pass over every goal, so a record made early otherwise waits that
-# long before its tables runs start (run P1: mux4_2's extracted tables at
-# ss_125C_1v60 started 25 minutes after their record could be made).
-ifeq ($(filter-out all libraries,$(or $(MAKECMDGOALS),all)),)
-LEAD := $(firstword $(FIRST_CELLS))
-LEAD_RECORDS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/run/$(k)/$(c)/$(LEAD)/maxcap/max_capacitance.tcl))
-$(foreach k,$(KINDS),$(foreach x,$(filter-out $(LEAD),$(sort $(CELLS) $(SAMPLE_CELLS))),build/netlists/$(k)/$(PREFIX)$(x).spice)): | $(LEAD_RECORDS)
-endif
+libraries: $(LIBRARIES)
 sample: $(SAMPLE_LIBRARIES)
 
 # Everything the CI sample builds, removed so that `make sample` builds it
@@ -185,7 +169,7 @@ build/maxcap_check/sample/%/check.done: build/sample/$$(call kind,$$*)/lib/$$(ca
 	touch $@
 build/maxcap_check/%/check.done: build/$$(call kind,$$*)/$$(call corner,$$*)/cells/$$(call cell,$$*).stamp
 	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):build/$(call kind,$*)/$(call corner,$*)/cells/$(call cell,$*).lib
-	touch $@
+	mkdir -p $(@D) && touch $@
 
 # Yosys maps sta/map_small.v with each written library alone, proves the
 # mapped netlist equal to the design by the library's own functions, and

@@ -16,11 +16,6 @@ set ci_sample {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4}
 # The cells the method builds: the first set and the mapping base.
 set built {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4 fa_1 mux4_2}
 
-# The cells whose runs the main job starts first, the most CPU first (run
-# P1 of the record of all nine cells). make starts its jobs in the order it
-# meets them, so a long chain met late ends the build late.
-set start_first {mux4_2 o2bb2ai_4 fa_1 xnor3_1 ebufn_8 nand4b_2}
-
 # Cells built but left out of the library of one netlist kind and corner,
 # each {kind corner cell reason}: signoff's arcs check missed there. Each
 # stands on signoff/pending as NAME:liberty:CELL/CORNER/present with its

@@ -43,28 +43,20 @@ test make-tables-after-maxcap {a tables run's deck waits for its cell's max_capa
   list [expr {$record >= 0}] [expr {$deck > $record}]
 } -result {1 1}
 
-test make-start-first {the main job meets the runs of start_first's first cell before any run of the mapping base} -body {
-  set text [make_commands libraries [vacap::config::cell_list built]]
-  set first [lindex [vacap::config::cell_list start_first] 0]
-  set heavy [string first "cd build/run/extracted/tt_025C_1v80/$first " $text]
-  set light [string first "cd build/run/plain/tt_025C_1v80/inv_1 " $text]
-  list [expr {$heavy >= 0}] [expr {$heavy < $light}]
+test make-maxcap-check-left-out {the main job's max_capacitance check of a cell that vacap liberty left out says so and finishes its target} -body {
+  set dir [test_dir make-maxcap-check-left-out]
+  foreach name {Makefile bin lib config templates extract} {
+    file link -symbolic [file join $dir $name] [file join $::root $name]
+  }
+  set cells [file join $dir build/extracted/tt_025C_1v80/cells]
+  file mkdir $cells
+  close [open [file join $cells ebufn_8.stamp] w]
+  write_case $cells ebufn_8.missing "two methods disagree: made up for this test\n"
+  set target build/maxcap_check/extracted/tt_025C_1v80/ebufn_8/check.done
+  puts "make.test: make $target in $dir, its cell group left out"
+  set text [exec make -C $dir -o build/extracted/tt_025C_1v80/cells/ebufn_8.stamp $target 2>@1]
+  list [string match "*ebufn_8 not written, nothing to check*" $text] [file exists [file join $dir $target]]
 } -result {1 1}
-
-# The order-only prerequisites of inv_1's plain netlist in make's database
-# for a goal.
-proc netlist_holds { goal } {
-  puts "make.test: make -p -n $goal, the rule of inv_1's plain netlist"
-  set text [exec make -p -n $goal 2>/dev/null]
-  regexp -line {^build/netlists/plain/sky130_fd_sc_hd__inv_1\.spice:[^|\n]*(?:\|(.*))?$} $text -> held
-  return [regexp -all -inline {\S+/maxcap/max_capacitance\.tcl} $held]
-}
-
-test make-lead-holds-main-job {in the main job every other cell waits for the first cell's max_capacitance records; the CI sample waits for none} -body {
-  set lead [lindex [vacap::config::cell_list start_first] 0]
-  set main [netlist_holds all]
-  list [llength $main] [llength [lsearch -all -inline $main "*/$lead/maxcap/*"]] [netlist_holds sample]
-} -result {6 6 {}}
 
 test make-tables-after-cut-maxcap {a tables run's goal still finds its max_capacitance record's rule when that run's deck was written and the run was cut short} -body {
   set dir [test_dir make-tables-after-cut-maxcap]

@@ -36,7 +36,7 @@ proc vacap::config::load { {dir ""} } {
   set interp [interp create -safe]
   $interp invokehidden source [file join $dir cells.tcl]
   set cells [dict create]
-  foreach key {prefix first_set mapping_base ci_sample built start_first left_out} {
+  foreach key {prefix first_set mapping_base ci_sample built left_out} {
     dict set cells $key [$interp eval [list set $key]]
   }
   foreach entry [dict get $cells left_out] {

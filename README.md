@@ -19,9 +19,7 @@ table of that review).
                     # checks and findings, signoff on it
 
 The main job builds the nine cells of config/cells.tcl (the first set and
-the mapping base) at three corners in both netlist kinds. It starts the
-chains of the cells in `start_first` (mux4_2 first) ahead of the others,
-because make starts jobs in the order it meets them.
+the mapping base) at three corners in both netlist kinds.
 
 `make -j$(nproc)` runs one ngspice a job, on jemalloc (Debian's
 libjemalloc2; `make JEMALLOC=` runs it on the C library's allocator). Each ngspice run can be sent
