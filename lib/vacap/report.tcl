@@ -161,6 +161,8 @@ proc vacap::cmd_profile { args } {
 # input ramp into a light load), so errors are taken over |kit|, as
 # signoff takes them.
 proc vacap::report::reference_rows { path } {
+
+  # Find the columns
   set lines [split [string trimright [vacap::read_text $path] \n] \n]
   set header [split [lindex $lines 0] ,]
   foreach column {cell own_ps kit_ps} {
@@ -170,6 +172,8 @@ proc vacap::report::reference_rows { path } {
   }
   set columns [llength $header]
   set at [lmap column {cell own_ps kit_ps} {lsearch -exact $header $column}]
+
+  # Read each entry
   set rows {}
   set number 1
   foreach line [lrange $lines 1 end] {
@@ -204,6 +208,8 @@ proc vacap::report::median { values } {
 # the median of |own - kit| / |kit| (signoff's kit median) and the median
 # of (own - kit) / |kit|, in %.
 proc vacap::report::kit_median_rows { path } {
+
+  # Collect each cell's errors
   set errors [dict create]
   set signed [dict create]
   foreach row [reference_rows $path] {
@@ -214,6 +220,8 @@ proc vacap::report::kit_median_rows { path } {
       dict lappend signed $key $e
     }
   }
+
+  # Take the medians, cells first and the library last
   set rows {}
   foreach key [concat [lsort [lsearch -all -inline -not -exact [dict keys $errors] all]] all] {
     lappend rows [list $key [llength [dict get $errors $key]] \

@@ -110,6 +110,6 @@ was checked on the built method where it could be.
 | id | what was measured | what changed | guarded by |
 |---|---|---|---|
 | F11 | fa_1's clamped Miller runs clamped both outputs in every state of a pin. Where COUT holds (A rising with B and CIN low, say), its driver agrees with the clamp, which carried 0.06 to 19 nA against the bound of 1 uA, so 36 held proofs failed on every corner and kind (run P1 of reports/run-all-cells.md). | a clamped run clamps the outputs that switch in its state at the rail they start from and leaves the others free, whose rails the free-output proof checks; all 300 held proofs pass (run P3) | test `arcs-fa1-clamps-switching-only`; `vacap miller` in `make` |
-| F12 | make starts its jobs in the order it meets them and comes back to a chain only after a pass over every goal. In run P1 the tables runs of mux4_2, extracted, at ss_100C_1v60 started 23 minutes after their max_capacitance record could be written, and the main job ended on them. A tables run's goal also failed with "No rule to make target" for a record whose run had been cut short. Two orders were tried: mux4_2's chains met first (P3), and every other cell held until mux4_2's records were in (P4). Neither shortened the libraries (55 min 28 s in P3, 59 min 5 s in P4, which had six cores for its last 15 minutes), because the main job is bound by its CPU. | the records are one static rule; both orders were taken out again; max_capacitance is checked one cell group at a time (F14) | test `make-tables-after-cut-maxcap`; runs P3 and P4 of reports/run-all-cells.md |
+| F12 | make starts its jobs in the order it meets them and comes back to a chain only after a pass over every goal. In run P1 the tables runs of mux4_2, extracted, at ss_100C_1v60 started 23 minutes after their max_capacitance record could be written, and the main job ended on them. A tables run's goal also failed with "No rule to make target" for a record whose run had been cut short. Two orders were tried: mux4_2's chains met first (P3), and every other cell held until mux4_2's records were in (P4). Neither shortened the libraries (55 min 28 s in P3, 59 min 40 s in P4, which had six cores for its last 15 minutes), because the main job is bound by its CPU. | the records are one static rule; both orders were taken out again; max_capacitance is checked one cell group at a time (F14) | test `make-tables-after-cut-maxcap`; runs P3 and P4 of reports/run-all-cells.md |
 | F13 | The capacitance runs stepped at 1/400 of the ramp. At 1/200, xnor3_1's and nand4b_2's capacitances at tt_025C_1v80 plain moved by at most 0.024 %, and the phase took 44 % less CPU (run P2). Over the main job the phase went from 5,834 to 3,088 CPU s at the same 6,029 transients (runs P1 and P3). | `cap_steps` 200 in lib/vacap/deck.tcl | readback (method 2 is unchanged) and `vacap compare` of the libraries of runs P1 and P3 |
-
+| F14 | maxcap-check ran one ngspice run a library. With nine cells the extracted runs held 228 instances (128 of them mux4_2) and had not ended after 26 minutes (run P3). | the main job checks one cell group at a time as soon as vacap liberty writes it; a cell left out says so and has nothing to check. In run P4 the job ended 6 min 57 s after its last library, on mux4_2's three extracted checks (16 to 18 minutes each). All 57 written outputs passed; fa_1 COUT and SUM at extracted tt_025C_1v80 lie closest, at -0.9993 % against the bound of 1 %, 0.0007 % inside it (see F10: the search stops within 1 % and the check runs the load again at another step) | tests `maxcap-cell-group`, `maxcap-left-out`, `maxcap-neither`, `maxcap-two-cell-groups`, `make-maxcap-check-left-out`; `make maxcap-check-all` in the main job |

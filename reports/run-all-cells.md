@@ -15,8 +15,9 @@ what its evidence does not establish.
 | P1 | `make -k -j8 all` from an empty build/, at 0ccf46e with the three cells added to the built list (its later steps ran the map of 1cf86d5); stopped in signoff's faults of sample_plain | 2026-12-20, /work/main, 8 cores; a helper ran on two cores beside it, with a tcltest suite and the four runs of P2 | libraries 58 min 43 s |
 | P2 | the capacitance runs of xnor3_1 and nand4b_2 at tt_025C_1v80 plain, each twice side by side, once at a longest step of 1/400 of the ramp and once at 1/200 (a scratch copy of the deck) | 2026-12-20, beside P1 | 1 min |
 | P3 | `make -k -j8 all` from an empty build/ at b3bd4e0 (P1, the step of 1/200, start_first, the clamp of F11); its signoff target stopped at hd_plain on the pending rows of the three cells, then maxcap-check-all was stopped after 26 minutes in three extracted libraries' runs. signoff of its libraries was then run by hand with the rows removed, and `signoff run --only reference` and `--only arcs` on scratch configurations with every corner | 2026-12-20, /work/main, 8 cores; the helper's screen-interior runs (I1) and a tcltest suite pinned to two cores ran beside it | libraries 55 min 28 s |
-| P4 | `make -k -j8` from an empty build/, a clean clone of a11d46d (P3, the held start of the other cells, maxcap-check by cell group) | 2026-12-20, /work/p4 beside ../shared, 8 cores; signoff of P3's libraries ran beside it for its first minutes | NOT_MEASURED |
-| P5 | `.ci/run` on a clean clone under `env -i`, pinned to two cores | 2026-12-20 | NOT_MEASURED |
+| P4 | `make -k -j8` from an empty build/, a clean clone of a11d46d (P3, the other cells held until mux4_2's max_capacitance records were in, maxcap-check by cell group) | 2026-12-20 and 21, /work/p4 beside ../shared, 8 cores; signoff of P3's libraries ran beside it for its first 11 minutes; from its 44th minute it was pinned to six cores, and from its 61st to four, so that P5 and P6 had two of their own | 66 min 37 s in all, libraries 59 min 40 s |
+| P5 | `.ci/run` on a clean clone of 6cfb5b3 under `env -i`, pinned to two cores (`taskset -c 0,1`) | 2026-12-21, beside P4's last 22 minutes and P6 | CI_P5 |
+| P6 | the same on a clean clone of 34b9d36, the two start orders taken out again and the left-out check's folder mended, pinned to two other cores (`taskset -c 2,3`) | 2026-12-21, beside P5 | CI_P6 |
 
 CPU seconds come from GNU time (`cpu.txt` of every run) and the phases
 from the CPU marks that every deck prints (`vacap profile`). Each phase's
@@ -64,22 +65,23 @@ extracted ss_100C_1v60: 1,574.2 CPU s in P1 and 939.6 in P3.
 | lever | saving | figures moved |
 |---|---|---|
 | capacitance runs at a longest step of 1/200 of the ramp, not 1/400 | P2: xnor3_1's capacitance phase 15.65 to 8.79 CPU s for the same 72 transients. In the main job the phase went from 5,833.8 to 3,088.2 CPU s for the same 6,029 transients (P1 to P3), and mux4_2's longest run from 1,574.2 to 939.6 CPU s | P2: 112 capacitances of the two cells by at most 0.024 %. P1 to P3: `vacap compare` of all six libraries, 58,892 figures, none past 0.1 % or 0.1 ps; the largest move of the 459 written capacitances is 0.057 % (a rise_capacitance of 8.548 fF, extracted ss_100C_1v60). The outputs' voltages at the close of the charge window, which only the Miller report prints, moved by up to 2.7 uV on values of 28 to 43 uV in P2 |
-| start_first: the longest cells' chains ahead of the others | none that P3 can show: make met them first, but its first pass went on through every other cell, and mux4_2's extracted tables at ss_125C_1v60 started 25 minutes after their record could be written (finding F12) | none |
-| the other cells held until mux4_2's max_capacitance records are in, and maxcap-check one cell group at a time as soon as it is written | P4 against P3 | none: job control only. The maxcap-check of one cell group runs the same arcs at the same loads as the library's run, in a smaller circuit |
+| two start orders: mux4_2's chains met first (P3), then every other cell held until mux4_2's max_capacitance records were in (P4) | none: the libraries took 55 min 28 s in P3 and 59 min 40 s in P4 (six cores for its last 15 minutes). The main job is bound by its CPU, and make writes a cell group only when a pass over every goal comes back to it. Both orders were taken out again (finding F12) | none: P3's and P4's six libraries are equal figure for figure (`vacap compare`, 58,892 figures, none past 0.1 % or 0.1 ps) |
+| maxcap-check one cell group at a time, as soon as it is written | the checks after the libraries: P3's three extracted library runs (one ngspice run a library, 228 instances at extracted tt_025C_1v80) had run 26 minutes and had not ended when they were stopped; in P4 the whole job ended 6 min 57 s after its last library, on mux4_2's three extracted checks (128 instances each, 16 to 18 minutes each, started 48 to 51 minutes into the job) | the check's own figures: its circuit is one cell's instead of the library's, so ngspice's step differs. In P4 all 57 written outputs pass; the closest are fa_1 COUT and SUM at extracted tt_025C_1v80, -0.9993 % against the bound of 1 % (finding F14) |
 
 ## The main job against its budget
 
 | | P3 | P4 |
 |---|---|---|
-| libraries, wall | 55 min 28 s | NOT_MEASURED |
-| the rest, wall | maxcap-check-all alone ran over 26 minutes after the libraries (one run a library, mux4_2's 128 instances among them) and was stopped | NOT_MEASURED |
-| ngspice CPU of the runs | 390.5 CPU-min | NOT_MEASURED |
-| ngspice transients | 104,745 | NOT_MEASURED |
-| longest run | 939.6 CPU s (mux4_2's capacitance run, extracted ss_100C_1v60) | NOT_MEASURED |
+| libraries, wall | 55 min 28 s | 59 min 40 s (six cores from the 44th minute) |
+| after the libraries, wall | maxcap-check-all ran over 26 minutes (one run a library, mux4_2's 128 instances among them) and was stopped | 6 min 57 s: mux4_2's three extracted maxcap-check runs, with signoff's four configurations beside them; 66 min 37 s in all |
+| ngspice CPU of the runs | 390.5 CPU-min | 365.4 CPU-min |
+| ngspice transients | 104,745 | 104,745 |
+| longest run | 939.6 CPU s (mux4_2's capacitance run, extracted ss_100C_1v60) | 897.9 CPU s (the same run) |
+| extracted to plain, CPU a transient | 2.67 (0.304 and 0.114 s) | 2.65 (0.285 and 0.108 s) |
 
 The budget is 30 minutes on 8 cores, 240 CPU-min. The runs alone took
-390.5 CPU-min in P3, so the main job misses it by its CPU, whatever the
-order of its jobs. The run that dominates is mux4_2's: 56 % of the CPU,
+365.4 to 390.5 CPU-min, so the main job misses it by its CPU, whatever the
+order of its jobs: 66 min 37 s in P4. The run that dominates is mux4_2's: 56 % of the CPU,
 and in every run the first grid of the tables is the largest phase (48 %
 in P3).
 
@@ -92,6 +94,11 @@ from the neighbouring point's measured delay and transition, with the
 step held at the present value, would leave every step up to the last
 crossing unchanged. That is an estimate from the logs; its saving in CPU
 and the figures it moves are not measured here.
+
+A second lever is the tail after the libraries: mux4_2's maxcap-check at
+each extracted corner is one ngspice run of 128 instances, 16 to 18 minutes
+in P4. A run for each input pin of the cell would share that out; it is not
+measured here.
 
 ## Kit medians
 
@@ -195,6 +202,17 @@ left out of any library, and no arc of theirs missed.
 
 CI_TABLE
 
+## mux4_2's side states between the screening points
+
+Run I1 of the screening record ran all 8 side states of mux4_2 A0 to X at
+tt_025C_1v80 plain at the 36 centres of each of its two tables. The table
+lies at most 12.571 ps (1.516 %, fall delay) and 9.230 ps (2.277 %, rise
+delay) below the slowest state, both in states that screening chose, so
+the shortfall is the table's own interpolation. A state that screening left
+out is the slowest at 16 of the 144 centre figures, by at most 0.021 ps.
+No centre misses 5 % and 2 ps. The listed miss
+`vacap:test:grid-screen-interior-slower` stays, with these figures.
+
 ## The map and fa_1
 
 ABC maps onto one-output cells only. `vacap map` now passes each cell with
@@ -207,6 +225,11 @@ signoff's logic check proved fa_1 in hd_plain (20 of 20 items, P3).
 ## What this record does not establish
 
 - The main job's wall time with nothing else running: P1, P3 and P4 each
-  shared the machine for a while with a helper's runs or signoff.
-- The saving of the point-stop lever, which is an estimate from logs.
-- mux4_2's screening beyond one arc (run I1 of the screening record).
+  shared the machine for a while with a helper's runs, signoff or CI, and
+  P4 had six cores and then four for its last 22 minutes.
+- The saving of the point-stop lever and of a maxcap-check run for each
+  input pin, which are estimates or proposals, not measurements.
+- mux4_2's screening beyond one arc (run I1 of the screening record), or
+  at another corner or netlist kind.
+- That fa_1's outputs stay inside maxcap-check's bound on a future build:
+  both lie 0.0007 % inside it in P4.
