@@ -7,8 +7,8 @@ test kit-median-hand {per cell and overall, against a hand calculation: odd and 
 } -result {{cell_a 3 10.000 +10.000} {cell_b 2 75.000 +25.000} {all 5 25.000 +10.000}}
 
 test kit-median-order {the median does not depend on the rows' order} -body {
-  list [vacap::report::median {3 1 2}] [vacap::report::median {2 3 1}] \
-    [vacap::report::median {4 1}] [vacap::report::median {1 4}]
+  list [vacap::histogram::median {3 1 2}] [vacap::histogram::median {2 3 1}] \
+    [vacap::histogram::median {4 1}] [vacap::histogram::median {1 4}]
 } -result {2 2 2.5 2.5}
 
 test kit-median-garbled {a value that is not a number fails with its line} -body {

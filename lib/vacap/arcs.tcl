@@ -1,20 +1,5 @@
-# Arcs and side states, from the Liberty function only (part 2).
-#
-# For each input pin: every state of the other inputs; those in which some
-# output switches with the pin (Miller on), with that output's sense; those
-# in which every output holds (Miller off). One timing group per input,
-# output and sense, as the kit writes, holding every state of that sense.
-# Side states come from the Boolean difference, never from a hand list.
-#
-# A three-state output (Liberty's `three_state`, true where the output is
-# off): its combinational arcs are those of its function in the states
-# that enable it; each pin of the three_state function gets a
-# three_state_enable and a three_state_disable group, whose rise and fall
-# tables have their own side states (enable: Z to the function's value;
-# disable: from it). The capacitance runs of a pin of the function are
-# driver off, the output held by an ideal source at each rail in turn; the
-# output's own capacitance is measured driver off too (vacap: architecture,
-# section 6, Capacitance).
+# Arcs and side states
+
 namespace eval vacap::arcs {}
 
 # A side state as a key: "B:1,C:0"; "-" where the pin has no side inputs.
@@ -281,16 +266,15 @@ proc vacap::arcs::cap_runs_from { arcs asts off_asts } {
   return $runs
 }
 
-# The runs of the Miller report that are never written (vacap:
-# architecture, section 6, Miller part), a dict pin -> runs:
+# The runs of the Miller report that are never written, a dict pin -> runs:
 # - a pin of a three-state output's function, measured with the driver off
 #   for its capacitance, runs again with the driver on in each state that
-#   switches the output, the output free (design review M2);
+#   switches the output, the output free;
 # - a pin that no side state holds (a parity function) runs in each state
 #   that switches it with each output that switches there clamped at the
-#   rail it starts from (clamp:OUT:LEVEL), for its held value (design
-#   review O2). An output that holds in that state stays free: its clamp
-#   would carry no current, so an open clamp could not be told from it.
+#   rail it starts from (clamp:OUT:LEVEL), for its held value. An output
+#   that holds in that state stays free: its clamp would carry no current,
+#   so an open clamp could not be told from it.
 proc vacap::arcs::miller_runs_from { arcs asts off_asts } {
   set runs [dict create]
   foreach pin [dict get $arcs inputs] {

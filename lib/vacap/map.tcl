@@ -1,18 +1,4 @@
-# vacap map LIB: Yosys maps a small design onto one library that vacap
-# wrote, with that library alone (vacap: architecture, section 7; vacap:
-# design review, R1). Then Yosys proves the mapped netlist equal to the
-# design, each cell's logic taken from a library's own `function`, and
-# OpenSTA reads the netlist with the library alone and links it.
-#
-# Each step is one run of its tool, and each run's output is parsed line by
-# line. The map fails, naming the library file, on: a missing or garbled
-# library; a library without a mapping-base cell (before Yosys runs); a
-# tool that is missing, exits non-zero or is killed; an error, an
-# assertion or a warning in a log, save the listed ones; a stat section or
-# a netlist line that is not parsed; a generic cell ($_AND_ or any $-cell)
-# or a cell that the library lacks in the mapped netlist; a proof that
-# finds a difference or does not finish within the timeout; an OpenSTA
-# line other than the one its script prints.
+# Map a design with one library
 
 namespace eval vacap::map {
   variable design [file join $vacap::root sta map_small.v]
@@ -417,8 +403,13 @@ proc vacap::cmd_map { args } {
   puts $result
 }
 
-# The whole map of one library; returns the result line, or fails with the
-# problems found, one after the other.
+# The whole map of one library: Yosys maps the design onto the library
+# alone, proves the netlist equal to it by the library's functions, and
+# OpenSTA links it. Returns the result line, or fails with every problem
+# found: a missing or garbled library, a missing mapping-base cell, a tool
+# that fails or is killed, an error or warning in a log (save the benign
+# lines), an unparsed stat or netlist line, a generic or unknown cell, a
+# proof that fails or runs past the timeout, an unexpected OpenSTA line.
 proc vacap::map::map { lib keys } {
   variable script
   variable outputs

@@ -1,11 +1,9 @@
-# max_capacitance against a direct run at that load (vacap: architecture,
-# section 7). For each written output, every arc (timing group, input edge,
-# side state) is run once at the written max_capacitance and the largest
-# slew index, all in one ngspice transient of one deck a library; the
-# slowest transition over the arcs, over the derate, must lie within 1 % of
-# default_max_transition. A missing figure fails.
+# max_capacitance against direct runs
 
 namespace eval vacap::maxcap_check {
+  # Every arc of an output runs once at the written max_capacitance and the
+  # largest slew index; the slowest transition over the derate must lie
+  # within this share of default_max_transition
   variable bound_pct 1.0
 }
 

@@ -194,16 +194,6 @@ proc vacap::report::reference_rows { path } {
   return $rows
 }
 
-proc vacap::report::median { values } {
-  set sorted [lsort -real $values]
-  set n [llength $sorted]
-  set middle [expr {$n / 2}]
-  if { $n % 2 } {
-    return [lindex $sorted $middle]
-  }
-  return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # A table of one reference CSV: for each cell and for all, the entries,
 # the median of |own - kit| / |kit| (signoff's kit median) and the median
 # of (own - kit) / |kit|, in %.
@@ -225,8 +215,8 @@ proc vacap::report::kit_median_rows { path } {
   set rows {}
   foreach key [concat [lsort [lsearch -all -inline -not -exact [dict keys $errors] all]] all] {
     lappend rows [list $key [llength [dict get $errors $key]] \
-                    [format %.3f [median [dict get $errors $key]]] \
-                    [format %+.3f [median [dict get $signed $key]]]]
+                    [format %.3f [vacap::histogram::median [dict get $errors $key]]] \
+                    [format %+.3f [vacap::histogram::median [dict get $signed $key]]]]
   }
   return $rows
 }
