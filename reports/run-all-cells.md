@@ -16,8 +16,10 @@ what its evidence does not establish.
 | P2 | the capacitance runs of xnor3_1 and nand4b_2 at tt_025C_1v80 plain, each twice side by side, once at a longest step of 1/400 of the ramp and once at 1/200 (a scratch copy of the deck) | 2026-12-20, beside P1 | 1 min |
 | P3 | `make -k -j8 all` from an empty build/ at b3bd4e0 (P1, the step of 1/200, start_first, the clamp of F11); its signoff target stopped at hd_plain on the pending rows of the three cells, then maxcap-check-all was stopped after 26 minutes in three extracted libraries' runs. signoff of its libraries was then run by hand with the rows removed, and `signoff run --only reference` and `--only arcs` on scratch configurations with every corner | 2026-12-20, /work/main, 8 cores; the helper's screen-interior runs (I1) and a tcltest suite pinned to two cores ran beside it | libraries 55 min 28 s |
 | P4 | `make -k -j8` from an empty build/, a clean clone of a11d46d (P3, the other cells held until mux4_2's max_capacitance records were in, maxcap-check by cell group) | 2026-12-20 and 21, /work/p4 beside ../shared, 8 cores; signoff of P3's libraries ran beside it for its first 11 minutes; from its 44th minute it was pinned to six cores, and from its 61st to four, so that P5 and P6 had two of their own | 66 min 37 s in all, libraries 59 min 40 s |
-| P5 | `.ci/run` on a clean clone of 6cfb5b3 under `env -i`, pinned to two cores (`taskset -c 0,1`) | 2026-12-21, beside P4's last 22 minutes and P6 | CI_P5 |
-| P6 | the same on a clean clone of 34b9d36, the two start orders taken out again and the left-out check's folder mended, pinned to two other cores (`taskset -c 2,3`) | 2026-12-21, beside P5 | CI_P6 |
+| P5 | `.ci/run` on a clean clone of 6cfb5b3 under `env -i`, pinned to two cores (`taskset -c 0,1`); stopped in its build of the CI sample once later commits had changed the code, with no result | 2026-12-21 | none |
+| P6 | the same on a clean clone of 34b9d36 (the two start orders taken out again, the left-out check's folder mended), pinned to two other cores (`taskset -c 2,3`) | 2026-12-21, beside P4's last 5 minutes, P5, P7 and P8 | 46 min 23 s |
+| P7 | the same on a clean clone of 1eb04b7 (`taskset -c 4,5`); stopped after a minute, once the restyle of 07ae2a3 had changed the code, with no result | 2026-12-21 | none |
+| P8 | the same on a clean clone of 07ae2a3, the last commit of code before this record was completed (what came after changes only this file), pinned to two cores of its own (`taskset -c 6,7`) | 2026-12-21, beside P6 | 46 min 14 s |
 
 CPU seconds come from GNU time (`cpu.txt` of every run) and the phases
 from the CPU marks that every deck prints (`vacap profile`). Each phase's
@@ -200,7 +202,49 @@ left out of any library, and no arc of theirs missed.
 
 ## CI with o2bb2ai_4 in its sample
 
-CI_TABLE
+`.ci/run` on two cores with o2bb2ai_4 in the sample (`make test`, which is
+all but a second of it; the step times are read from the files each step
+wrote):
+
+| step | P6 (34b9d36) | P8 (07ae2a3) |
+|---|---|---|
+| tcltest suite | 4 min 10 s | 3 min 51 s |
+| the CI sample built afresh, seven cells | 32 min 25 s | 32 min 54 s |
+| its checks: max_capacitance, map, readback, findings, Miller, both methods | 8 min 3 s | 7 min 50 s |
+| signoff on sample_plain (faults 4 of 4) and sample_extracted | 1 min 44 s | 1 min 38 s |
+| `make test` | 46 min 23 s, "454 passed, 1 failed" | 46 min 14 s, "454 passed, 1 failed" |
+
+The one failure in each is the listed miss grid-screen-interior-slower;
+sample_plain ends SIGNOFF PASS and sample_extracted SIGNOFF OPEN on its
+pending rows. The two ran at once on two cores each, on a machine that
+also ran P4's last minutes at first. Against run S8 of the split's record
+(six cells, 25 min 5 s), o2bb2ai_4 adds about 21 minutes, most of it its
+extracted runs at ss_100C_1v60 and ss_125C_1v60 (about 31 CPU-min in P3)
+and their max_capacitance checks. The aim of 60 minutes on two cores is
+met with about 14 minutes to spare, so o2bb2ai_4 stays in the sample.
+
+## What the three cells show at the hot shipped corner
+
+From the findings table of P4 (build/reports/findings.csv; P3's is the
+same), extracted ss_100C_1v60, `capacitance` against the shipped value,
+error_pct = 100 (shipped - measured) / measured, bar 10 %:
+
+| cell | pin | vacap, fF | shipped, fF | error_pct |
+|---|---|---|---|---|
+| fa_1 | A | 8.299 | 6.499 | -21.69 |
+| fa_1 | B | 8.122 | 5.852 | -27.95 |
+| fa_1 | CIN | 6.116 | 4.398 | -28.09 |
+| mux4_2 | S0 | 6.384 | 5.287 | -17.19 |
+| mux4_2 | S1 | 3.518 | 3.103 | -11.79 |
+| mux4_2 | A0 to A3 | 1.824 to 1.900 | 1.705 to 1.769 | -3.01 to -9.48 |
+| o2bb2ai_4 | A2_N | 7.924 | 8.851 | +11.69 |
+| o2bb2ai_4 | A1_N, B1, B2 | 8.151 to 8.205 | 8.545 to 8.807 | +4.84 to +7.94 |
+
+The shipped Liberty gives fa_1's inputs and mux4_2's select pins a fifth
+to a quarter less capacitance than vacap measures in the delay window at
+the hot corner, so timing with the shipped Liberty gives the drivers of
+those pins faster edges than they make; o2bb2ai_4's pins are shipped
+heavier.
 
 ## mux4_2's side states between the screening points
 
