@@ -25,6 +25,7 @@ proc vacap::config::load { {dir ""} } {
     set dir [file join $vacap::root config]
   }
   set config_dir $dir
+  unset -nocomplain [namespace current]::sta
   set corners [dict create]
   set interp [interp create -safe]
   $interp alias corner vacap::config::add_corner
@@ -87,6 +88,33 @@ proc vacap::config::cap_slew {} {
   variable cap_slew
   load
   return $cap_slew
+}
+
+# A setting of config/sta.tcl, read once on first use.
+proc vacap::config::sta { key } {
+  variable sta
+  variable config_dir
+  load
+  if { ![info exists sta] } {
+    set interp [interp create -safe]
+    set status [catch {$interp invokehidden source [file join $config_dir sta.tcl]} message]
+    if { !$status } {
+      set sta [dict create]
+      foreach name [$interp eval {info vars}] {
+        if { ![$interp eval [list array exists $name]] } {
+          dict set sta $name [$interp eval [list set $name]]
+        }
+      }
+    }
+    interp delete $interp
+    if { $status } {
+      error "config: sta.tcl: $message"
+    }
+  }
+  if { ![dict exists $sta $key] } {
+    error "config: sta.tcl sets no $key"
+  }
+  return [dict get $sta $key]
 }
 
 # sky130_fd_sc_hd__nand2_1 from nand2_1; a full name passes unchanged.
