@@ -57,8 +57,8 @@ cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacit
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 screen-interior clean
-all: libraries readback maxcap-check-all map findings miller method2 signoff
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map paths sample-paths readback sample-readback method2 sample-method2 screen-interior clean
+all: libraries readback maxcap-check-all map paths findings miller method2 signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
 # subcircuit, and Magic's R and C extraction of the kit's layout, one Magic
@@ -146,7 +146,7 @@ sample: $(SAMPLE_LIBRARIES)
 # afresh: netlists, extraction, arcs, the sample cells' runs and cell
 # groups, the sample's libraries, and its checks and findings.
 clean-sample:
-	rm -rf build/netlists build/extract build/arcs build/sample build/maxcap_check/sample build/reports/sample \
+	rm -rf build/netlists build/extract build/arcs build/sample build/maxcap_check/sample build/paths/sample build/reports/sample \
 	  $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(SAMPLE_CELLS),\
 	    build/run/$(k)/$(c)/$(x) build/$(k)/$(c)/cells/$(x).*)))
 
@@ -180,6 +180,21 @@ map: $(LIBRARIES)
 
 sample-map: $(SAMPLE_LIBRARIES)
 	st=0; for lib in $^; do $(VACAP) map $$lib || st=1; done; exit $$st
+
+# The timed-path gate: the longest paths of sta/map_small.v, mapped with
+# each written library alone and timed by OpenSTA, each run whole in
+# ngspice on the library's netlist kind (config/sta.tcl sets the count
+# and the bound). One folder a library; a path that misses its bound or
+# cannot be run fails.
+PATH_SOURCES := $(SOURCES) sta/paths.tcl sta/map.ys sta/map_small.v config/sta.tcl
+paths: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/paths/$(k)/$(c)/paths.done))
+sample-paths: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/paths/sample/$(k)/$(c)/paths.done))
+build/paths/sample/%/paths.done: build/sample/$$(call kind,$$*)/lib/$$(call corner,$$*).lib $(PATH_SOURCES)
+	$(VACAP) paths $< -out $(@D) -ngspice '$(strip $(LAUNCH) $(NGSPICE))' | tee $(@D).txt
+	touch $@
+build/paths/%/paths.done: build/$$(call kind,$$*)/lib/$$(call corner,$$*).lib $(PATH_SOURCES)
+	$(VACAP) paths $< -out $(@D) -ngspice '$(strip $(LAUNCH) $(NGSPICE))' | tee $(@D).txt
+	touch $@
 
 # Each written rise_ and fall_capacitance against method 2 of its run, on
 # the same pin and edge. Every library is tried and prints its lines; one

@@ -51,6 +51,7 @@ step "CI sample, removed" make clean-sample
 if { [step "CI sample, built afresh, each run's corner proof" make -j$jobs sample] } {
   step "max_capacitance against direct runs" make -j$jobs maxcap-check
   step "Yosys maps, proves and OpenSTA links sta/map_small.v on each library of the CI sample" make sample-map
+  step "timed paths of sta/map_small.v on each library of the CI sample against ngspice" make -j$jobs sample-paths
   step "readback of each library of the CI sample against method 2" make sample-readback
   step "findings and histograms of the CI sample" make sample-findings
   step "Miller report of the CI sample and its proof" make sample-miller
