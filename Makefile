@@ -190,10 +190,10 @@ PATH_SOURCES := $(SOURCES) sta/paths.tcl sta/map.ys sta/map_small.v config/sta.t
 paths: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),build/paths/$(k)/$(c)/paths.done))
 sample-paths: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/paths/sample/$(k)/$(c)/paths.done))
 build/paths/sample/%/paths.done: build/sample/$$(call kind,$$*)/lib/$$(call corner,$$*).lib $(PATH_SOURCES)
-	$(VACAP) paths $< -out $(@D) -ngspice '$(strip $(LAUNCH) $(NGSPICE))' | tee $(@D).txt
+	mkdir -p $(@D) && $(VACAP) paths $< -out $(@D) -ngspice '$(strip $(LAUNCH) $(NGSPICE))' | tee $(@D).txt
 	touch $@
 build/paths/%/paths.done: build/$$(call kind,$$*)/lib/$$(call corner,$$*).lib $(PATH_SOURCES)
-	$(VACAP) paths $< -out $(@D) -ngspice '$(strip $(LAUNCH) $(NGSPICE))' | tee $(@D).txt
+	mkdir -p $(@D) && $(VACAP) paths $< -out $(@D) -ngspice '$(strip $(LAUNCH) $(NGSPICE))' | tee $(@D).txt
 	touch $@
 
 # Each written rise_ and fall_capacitance against method 2 of its run, on
