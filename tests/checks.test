@@ -50,6 +50,16 @@ test pending-accuracy-timed {a timed-path miss can't be pending} -body {
     "vacap:miss:timed_paths_map_small 12 %, at most 10\n"]]
 } -result 1
 
+test pending-accuracy-timed-build {the timed paths, built, can't be pending as not built} -body {
+  llength [vacap::pending::accuracy_rows [vacap::pending::parse \
+    "vacap:build:timed_paths not built yet\n"]]
+} -result 1
+
+test pending-accuracy-paths {a row under the gate's own name can't be pending} -body {
+  llength [vacap::pending::accuracy_rows [vacap::pending::parse \
+    "vacap:paths:extracted/ss_125C_1v60 path 2 -10.4 %\n"]]
+} -result 1
+
 test pending-present-allowed {a corner left out for its median stands as /present} -body {
   llength [vacap::pending::accuracy_rows [vacap::pending::parse \
     "hd_plain:liberty:ss_100C_1v60/present kit median 29.8 %, at most 25\n"]]

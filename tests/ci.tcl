@@ -57,9 +57,10 @@ if { [step "CI sample, built afresh, each run's corner proof" make -j$jobs sampl
   step "Miller report of the CI sample and its proof" make sample-miller
   step "both capacitance methods of the CI sample side by side" make sample-method2
 } else {
-  incr failed 6
+  incr failed 7
   lappend failures "max_capacitance against direct runs (no library)" \
     "map of the CI sample (no library)" \
+    "timed paths of the CI sample (no library)" \
     "readback of the CI sample (no library)" \
     "findings and histograms of the CI sample (no library)" \
     "Miller report of the CI sample (no library)" \

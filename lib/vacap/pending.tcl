@@ -29,7 +29,7 @@ proc vacap::pending::parse { text {source "pending"} } {
 
 # Rows that park an accuracy gate: signoff's reference and arcs delay or
 # slew items (a /present row is how a missed cell or corner is left out,
-# and is allowed), and the project's misses of its timed paths.
+# and is allowed), and any project row on its timed paths, which are built.
 proc vacap::pending::accuracy_rows { rows } {
   set found {}
   foreach row $rows {
@@ -42,8 +42,8 @@ proc vacap::pending::accuracy_rows { rows } {
     }
     if { $check eq "reference" \
            || ($check eq "arcs" && [regexp {(^|/)(delay|slew)/} $item]) \
-           || ([lindex $parts 0] eq "vacap" && $check eq "miss" \
-                 && [regexp {^(timed_paths|kit_median|unseen)} $item]) } {
+           || ([lindex $parts 0] eq "vacap" \
+                 && ($check eq "paths" || [regexp {^(timed_paths|kit_median|unseen)} $item])) } {
       lappend found $row
     }
   }

@@ -14,7 +14,8 @@ table of that review).
                     # netlist kinds, the readback of each library against
                     # the second method, max_capacitance against direct
                     # runs, the map of a small design with each library,
-                    # the findings table, the Miller report, and signoff
+                    # its longest paths against ngspice, the findings
+                    # table, the Miller report, and signoff
     make test       # the tests: tcltest suite, the CI sample afresh, its
                     # checks and findings, signoff on it
 
@@ -63,6 +64,7 @@ HOME.
 | `build/sample/KIND/lib/CORNER.lib` | the CI sample's own library of the same name: the cells of `ci_sample` alone, so that a cell added to the main job never enters CI by itself |
 | `build/maxcap_check/` | the direct runs at each written max_capacitance: `KIND/CORNER/CELL/` from `make maxcap-check-all`, one run a cell group as soon as it is written (a cell left out has nothing written to check, and the check says so), and `sample/KIND/CORNER/` from `make maxcap-check`, one run a library of the CI sample |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
+| `build/paths/KIND/CORNER/`, `build/paths/sample/KIND/CORNER/` | `vacap paths`: the map of sta/map_small.v with that library alone (`map/`), OpenSTA's script and report (`sta.tcl`, `sta.log`), and one folder a path (`path_N/`) with its deck `path.cir`, `ngspice.log` and `vacap.log`; the result lines are in `CORNER.txt` beside the folder (`make paths` for every library, `make sample-paths` in `make test` for the CI sample's) |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
@@ -124,6 +126,46 @@ when that delay or transition differs from the tables run's by more than
 as it stands, so make never rebuilds it from this target. The deck includes
 the netlist that the tables run names, or the one you give with `-netlist`
 where that path has moved.
+
+## Timed paths against ngspice
+
+The timed-path gate checks that whole paths timed with a vacap library agree
+with ngspice. `vacap paths LIB` maps sta/map_small.v with that library alone,
+as `vacap map` does, and OpenSTA reports the longest path to each of the
+latest endpoints (sta/paths.tcl). Every input ramps with `input_transition`
+and every output carries `output_load` (config/sta.tcl). Each path is then
+built as one transistor-level netlist on the library's netlist kind and run
+in ngspice, and the arrival at the endpoint is compared with OpenSTA's.
+
+| setting (config/sta.tcl) | value |
+|---|---|
+| `path_count`, the paths timed, one an endpoint | 5 |
+| `path_bound_pct`, the largest difference, in percent of ngspice's arrival | 10 |
+| `input_transition` (ns, 20 to 80 %) | 0.1 |
+| `output_load` (pF) | 0.005 |
+
+A path's netlist (templates/path.cir) holds:
+
+- an ideal ramp at the start, with the transition that OpenSTA used;
+- each cell of the path, its side inputs tied to the first side state of
+  the written table for that pin, output, sense and edge (from the cell's
+  `meas.tcl`);
+- a copy of each other cell whose input sits on one of the path's nets,
+  with its other inputs tied to the state that its written capacitance of
+  that edge comes from and its outputs left open;
+- the output load at the endpoint.
+
+ngspice reports the crossing of every node of the path and its level before
+the ramp. A node that starts more than 10 % of vdd away from its rail or
+never crosses fails the path, and so do a path through a cell that the
+library lacks, an unparsed line of the mapped netlist or of OpenSTA's report,
+a missing tool and a failed run. The gate fails when any path differs from
+ngspice by more than the bound, either way; the bound never moves. Each
+library's result lines name the paths with both arrivals and their
+difference.
+
+    make paths          # every written library
+    make sample-paths   # the CI sample's libraries, part of make test
 
 ## The method, in short
 
@@ -224,7 +266,7 @@ where that path has moved.
 
 `bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
 (the Tcl package, one file a part), `templates/` (ngspice templates),
-`extract/` (the Magic script), `sta/` (the small design that `vacap map` maps, and its Yosys script),
-`config/` (cells and corners), `signoff/` (configurations, locked limits,
+`extract/` (the Magic script), `sta/` (the small design that `vacap map` maps, its Yosys script, and the OpenSTA script of `vacap paths`),
+`config/` (cells, corners and the settings of OpenSTA's runs), `signoff/` (configurations, locked limits,
 pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
 taken from the kit).

@@ -18,7 +18,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | the deck runs each sensitising state of such a pin again with every output clamped at the rail it starts from (arcs.tcl, miller_runs), and `vacap miller` takes C_held from those runs, labelled "output clamped", its proof the clamp current above a bound; tests `arcs-xnor3-no-hold`, `hand-miller-part` (ngspice: 4 fF Miller on, 3 fF clamped, 25 %, both edges), `miller-*`; run N1 of reports/run-miller.md | built |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | `vacap readback` (L2); fault `rise_fall_swapped` in signoff/sample_plain.toml, caught on inv_1 A, whose rise and fall differ by 19 % in the delay window (run K3 of reports/run-second-method.md) | built |
 | O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so; the findings table compares the mean with the shipped `capacitance` and refuses a meas.tcl whose capacitance is not the mean (tests `findings-mean-both-orders`, `findings-not-the-mean`) | built |
-| O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | pending `vacap:build:timed_paths` | open |
+| O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | `vacap paths` on sta/map_small.v mapped with each library alone, OpenSTA's 5 longest paths each run whole in ngspice on the library's own netlist kind, bound 10 %, in `make` for every library and in `make test` for the CI sample's; tests `paths-two-inverters-hand` (the built deck against a hand-made deck of the same path), `paths-compare-*` (just inside and past 10 %, OpenSTA above and below), `paths-report-lacking-cell`, `paths-report-garbled`, `paths-no-sta`; run R1 of reports/run-sta.md (all 45 paths of the nine libraries within, OpenSTA -8.45 % to +0.90 % of ngspice). The STA study's ladders are not used by the gate | built |
 | L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | A and Z are measured driver off with Z held by an ideal source at each rail in turn (tests `arcs-ebufn8-cap-runs`, `write-three-state-held`); `vacap driver-off` in every run before the cell is written: TE_B's echoed level against the shipped `three_state`, the holding source's current below 30 uA, its driver-on twin above (tests `driver-off-*`); fault `ebufn_driver_on` in signoff/sample_plain.toml, caught on A (run T2 of reports/run-three-state.md) | built |
 | L2 | A readback of the written Liberty against method 2. | `vacap readback` parses each written library and compares every rise_ and fall_capacitance with C2 of the same pin and edge, at 5 % or 0.05 fF, in `make` for every library and in `make test` for the CI sample's; tests `readback-*` (both sides of each bound, rise and fall swapped in both orders, a missing pin, a missing C2, a garbled library and meas.tcl); run K2 (6 libraries, every pin edge within) | built |
 | L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
