@@ -57,8 +57,8 @@ cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacit
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 screen-interior clean
-all: libraries readback maxcap-check-all map findings miller method2 signoff
+.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map readback sample-readback method2 sample-method2 screen-interior study clean
+all: libraries readback maxcap-check-all map findings miller method2 study signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
 # subcircuit, and Magic's R and C extraction of the kit's layout, one Magic
@@ -237,6 +237,27 @@ screen-interior:
 	$(if $(RUN),,$(error screen-interior needs RUN=KIND/CORNER/CELL))
 	$(if $(TABLE),,$(error screen-interior needs TABLE=PIN/OUTPUT/SENSE/EDGE))
 	$(VACAP) screen-interior build/run/$(RUN) $(TABLE) $(if $(NETLIST),-netlist $(NETLIST)) -ngspice '$(strip $(LAUNCH) $(NGSPICE))'
+
+# The STA study at the hot corner (config/sta.tcl): OpenSTA's flip fanouts
+# of the kit's drivers with the kit's loads and with vacap's, and the
+# checks of sta/study.v that change between the two. The load copy is
+# written from the meas.tcl of every built cell at the study's kind and
+# corner. STUDY_BUILD reads another build's runs, library and findings,
+# which make then never rebuilds; STUDY_RUN names the run in the report.
+STUDY_KIND := $(shell $(VACAP) config sta study_kind)
+STUDY_CORNER := $(shell $(VACAP) config sta study_corner)
+STUDY_BUILD ?= build
+STUDY_RUN ?= make study on this machine
+STUDY_MEAS := $(foreach c,$(CELLS),$(STUDY_BUILD)/run/$(STUDY_KIND)/$(STUDY_CORNER)/$(c)/meas.tcl)
+STUDY_LIB := $(STUDY_BUILD)/$(STUDY_KIND)/lib/$(STUDY_CORNER).lib
+
+study: reports/sta-study.md
+sta/study_loads.lib: $(STUDY_MEAS) $(STUDY_LIB) $(SOURCES)
+	$(VACAP) study-loads -runs $(STUDY_BUILD)/run -lib $(STUDY_LIB) -out $@
+reports/sta-study.md: sta/study_loads.lib $(STUDY_MEAS) $(STUDY_LIB) $(STUDY_BUILD)/reports/findings.csv signoff/pending \
+                      $(wildcard sta/study_*.tcl) sta/study.ys sta/study_grow.v $(SOURCES)
+	$(VACAP) study -runs $(STUDY_BUILD)/run -lib $(STUDY_LIB) -loads $< -findings $(STUDY_BUILD)/reports/findings.csv \
+	  -design sta/study.v -md $@ -run "$(STUDY_RUN)"
 
 reports: findings miller method2
 	cp build/reports/findings.csv build/reports/histograms.md build/reports/miller.md build/reports/method2.md reports/

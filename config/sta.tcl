@@ -17,3 +17,6 @@ set study_corner ss_100C_1v60
 set study_kind extracted
 set study_drivers {inv_1 nand2_1 buf_1}
 set study_fanout_limit 400
+# The prefix of every cell name in the study's copy of vacap's library,
+# so that no cell name is also the kit's.
+set study_prefix vacap_

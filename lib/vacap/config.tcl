@@ -186,7 +186,7 @@ proc vacap::config::kit_file { what {name ""} } {
 ################################################################
 # vacap config WHAT: lists for make.
 
-vacap::define_cmd_args "config" {cells LIST | corners | corner NAME KEY | pins CELL}
+vacap::define_cmd_args "config" {cells LIST | corners | corner NAME KEY | pins CELL | sta KEY}
 
 proc vacap::cmd_config { args } {
   check_argc "config" $args 1 3
@@ -205,6 +205,10 @@ proc vacap::cmd_config { args } {
     pins {
       check_argc "config" $args 2 2
       puts [deck::table_pins [arcs::for_cell [config::full_name [lindex $args 1]]]]
+    }
+    sta {
+      check_argc "config" $args 2 2
+      puts [config::sta [lindex $args 1]]
     }
     default {
       error [cmd_usage config]

@@ -207,7 +207,7 @@ proc vacap::main { argv } {
 foreach part {
   config liberty_read func arcs netlist interp grid deck ngspice_log
   liberty_write maxcap_check pending report corner_proof findings histogram
-  driver_off map miller loadmatch readback gather compare screen_interior
+  driver_off map miller loadmatch readback gather compare screen_interior study
 } {
   source [file join $vacap::lib_dir $part.tcl]
 }
