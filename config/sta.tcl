@@ -1,9 +1,10 @@
 # Timing with OpenSTA
 
-# The timed-path gate: the longest paths of sta/map_small.v, each with one
-# endpoint, timed by OpenSTA and run whole in ngspice. A path misses when
-# the two arrivals differ by more than path_bound_pct of ngspice's.
-set path_count 5
+# The timed-path gate: the longest path to each endpoint of
+# sta/map_small.v (it has seven), timed by OpenSTA and run whole in
+# ngspice. A path misses when the two arrivals differ by more than
+# path_bound_pct of ngspice's.
+set path_count 7
 set path_bound_pct 10
 
 # Every input port ramps with this transition (ns, the libraries' slew

@@ -15,7 +15,8 @@ table of that review).
                     # the second method, max_capacitance against direct
                     # runs, the map of a small design with each library,
                     # its longest paths against ngspice, the findings
-                    # table, the Miller report, and signoff
+                    # table, the Miller report, the STA study at
+                    # ss_100C_1v60, and signoff
     make test       # the tests: tcltest suite, the CI sample afresh, its
                     # checks and findings, signoff on it
 
@@ -65,6 +66,8 @@ HOME.
 | `build/maxcap_check/` | the direct runs at each written max_capacitance: `KIND/CORNER/CELL/` from `make maxcap-check-all`, one run a cell group as soon as it is written (a cell left out has nothing written to check, and the check says so), and `sample/KIND/CORNER/` from `make maxcap-check`, one run a library of the CI sample |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
 | `build/paths/KIND/CORNER/`, `build/paths/sample/KIND/CORNER/` | `vacap paths`: the map of sta/map_small.v with that library alone (`map/`), OpenSTA's script and report (`sta.tcl`, `sta.log`), and one folder a path (`path_N/`) with its deck `path.cir`, `ngspice.log` and `vacap.log`; the result lines are in `CORNER.txt` beside the folder (`make paths` for every library, `make sample-paths` in `make test` for the CI sample's) |
+| `build/study/` | `vacap study`: the OpenSTA and Yosys scripts and logs of the STA study, one folder a run (the two searches, the Yosys check of sta/study.v, the two check runs) |
+| `sta/study_loads.lib`, `sta/study.v`, `reports/sta-study.md` | the STA study's prefixed load copy, its design of rungs and its report, written by `make study` and committed; each says that it is generated |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
@@ -139,7 +142,7 @@ in ngspice, and the arrival at the endpoint is compared with OpenSTA's.
 
 | setting (config/sta.tcl) | value |
 |---|---|
-| `path_count`, the paths timed, one an endpoint | 5 |
+| `path_count`, the paths timed, one an endpoint (sta/map_small.v has seven) | 7 |
 | `path_bound_pct`, the largest difference, in percent of ngspice's arrival | 10 |
 | `input_transition` (ns, 20 to 80 %) | 0.1 |
 | `output_load` (pF) | 0.005 |
@@ -166,6 +169,40 @@ difference.
 
     make paths          # every written library
     make sample-paths   # the CI sample's libraries, part of make test
+
+## The STA study at the hot corner
+
+`make study` shows which max_capacitance and max_slew checks change at
+ss_100C_1v60 when vacap's extracted pin capacitances replace the shipped
+ones. The drivers are the kit's cells of the mapping base (inv_1, nand2_1,
+buf_1), timed by the kit's Liberty in every run, and the loads are the input
+pins of the first set.
+
+`vacap study-loads` writes sta/study_loads.lib from the meas.tcl of every
+built cell measured at the study's kind and corner (config/sta.tcl), cells
+left out of the written library included. Each cell is the kit's under the
+prefix `vacap_` and carries vacap's input-pin capacitances only. A first-set
+pin with no measurement fails the study by name.
+
+`vacap study` then has OpenSTA grow one net for each driver and load pin, a
+load at a time, once with the kit's cells as loads and once with the copy's.
+The flip fanout is the last fanout that meets both checks, and a net that
+still meets them at `study_fanout_limit` loads fails. sta/study.v holds rungs
+at fanout 1 and at each side's last meeting and first failing fanout. Yosys
+checks it against the kit's Liberty, and OpenSTA runs `report_check_types` on
+it with each set of loads. Limits are the libraries' own.
+
+OpenSTA times and loads a cell with the last library read that defines it,
+whatever `report_instance` names. No run of the study therefore reads two
+libraries that define one cell name, and every load pin's capacitance in
+`report_net` must equal its intended library's value, or the study fails.
+reports/sta-study.md gives the library's sign-off state, each left-out cell
+with its reason, the flip fanouts, each check that changes with the findings
+row that moved it, the binding proof's counts and the wall time.
+
+    make study                          # from this build
+    make study STUDY_BUILD=DIR          # from another build's runs, library
+                                        # and findings, never rebuilt
 
 ## The method, in short
 
@@ -266,7 +303,7 @@ difference.
 
 `bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
 (the Tcl package, one file a part), `templates/` (ngspice templates),
-`extract/` (the Magic script), `sta/` (the small design that `vacap map` maps, its Yosys script, and the OpenSTA script of `vacap paths`),
+`extract/` (the Magic script), `sta/` (the small design that `vacap map` maps and its Yosys script, the OpenSTA script of `vacap paths`, and the STA study's scripts, design and load copy),
 `config/` (cells, corners and the settings of OpenSTA's runs), `signoff/` (configurations, locked limits,
 pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
 taken from the kit).

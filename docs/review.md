@@ -2,8 +2,8 @@
 
 One row per finding of "vacap: design review of the plan", then the cases of
 the second review of the plan, then what building the first cells, the
-extracted path, the three-state cell, the map, the split runs and the last
-three cells found.
+extracted path, the three-state cell, the map, the split runs, the last
+three cells, the STA study and the timed-path gate found.
 Each row names the test or run that guards the finding now, or the row of
 signoff/pending that holds it until its part is built. A test named here is
 a tcltest case of tests/ (`make unit`); a run is named by its report.
@@ -13,7 +13,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | id | finding, in short | guarded by | status |
 |---|---|---|---|
 | R1 | Every table named one template whose index had 2 points; `abc -liberty` aborted on vacap's libraries, so no design mapped onto them. | one `lu_table_template` a table shape, named by it (`vacap_delay_9x12`, `vacap_delay_8` on the slew axis alone), its index of the tables' length; tests `write-template-per-shape`, `write-template-unknown`; `vacap map` on every library (`make map`) and on the CI sample's (`make test`), with its tests `map-*` (run M1 of reports/run-mapping.md) | built |
-| R2 | OpenSTA times and loads a cell with the last library read that defines it, whatever `report_instance` names. | the rule stands in the pending row `vacap:build:sta_study` | open: the STA study is not built |
+| R2 | OpenSTA times and loads a cell with the last library read that defines it, whatever `report_instance` names. | `vacap study` checks the cell names of the libraries before every OpenSTA run and proves each load pin's capacitance from `report_net` equal to its intended library's value; the loads come from sta/study_loads.lib, whose cells carry the prefix `vacap_`; tests `study-stripped-copy-fails` (the copy with the prefix stripped, read before the kit's library, fails), `study-copy-binds`, `study-driver-not-kit`; run Q1 of reports/run-sta.md (1,821 and 1,745 load pins proved in the two searches, 5,969 in each run on sta/study.v) | built |
 | O1 | Method 2 timed to the pin's 50 % crossing disagrees with method 1 by design (12 % on nand2_1 A). | both methods now see one pin edge and one window (R3): method 1 takes the charge from the ramp's start to the pin's delay threshold, method 2 the delay to that threshold at the same 100 ps pin edge; test `loadmatch-second-simulation` (nand2_1 A rising, B high: method 1 1.901 fF, method 2 1.914 fF); run K1 of reports/run-second-method.md (669 of 672 runs agree, the three misses on ebufn_8 Z, extracted) | built |
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | the deck runs each sensitising state of such a pin again with every output clamped at the rail it starts from (arcs.tcl, miller_runs), and `vacap miller` takes C_held from those runs, labelled "output clamped", its proof the clamp current above a bound; tests `arcs-xnor3-no-hold`, `hand-miller-part` (ngspice: 4 fF Miller on, 3 fF clamped, 25 %, both edges), `miller-*`; run N1 of reports/run-miller.md | built |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | `vacap readback` (L2); fault `rise_fall_swapped` in signoff/sample_plain.toml, caught on inv_1 A, whose rise and fall differ by 19 % in the delay window (run K3 of reports/run-second-method.md) | built |
@@ -27,7 +27,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | B1 | One timing group per input, output and sense; its table the slowest allowed state; CI sample corners. | tests `arcs-xnor3-groups`, `grid-screen-slowest-first`, `grid-screen-slowest-second`, `grid-screen-both-kept-max`; signoff `arcs` on sample_plain and sample_extracted (reports/run-first-cells.md, reports/run-extracted.md); `vacap screen-interior` on mux4_2 A0 to X at tt_025C_1v80 plain, all 8 side states at the 36 centres of each table: the table lies up to 12.571 ps (1.516 %) below the slowest state, in a state that screening chose, and a state that screening left out is slower than the chosen ones by at most 0.021 ps (run I1 of reports/run-screen-interior.md); the listed miss `vacap:test:grid-screen-interior-slower` stays | built: plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60 in CI; all nine cells in the main job |
 | B2 | mux4_2's deck as planned: 6,704 transients. | mux4_2 built by pin at three corners in both kinds: 8,750 transients and 963 to 2,770 CPU s a corner and kind, 56 % of the main job's ngspice CPU (run P3 of reports/run-all-cells.md); pending `vacap:build:budget_main_job` | built; the main job misses its 30 minutes (pending row) |
 | B3 | The doubled-length fault must rebuild only nand4b_2's plain path. | pending `vacap:fault:doubled_length` | open |
-| B4 | Fanout ladders grow as N squared; the flip is found in OpenSTA alone. | pending `vacap:build:sta_study` | open |
+| B4 | Fanout ladders grow as N squared; the flip is found in OpenSTA alone. | OpenSTA grows one net a driver and load pin, a load at a time, with the kit's loads and with vacap's; sta/study.v holds rungs at fanout 1 and at each side's last meeting and first failing fanout only; tests `study-search-at-limit`, `study-search-past-limit`, `study-hand-maxcap` (kit inv_1 into kit mux4_2 A0 flips at 62 = floor(0.115366 / 0.001841), slew not binding); run Q1 (276 rungs, 6,245 instances, the study 21 s on two cores) | built |
 | B5 | Each `tran` kept its plot; `destroy all` each iteration and `save` only what is measured. | templates/cap.cir, maxcap.cir and point.cir end each run with `destroy all`; the deck saves the pins' nodes and sources only; every run's largest memory (77 to 78 MB, flat from inv_1 to xnor3_1, run A of reports/run-first-cells.md) | built |
 
 ## Found in the review after the fourth landing
@@ -38,6 +38,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | V1 | The delay window misses signoff's capacitance check (charge over the full swing, factor 1.35) on ebufn_8 TE_B falling. | every configuration declares `[models] differs` for capacitance with the delay window as the reason; the two-method agreement and `vacap readback` hold each written value; fault `ff_as_pf` is caught by `vacap readback` on nand2_1 A (run K3) | built |
 | V2 | The main job could not meet 30 minutes on 8 cores with the nine cells: 281 to 290 CPU-min by the plan's figures against 240, and max_capacitance bisected to 1e-4 of the load while its check holds 1 %. | max_capacitance stops at the first load within its check's 1 % (templates/maxcap.cir; tests `maxcap-search-*`; `make maxcap-check-all` in the main job); ngspice on jemalloc; the tables runs split by pin with no reference driver; phase profiles of mux4_2 and of the CI sample, and the main job before and after (runs S0, S3 and S5 of reports/run-split.md) | open: measured on the six built cells; the nine cells are the next issue's (pending `vacap:build:budget_main_job`) |
 | V3 | The reference drivers of the same netlist kind would need extracted inverters that nothing extracts. | the kit's plain inv_1, and inv_2 to inv_16 where inv_1 is too weak, drive the pin in both kinds (drivers.spice and drivers_large.spice of every run folder); tests `loadmatch-heavy-takes-inv-2` (a 12 fF pin), `loadmatch-too-heavy` (a 1 pF pin fails by name); run K1 (inv_1 on most pin edges, inv_2 and inv_4 on ebufn_8 TE_B and Z) | built |
+| V4 | The STA study has no vacap load for ebufn_8 at extracted ss_100C_1v60, which is left out of that library. | sta/study_loads.lib is written from the meas.tcl of every built cell at the study's kind and corner, left-out cells included, and the report's first lines name each such cell with its reason; a first-set pin with no measurement fails by name; tests `study-loads-no-pin`, `study-loads-no-meas`, `study-loads-garbled-meas`, `study-left-out-reasons`, `study-report-first-lines`; run Q1 (ebufn_8 written from its measurements and named with its reason) | built |
 | V5 | Z held during its own method-2 run makes no edge, so the bisection can never reach cap_slew. | ebufn_8 A is driven with Z held, as in method 1; for Z the inverter drives Z with TE_B at the disable level and nothing holds Z; test `loadmatch-ebufn8-z` (the deck's alters, and C2 agreeing with method 1 on all four Z runs at tt_025C_1v80 plain) | built |
 
 ## Review of the next release's plan, and of the split runs
@@ -113,3 +114,11 @@ was checked on the built method where it could be.
 | F12 | make starts its jobs in the order it meets them and comes back to a chain only after a pass over every goal. In run P1 the tables runs of mux4_2, extracted, at ss_100C_1v60 started 23 minutes after their max_capacitance record could be written, and the main job ended on them. A tables run's goal also failed with "No rule to make target" for a record whose run had been cut short. Two orders were tried: mux4_2's chains met first (P3), and every other cell held until mux4_2's records were in (P4). Neither shortened the libraries (55 min 28 s in P3, 59 min 40 s in P4, which had six cores for its last 15 minutes), because the main job is bound by its CPU. | the records are one static rule; both orders were taken out again; max_capacitance is checked one cell group at a time (F14) | test `make-tables-after-cut-maxcap`; runs P3 and P4 of reports/run-all-cells.md |
 | F13 | The capacitance runs stepped at 1/400 of the ramp. At 1/200, xnor3_1's and nand4b_2's capacitances at tt_025C_1v80 plain moved by at most 0.024 %, and the phase took 44 % less CPU (run P2). Over the main job the phase went from 5,834 to 3,088 CPU s at the same 6,029 transients (runs P1 and P3). | `cap_steps` 200 in lib/vacap/deck.tcl | readback (method 2 is unchanged) and `vacap compare` of the libraries of runs P1 and P3 |
 | F14 | maxcap-check ran one ngspice run a library. With nine cells the extracted runs held 228 instances (128 of them mux4_2) and had not ended after 26 minutes (run P3). | the main job checks one cell group at a time as soon as vacap liberty writes it; a cell left out says so and has nothing to check. In run P4 the job ended 6 min 57 s after its last library, on mux4_2's three extracted checks (16 to 18 minutes each). All 57 written outputs passed; fa_1 COUT and SUM at extracted tt_025C_1v80 lie closest, at -0.9993 % against the bound of 1 %, 0.0007 % inside it (see F10: the search stops within 1 % and the check runs the load again at another step) | tests `maxcap-cell-group`, `maxcap-left-out`, `maxcap-neither`, `maxcap-two-cell-groups`, `make-maxcap-check-left-out`; `make maxcap-check-all` in the main job |
+
+## Found while building the STA study and the timed-path gate
+
+| id | what was measured | what changed | guarded by |
+|---|---|---|---|
+| F15 | OpenSTA 3.1.0's `report_check_types -max_capacitance -violators` leaves out violations with a small slack. On sta/study.v with vacap's loads, `-max_count` lists 124 violating max_capacitance pins and `-violators` 104; the 20 left out have slacks of -0.000142 to -0.000959 pF, and the least violation listed is -0.001021 pF (run Q2 of reports/run-sta.md). A rung at its first failing fanout lies that close to its limit. | the study reads `-max_count` over every pin and each rung's `-verbose` report, never `-violators`, and fails where the two disagree | tests `study-listing-disagrees`, `study-verbose-status-slack`; runs Q1 and Q2 |
+| F16 | OpenSTA 3.1.0 kept a driver's slew after `delete_instance` of one of its loads: a net shrunk by deletion reported the slew of the larger net. This was seen in scratch runs while the study was built; no run record holds its figures. | the study grows each net and never deletes a load before a report; the check runs replace the loads before any report | the searches' agreement with every rung of sta/study.v (run Q1) |
+| F17 | OpenSTA's arrivals on vacap's libraries lie 5 to 8.5 % below ngspice on the carry chains of sta/map_small.v at ss (-8.45 % on path 2, extracted ss_125C_1v60) and 3 to 5 % below at tt, and within 1 % on the two-cell parity path (run R1). Stage by stage on that path, the first stage, driven by the ideal ramp, is within 1.4 %, and each later stage is 7 to 12 % slower in ngspice. ngspice's 20 to 80 % times at the falling nand2_1 outputs are 17 % above OpenSTA's. Stage _58_ alone, driven by an ideal ramp of OpenSTA's transition and loaded by the real next stage, gives 104.4 ps and 71.4 ps against OpenSTA's 103.6 ps and 70.6 ps (run D1), so the table and the load pin's capacitance hold there. The shortfall builds from input waveforms that are not ramps. | nothing: the bound of 10 % stands, and every path of the nine libraries passes | `make paths`, `make sample-paths`; runs R1 and D1 |
