@@ -1,6 +1,6 @@
 # Check runs of vacap study
 
-# vacap study fills in LIBRARIES, NETLIST, TOP, INPUT_TRANSITION,
+# vacap study fills in PROCS, LIBRARIES, NETLIST, TOP, INPUT_TRANSITION,
 # LOAD_LIBRARY and LOAD_PREFIX, and runs this script in OpenSTA on the
 # netlist that Yosys wrote from sta/study.v: once as it is, the kit's cells
 # as loads (LOAD_LIBRARY empty), and once with every load instance
@@ -15,17 +15,8 @@ read_verilog NETLIST
 link_design TOP
 set_input_transition INPUT_TRANSITION [get_ports in]
 
-# Return what a command reports, so that it prints in order with puts. An
-# error stops the script, so that no report is read as empty.
-proc captured { args } {
-  sta::redirect_string_begin
-  set status [catch {uplevel 1 $args} message]
-  set text [sta::redirect_string_end]
-  if { $status } {
-    error $message
-  }
-  return $text
-}
+# Read the procs that both scripts share
+source PROCS
 
 # Replace the loads before any report, so that nothing is computed with
 # the kit's loads first: OpenSTA 3.1.0 kept a driver's slew after

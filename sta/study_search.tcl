@@ -1,6 +1,6 @@
 # Flip-fanout search of vacap study
 
-# vacap study fills in LIBRARIES, GROW_DESIGN, INPUT_TRANSITION,
+# vacap study fills in PROCS, LIBRARIES, GROW_DESIGN, INPUT_TRANSITION,
 # FANOUT_LIMIT and SEARCHES, and runs this script in OpenSTA once with the
 # kit's cells as loads and once with vacap's prefixed copies. Each search
 # is {driver inputs output load pin}: the kit's driver, every input tied
@@ -15,17 +15,8 @@ read_verilog GROW_DESIGN
 link_design study_grow
 set_input_transition INPUT_TRANSITION [get_ports in]
 
-# Return what a command reports, so that it prints in order with puts. An
-# error stops the script, so that no report is read as empty.
-proc captured { args } {
-  sta::redirect_string_begin
-  set status [catch {uplevel 1 $args} message]
-  set text [sta::redirect_string_end]
-  if { $status } {
-    error $message
-  }
-  return $text
-}
+# Read the procs that both scripts share
+source PROCS
 
 proc net_checks { net } {
   return [captured report_check_types -max_capacitance -max_slew -digits 6 -net $net -verbose]

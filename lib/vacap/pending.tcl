@@ -1,13 +1,10 @@
-# The pending list, signoff/pending: one row a line, KEY then its reason.
-# Keys are signoff's (NAME:CHECK or NAME:CHECK:ITEM) or the project's
-# (vacap:PART:ITEM). An accuracy gate never stands on the list: a kit
-# median, a delay or slew between points or at a grid point, or timed paths
-# that missed. A cell or corner left out for such a miss stands as
-# NAME:liberty:.../present instead, with its measured error; a part not
-# built yet stands under vacap:build: or vacap:cell: and the like.
+# The pending list
 
 namespace eval vacap::pending {}
 
+# Read signoff/pending, one row a line: KEY then its reason. Keys are
+# signoff's (NAME:CHECK or NAME:CHECK:ITEM) or the project's
+# (vacap:PART:ITEM).
 proc vacap::pending::parse { text {source "pending"} } {
   set rows {}
   set lineno 0
@@ -27,7 +24,9 @@ proc vacap::pending::parse { text {source "pending"} } {
   return $rows
 }
 
-# Rows that park an accuracy gate: signoff's reference and arcs delay or
+# An accuracy gate never stands on the list. A cell or corner left out for
+# a miss stands as NAME:liberty:.../present instead, with its measured
+# error. Rows that park an accuracy gate: signoff's reference and arcs delay or
 # slew items (a /present row is how a missed cell or corner is left out,
 # and is allowed), and any project row on its timed paths, which are built.
 proc vacap::pending::accuracy_rows { rows } {

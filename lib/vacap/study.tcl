@@ -3,6 +3,7 @@
 namespace eval vacap::study {
   variable search_script [file join $vacap::root sta study_search.tcl]
   variable check_script [file join $vacap::root sta study_checks.tcl]
+  variable procs_script [file join $vacap::root sta study_procs.tcl]
   variable yosys_script [file join $vacap::root sta study.ys]
   variable grow_design [file join $vacap::root sta study_grow.v]
   variable top study
@@ -649,6 +650,8 @@ proc vacap::study::prove_net { net driver_cell load_cell pin fanout intended } {
 # Fill a script template into folder/name, fail on a path the template
 # would split, and check that no two libraries define one cell name.
 proc vacap::study::write_script { template folder name values libraries } {
+  variable procs_script
+  lappend values PROCS [file normalize $procs_script]
   foreach path $libraries {
     vacap::map::check_path library $path
   }

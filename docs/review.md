@@ -18,7 +18,7 @@ a tcltest case of tests/ (`make unit`); a run is named by its report.
 | O2 | Parity functions (xnor3_1 X, fa_1 SUM) have no holding side state: C_held would be an empty maximum. | the deck runs each sensitising state of such a pin again with every output clamped at the rail it starts from (arcs.tcl, miller_runs), and `vacap miller` takes C_held from those runs, labelled "output clamped", its proof the clamp current above a bound; tests `arcs-xnor3-no-hold`, `hand-miller-part` (ngspice: 4 fF Miller on, 3 fF clamped, 25 %, both edges), `miller-*`; run N1 of reports/run-miller.md | built |
 | O3 | Rise and fall swapped by the writer is caught by nothing (read with L2). | `vacap readback` (L2); fault `rise_fall_swapped` in signoff/sample_plain.toml, caught on inv_1 A, whose rise and fall differ by 19 % in the delay window (run K3 of reports/run-second-method.md) | built |
 | O4 | `capacitance` is the mean of rise and fall in the kit, not the maximum. | test `write-cap-largest-and-mean` (the largest over side states in either order, then the mean); the written Liberty's header says so; the findings table compares the mean with the shipped `capacitance` and refuses a meas.tcl whose capacitance is not the mean (tests `findings-mean-both-orders`, `findings-not-the-mean`) | built |
-| O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | `vacap paths` on sta/map_small.v mapped with each library alone, OpenSTA's 5 longest paths each run whole in ngspice on the library's own netlist kind, bound 10 %, in `make` for every library and in `make test` for the CI sample's; tests `paths-two-inverters-hand` (the built deck against a hand-made deck of the same path), `paths-compare-*` (just inside and past 10 %, OpenSTA above and below), `paths-report-lacking-cell`, `paths-report-garbled`, `paths-no-sta`; run R1 of reports/run-sta.md (all 45 paths of the nine libraries within, OpenSTA -8.45 % to +0.90 % of ngspice). The STA study's ladders are not used by the gate | built |
+| O5 | The timed-path gate on the fanout ladders judges the kit's tables, not vacap's. | `vacap paths` on sta/map_small.v mapped with each library alone, OpenSTA's longest path to each of the seven endpoints, each run whole in ngspice on the library's own netlist kind, bound 10 %, in `make` for every library and in `make test` for the CI sample's; tests `paths-two-inverters-hand` (the built deck against a hand-made deck of the same path), `paths-compare-*` (just inside and past 10 %, OpenSTA above and below), `paths-report-lacking-cell`, `paths-report-garbled`, `paths-no-sta`; run R1 of reports/run-sta.md (all 63 paths of the nine libraries within, OpenSTA -8.45 % to +2.22 % of ngspice; finding F17). The STA study's ladders are not used by the gate | built |
 | L1 | ebufn_8 A with the driver off: Z floats; the driver-on fault moves A by 2 %. | A and Z are measured driver off with Z held by an ideal source at each rail in turn (tests `arcs-ebufn8-cap-runs`, `write-three-state-held`); `vacap driver-off` in every run before the cell is written: TE_B's echoed level against the shipped `three_state`, the holding source's current below 30 uA, its driver-on twin above (tests `driver-off-*`); fault `ebufn_driver_on` in signoff/sample_plain.toml, caught on A (run T2 of reports/run-three-state.md) | built |
 | L2 | A readback of the written Liberty against method 2. | `vacap readback` parses each written library and compares every rise_ and fall_capacitance with C2 of the same pin and edge, at 5 % or 0.05 fF, in `make` for every library and in `make test` for the CI sample's; tests `readback-*` (both sides of each bound, rise and fall swapped in both orders, a missing pin, a missing C2, a garbled library and meas.tcl); run K2 (6 libraries, every pin edge within) | built |
 | L3 | slew_derate_from_library read the wrong way round; hd's 1.0 hides it, hdll's 0.75 shows it. | tests `hand-derate-075` and `hand-derate-100` (ngspice: the ramp's 20 to 80 % time is the index times the derate), `liberty-header-hdll-fixture` | built |
@@ -121,4 +121,4 @@ was checked on the built method where it could be.
 |---|---|---|---|
 | F15 | OpenSTA 3.1.0's `report_check_types -max_capacitance -violators` leaves out violations with a small slack. On sta/study.v with vacap's loads, `-max_count` lists 124 violating max_capacitance pins and `-violators` 104; the 20 left out have slacks of -0.000142 to -0.000959 pF, and the least violation listed is -0.001021 pF (run Q2 of reports/run-sta.md). A rung at its first failing fanout lies that close to its limit. | the study reads `-max_count` over every pin and each rung's `-verbose` report, never `-violators`, and fails where the two disagree | tests `study-listing-disagrees`, `study-verbose-status-slack`; runs Q1 and Q2 |
 | F16 | OpenSTA 3.1.0 kept a driver's slew after `delete_instance` of one of its loads: a net shrunk by deletion reported the slew of the larger net. This was seen in scratch runs while the study was built; no run record holds its figures. | the study grows each net and never deletes a load before a report; the check runs replace the loads before any report | the searches' agreement with every rung of sta/study.v (run Q1) |
-| F17 | OpenSTA's arrivals on vacap's libraries lie 5 to 8.5 % below ngspice on the carry chains of sta/map_small.v at ss (-8.45 % on path 2, extracted ss_125C_1v60) and 3 to 5 % below at tt, and within 1 % on the two-cell parity path (run R1). Stage by stage on that path, the first stage, driven by the ideal ramp, is within 1.4 %, and each later stage is 7 to 12 % slower in ngspice. ngspice's 20 to 80 % times at the falling nand2_1 outputs are 17 % above OpenSTA's. Stage _58_ alone, driven by an ideal ramp of OpenSTA's transition and loaded by the real next stage, gives 104.4 ps and 71.4 ps against OpenSTA's 103.6 ps and 70.6 ps (run D1), so the table and the load pin's capacitance hold there. The shortfall builds from input waveforms that are not ramps. | nothing: the bound of 10 % stands, and every path of the nine libraries passes | `make paths`, `make sample-paths`; runs R1 and D1 |
+| F17 | OpenSTA's arrivals on vacap's libraries lie 5.0 to 8.5 % below ngspice on the carry chains of sta/map_small.v at the ss corners (-8.45 % on path 2, extracted ss_125C_1v60), 2.7 to 5.8 % below at tt_025C_1v80, and within 1 % on the two-cell parity path (run R1). Stage by stage on that path, the first stage, driven by the ideal ramp, is within 1.4 %, and each later stage is 7 to 12 % slower in ngspice. ngspice's 20 to 80 % times at the falling nand2_1 outputs are 17 % above OpenSTA's. Stage _58_ alone, driven by an ideal ramp of OpenSTA's transition and loaded by the real next stage, gives 104.4 ps and 71.4 ps against OpenSTA's 103.6 ps and 70.6 ps (run D1), so the table and the load pin's capacitance hold there. The shortfall builds from input waveforms that are not ramps. | nothing: the bound of 10 % stands, and every path of the nine libraries passes | `make paths`, `make sample-paths`; runs R1 and D1 |
