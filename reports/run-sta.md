@@ -18,7 +18,7 @@ the run record of all nine cells, which were not characterised again.
 | Q2 | OpenSTA 3.1.0 on Q1's script of the check run with vacap's loads, cut after the loads are replaced, with `report_check_types -max_capacitance` once with `-max_count` over every pin and once with `-violators` | 2026-12-21, one core | 1 s |
 | D1 | stage _58_ of R1's path 2 (extracted ss_125C_1v60, nand2_1 A to Y, B high) alone, three decks: an ideal ramp of OpenSTA's transition (133.256 ps, 20 to 80 %) at A, and as load the next stage's nand2_1 B pin with A high and 5.95 fF on its output, an ideal capacitor of vacap's B fall_capacitance (2.24576 fF), or the nand2_1 B pin with A low | 2026-12-21, /tmp, one core | 30 s |
 | Q3 | `make study STUDY_BUILD=/work/p4/build` at 32e1068, where the study's two OpenSTA scripts share one proc file; the report equals Q1's in every line but its run and wall time (19.1 s); Q1's report stays committed | 2026-12-21, /work/p4b, one core | 20.6 s |
-| C1 | `.ci/run` on a clean clone of 32e1068 under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21 | see below |
+| C1 | `.ci/run` on a clean clone of 32e1068 under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21, beside P9 and the fault runs on the other six cores | 48 min 37 s |
 
 ## The timed-path gate
 
@@ -191,3 +191,10 @@ is -0.001021 pF. The study never reads `-violators` (finding F15).
   characterised again at the commit that timed them.
 
 ## CI
+
+C1, `.ci/run` on a clean clone of 32e1068 on two cores, was green in
+48 min 37 s (`make test` 2,916 s): "517 passed, 1 failed", the failure the
+listed miss grid-screen-interior-slower. The timed-path step passed on the
+CI sample's three libraries (46.0 s, 77.3 s and 74.1 s under `make -j2`),
+with the same 21 paths as R1. sample_plain ended SIGNOFF PASS with faults
+4 of 4, and sample_extracted ended SIGNOFF OPEN on its pending rows.
