@@ -5,8 +5,8 @@ shipped sky130_fd_sc_hd Liberty is wrong enough to matter at hot corners, and
 by how much. It characterises the cells itself with ngspice 45 in batch mode,
 writes Liberty that OpenSTA and Yosys read, and proves every written number
 against direct transistor-level runs. The plan is "vacap: architecture"; its
-review is "vacap: design review of the plan" (docs/review.md is the project's
-table of that review).
+review is "vacap: design review of the plan" (doc/design_review.rst is the
+project's table of that review, with the project's own findings).
 
 ## Two commands
 
@@ -42,7 +42,9 @@ HOME.
 - Magic 8.3 (`vacap extract`, run under `setarch -R`: with address
   randomisation off Magic writes the same netlist every time), gnuplot (the
   histograms' PNG), jemalloc (libjemalloc2), OpenSTA (`sta`) and Yosys.
-  `.ci/run` installs gnuplot and jemalloc and checks for the others.
+- python3 with docutils (Debian's python3-docutils), which parses the
+  review table in the tests.
+  `.ci/run` installs gnuplot, jemalloc and docutils and checks for the others.
 
 ## What it writes
 
@@ -306,4 +308,5 @@ row that moved it, the binding proof's counts and the wall time.
 `extract/` (the Magic script), `sta/` (the small design that `vacap map` maps and its Yosys script, the OpenSTA script of `vacap paths`, and the STA study's scripts, design and load copy),
 `config/` (cells, corners and the settings of OpenSTA's runs), `signoff/` (configurations, locked limits,
 pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
-taken from the kit).
+taken from the kit and from the design review), `doc/` (the design review
+table).

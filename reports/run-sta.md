@@ -100,7 +100,7 @@ gives the largest differences, all of one sign: OpenSTA is early by 2.7 to
 4.6 % at tt_025C_1v80 plain, by 4.9 to 5.8 % at tt_025C_1v80 extracted and
 by 5.0 to 8.5 % at the two ss corners in both kinds. The CI sample's path
 to y, five cells of nand2_1 and inv_1, is early by 7.3 and 7.4 % at the two
-extracted ss corners. Finding F17 of docs/review.md gives the stage-by-stage
+extracted ss corners. Finding F17 of doc/design_review.rst gives the stage-by-stage
 figures of path 2 at extracted ss_125C_1v60 and run D1:
 
 | stage _58_, load on Y | delay ps | transition ps |

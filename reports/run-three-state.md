@@ -126,8 +126,8 @@ vacap's deck with that pull in place of its hold reads 117.25 ps, 0.4 %
 from signoff. vacap's start is the slower one, as its tables keep the
 slowest side state; the method is not changed, and ebufn_8 is left out of
 the extracted ss_100C_1v60 and ss_125C_1v60 libraries (config/cells.tcl,
-`left_out`) and stands on signoff/pending with these errors (docs/review.md
-F7). Not established: how long a real bus holds Z before an enable, which
+`left_out`) and stands on signoff/pending with these errors
+(doc/design_review.rst F7). Not established: how long a real bus holds Z before an enable, which
 decides which start a design sees.
 
 ## Disable tables: vacap's own definition, on the slew axis alone
