@@ -57,7 +57,7 @@ cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacit
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map paths sample-paths readback sample-readback method2 sample-method2 screen-interior study clean
+.PHONY: all libraries sample clean-sample relib-sample relib-nand4b2 extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map paths sample-paths readback sample-readback method2 sample-method2 screen-interior study clean
 all: libraries readback maxcap-check-all map paths findings miller method2 study signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
@@ -81,9 +81,10 @@ build/run/%/char.cir: build/netlists/$$(call kind,$$*)/$(PREFIX)$$(call cell,$$*
 	$(VACAP) deck $(call cell,$*) $(call corner,$*) $(call kind,$*) -dir $(@D) $(if $(call run,$*),-run $(call run,$*))
 
 # One ngspice run in its own folder, one thread, no time-out by seconds.
+run_ngspice = cd $1 && rm -f vacap.log ngspice.done stage*.cir s*_*.cir loadmatch*.cir \
+  && /usr/bin/time -f '%U %S %M' -o cpu.txt $(LAUNCH) $(NGSPICE) -b char.cir > ngspice.log 2>&1
 build/run/%/ngspice.done: build/run/%/char.cir
-	cd $(@D) && rm -f vacap.log ngspice.done stage*.cir s*_*.cir loadmatch*.cir \
-	  && /usr/bin/time -f '%U %S %M' -o cpu.txt $(LAUNCH) $(NGSPICE) -b char.cir > ngspice.log 2>&1
+	$(call run_ngspice,$(@D))
 	touch $@
 
 # The corner proof of each run: deck, ngspice's own output and
@@ -157,6 +158,33 @@ relib-sample:
 	  $(VACAP) liberty build/run/$(k)/$(c)/$(x)/meas.tcl -out build/$(k)/$(c)/cells/$(x).lib &&)))true
 	$(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),\
 	  $(VACAP) merge $(k) $(c) -out build/sample/$(k)/lib/$(c).lib $(foreach x,$(SAMPLE_CELLS),build/$(k)/$(c)/cells/$(x).lib) &&))true
+
+# nand4b_2 remade at tt_025C_1v80 plain with nothing else, and the CI
+# sample's plain library merged again from the cell groups: the build of a
+# fault planted in the netlist copier. Every deck depends on
+# lib/vacap/netlist.tcl, so a build through the library's rule would run
+# every cell again; this recipe names each of nand4b_2's runs by path, in
+# the order the rules above run them.
+FAULT_CELL := nand4b_2
+FAULT_DIR := build/run/plain/tt_025C_1v80/$(FAULT_CELL)
+relib-nand4b2:
+	$(VACAP) netlist $(FAULT_CELL)
+	$(VACAP) deck $(FAULT_CELL) tt_025C_1v80 plain -dir $(FAULT_DIR)/maxcap -run maxcap
+	$(call run_ngspice,$(FAULT_DIR)/maxcap)
+	$(VACAP) corner-proof $(FAULT_DIR)/maxcap
+	$(VACAP) maxcap-record $(FAULT_DIR)/maxcap
+	$(VACAP) deck $(FAULT_CELL) tt_025C_1v80 plain -dir $(FAULT_DIR)
+	$(call run_ngspice,$(FAULT_DIR))
+	$(VACAP) corner-proof $(FAULT_DIR)
+	$(VACAP) driver-off $(FAULT_DIR)
+	$(foreach p,$(call pins,$(FAULT_CELL)),\
+	  $(VACAP) deck $(FAULT_CELL) tt_025C_1v80 plain -dir $(FAULT_DIR)/pin_$(p) -run pin_$(p) \
+	  && ( $(call run_ngspice,$(FAULT_DIR)/pin_$(p)) ) \
+	  && $(VACAP) corner-proof $(FAULT_DIR)/pin_$(p) &&) true
+	$(VACAP) measure $(FAULT_DIR) -out $(FAULT_DIR)/meas.tcl
+	$(VACAP) liberty $(FAULT_DIR)/meas.tcl -out build/plain/tt_025C_1v80/cells/$(FAULT_CELL).lib
+	$(VACAP) merge plain tt_025C_1v80 -out build/sample/plain/lib/tt_025C_1v80.lib \
+	  $(foreach x,$(SAMPLE_CELLS),build/plain/tt_025C_1v80/cells/$(x).lib)
 
 # max_capacitance of every written output against a direct run at that
 # load: maxcap-check for the CI sample's libraries, one ngspice run a
