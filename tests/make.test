@@ -71,4 +71,46 @@ test make-tables-after-cut-maxcap {a tables run's goal still finds its max_capac
   expr {[string first "maxcap-record build/run/plain/tt_025C_1v80/inv_1/maxcap" $text] >= 0}
 } -result 1
 
+# A copy of the project's sources in dir, with the doubled-length patch
+# applied to it.
+proc patched_copy { dir } {
+  foreach name {Makefile bin lib config templates extract tests} {
+    file copy [file join $::root $name] [file join $dir $name]
+  }
+  puts "make.test: patch -p1 < tests/faults/doubled_length.patch in $dir"
+  exec patch -d $dir -p1 -i [file join $::root tests faults doubled_length.patch] 2>@1
+}
+
+test make-fault-doubled-length-own-cell {make -n of the doubled-length fault's build, in a patched copy, names nand4b_2's own runs and no run of another cell} -body {
+  set dir [test_dir make-fault-doubled-length]
+  patched_copy $dir
+  puts "make.test: make -n relib-nand4b2 in $dir"
+  set text [exec make -C $dir -n relib-nand4b2 2>@1]
+  set runs [regexp -all -inline {build/run/plain/tt_025C_1v80/[^/ ]+(?:/[^/ ]+)?} $text]
+  set others [lsort -unique [lmap run $runs {expr {[string match */nand4b_2* $run] ? [continue] : $run}}]]
+  set decks [regexp -all -inline {vacap deck (\S+) tt_025C_1v80 plain -dir (\S+)} $text]
+  set own {}
+  foreach {match cell folder} $decks {
+    lappend own "$cell [file tail $folder]"
+  }
+  list $others [lsort $own]
+} -result {{} {{nand4b_2 maxcap} {nand4b_2 nand4b_2} {nand4b_2 pin_A_N} {nand4b_2 pin_B} {nand4b_2 pin_C} {nand4b_2 pin_D}}}
+
+test make-fault-doubled-length-netlist {the doubled-length patch applies to a clean copy and changes one line of nand4b_2's plain netlist: B's first device, 0.15 um to 0.30 um} -body {
+  set dir [test_dir make-fault-doubled-length-netlist]
+  patched_copy $dir
+  set clean [file join $dir clean.spice]
+  set patched [file join $dir patched.spice]
+  vacap::cmd_netlist nand4b_2 -out $clean
+  puts "make.test: vacap netlist nand4b_2 in the patched copy"
+  exec tclsh [file join $dir bin vacap] netlist nand4b_2 -out $patched 2>@1
+  set changed {}
+  foreach a [split [vacap::read_text $clean] \n] b [split [vacap::read_text $patched] \n] {
+    if { $a ne $b } {
+      lappend changed $a $b
+    }
+  }
+  set changed
+} -result {{X2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u} {X2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=300000u}}
+
 cleanupTests
