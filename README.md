@@ -299,6 +299,28 @@ row that moved it, the binding proof's counts and the wall time.
   ramp is the index times the derate; a written transition is the measured
   time over the derate.
 
+## Planted faults
+
+signoff's faults check plants each fault of signoff/sample_plain.toml in a
+copy of the project, runs its build there and expects a check that passes
+on the clean project to fail. Each patch in tests/faults/ says in its first
+lines that it is a deliberate test bug.
+
+| fault | the patch touches | build | caught by |
+|---|---|---|---|
+| ff_as_pf | lib/vacap/liberty_write.tcl | `make relib-sample` | `vacap readback`, nand2_1 A |
+| rise_fall_swapped | lib/vacap/liberty_write.tcl | `make relib-sample` | `vacap readback`, inv_1 A |
+| ebufn_driver_on | lib/vacap/arcs.tcl | ebufn_8's capacitance run | `vacap driver-off`, pin A |
+| side_inputs_non_sensitising | lib/vacap/arcs.tcl | nand4b_2's capacitance run | `vacap miller`, pin B |
+| doubled_length | lib/vacap/netlist.tcl | `make relib-nand4b2` | signoff's arcs, nand4b_2 B to Y rising |
+
+`make relib-sample` writes the CI sample's libraries again from the runs
+in build/run with no simulation. `make relib-nand4b2` remakes nand4b_2's
+plain netlist and its runs at tt_025C_1v80 by path, its cell group and the
+CI sample's plain library, and nothing else. Every deck depends on
+lib/vacap/netlist.tcl, so a build through the library's rule would run
+every cell again.
+
 ## Layout
 
 `bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
