@@ -239,9 +239,13 @@ has its own row here.
      - medium
      - A target that remakes only nand4b_2's plain netlist, deck and cell
        Liberty and merges the tt_025C_1v80 plain library again (V15).
-     - Nothing yet. The fault stands on signoff/pending as
-       ``vacap:fault:doubled_length``.
-     - open
+     - Fault ``doubled_length`` in signoff/sample_plain.toml, caught by
+       signoff's arcs on nand4b_2 B to Y rising (+32.8 %, runs F1 and F2 of
+       reports/run-doubled-length.md). Its build, ``make relib-nand4b2``,
+       remakes nand4b_2's plain runs at tt_025C_1v80 alone; tests
+       ``make-fault-doubled-length-own-cell`` and
+       ``make-fault-doubled-length-netlist``.
+     - built
    * - B4
      - Fanout ladders of 1 to N grow as N squared (nand4b_2 A_N under kit
        inv_1 at ss_100C_1v60: N = 81, 3,321 loads).
@@ -596,9 +600,11 @@ Review of the next release's plan, and of the split runs
      - The fault's build is a recipe of its own, like ``make
        relib-sample``, with a test that ``make -n`` of it names no other
        cell's run.
-     - Nothing yet. The fault is the next issue's (pending
-       ``vacap:fault:doubled_length``).
-     - open
+     - Test ``make-fault-doubled-length-own-cell`` (``make -n
+       relib-nand4b2`` in a patched copy names nand4b_2's six runs and no
+       run of another cell); run F1 of reports/run-doubled-length.md (the
+       build took 2 min 14 s on one core).
+     - built
 
 The second review of the plan
 -----------------------------
