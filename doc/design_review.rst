@@ -531,11 +531,12 @@ Review of the next release's plan, and of the split runs
      - medium
      - The test holds the written transition to the measured 20 to 80 %
        time divided by 0.75, by hand.
-     - Nothing. No test writes a transition at derate 0.75
-       (``hand-derate-075`` checks the ramp's 20 to 80 % time, not the
-       written transition). The hdll libraries are the next release's
-       (pending ``vacap:hdll:*`` rows).
-     - open (next release)
+     - Tests ``hand-derate-075-written`` (60 ps measured is written as
+       80 ps, 60 / 0.75 by hand) and ``hand-derate-100-written``, on the
+       gather step that the writer reads; ``hand-derate-075`` checks the
+       ramp's 20 to 80 % time. No hdll library is built yet (pending
+       ``vacap:hdll:*`` rows).
+     - built
    * - V10
      - The cold-corner issue named the review table by its old Markdown
        path, and nothing renewed the committed copy of the review's ids, so

@@ -117,4 +117,22 @@ test hand-miller-part {Miller on 3.970 fF, output clamped 3.001 fF, the part 0.9
   set result
 } -result {rise 1 1 1 1 fall 1 1 1 1}
 
+# A refined table as the gather step takes it: one point, 60 ps measured
+# from 20 to 80 %.
+proc derated_transition { derate } {
+  set table [dict create id A/Y/negative_unate/fall status ok edge fall \
+               group [dict create pin A output Y sense negative_unate] states - \
+               slews 0.1 loads 0.001 delay {{0.05}} transition {{0.060}} rounds 0 worst {}]
+  lassign [vacap::gather::table_entry $table $derate build/run/x/char.cir] entry reason
+  return [lindex [dict get $entry transition] 0 0]
+}
+
+test hand-derate-075-written {derate 0.75: a transition of 60 ps measured from 20 to 80 % is written as 80 ps (60 / 0.75, by hand), not 133.3 ps (60 / 0.6 / 0.75)} -body {
+  within_pct [derated_transition 0.75] 0.080 0.01
+} -result 1
+
+test hand-derate-100-written {derate 1.0: the measured 60 ps is written as it is} -body {
+  within_pct [derated_transition 1.0] 0.060 0.01
+} -result 1
+
 cleanupTests
