@@ -5,8 +5,8 @@ shipped sky130_fd_sc_hd Liberty is wrong enough to matter at hot corners, and
 by how much. It characterises the cells itself with ngspice 45 in batch mode,
 writes Liberty that OpenSTA and Yosys read, and proves every written number
 against direct transistor-level runs. The plan is "vacap: architecture"; its
-review is "vacap: design review of the plan" (docs/review.md is the project's
-table of that review).
+review is "vacap: design review of the plan" (doc/design_review.rst is the
+project's table of that review, with the project's own findings).
 
 ## Two commands
 
@@ -42,7 +42,9 @@ HOME.
 - Magic 8.3 (`vacap extract`, run under `setarch -R`: with address
   randomisation off Magic writes the same netlist every time), gnuplot (the
   histograms' PNG), jemalloc (libjemalloc2), OpenSTA (`sta`) and Yosys.
-  `.ci/run` installs gnuplot and jemalloc and checks for the others.
+- python3 with docutils (Debian's python3-docutils), which parses the
+  review table in the tests.
+  `.ci/run` installs gnuplot, jemalloc and docutils and checks for the others.
 
 ## What it writes
 
@@ -299,6 +301,28 @@ row that moved it, the binding proof's counts and the wall time.
   ramp is the index times the derate; a written transition is the measured
   time over the derate.
 
+## Planted faults
+
+signoff's faults check plants each fault of signoff/sample_plain.toml in a
+copy of the project, runs its build there and expects a check that passes
+on the clean project to fail. Each patch in tests/faults/ says in its first
+lines that it is a deliberate test bug.
+
+| fault | the patch touches | build | caught by |
+|---|---|---|---|
+| ff_as_pf | lib/vacap/liberty_write.tcl | `make relib-sample` | `vacap readback`, nand2_1 A |
+| rise_fall_swapped | lib/vacap/liberty_write.tcl | `make relib-sample` | `vacap readback`, inv_1 A |
+| ebufn_driver_on | lib/vacap/arcs.tcl | ebufn_8's capacitance run | `vacap driver-off`, pin A |
+| side_inputs_non_sensitising | lib/vacap/arcs.tcl | nand4b_2's capacitance run | `vacap miller`, pin B |
+| doubled_length | lib/vacap/netlist.tcl | `make relib-nand4b2` | signoff's arcs, nand4b_2 B to Y rising |
+
+`make relib-sample` writes the CI sample's libraries again from the runs
+in build/run with no simulation. `make relib-nand4b2` remakes nand4b_2's
+plain netlist and its runs at tt_025C_1v80 by path, its cell group and the
+CI sample's plain library, and nothing else. Every deck depends on
+lib/vacap/netlist.tcl, so a build through the library's rule would run
+every cell again.
+
 ## Layout
 
 `bin/vacap` (entry point; `vacap help` lists the commands), `lib/vacap/`
@@ -306,4 +330,5 @@ row that moved it, the binding proof's counts and the wall time.
 `extract/` (the Magic script), `sta/` (the small design that `vacap map` maps and its Yosys script, the OpenSTA script of `vacap paths`, and the STA study's scripts, design and load copy),
 `config/` (cells, corners and the settings of OpenSTA's runs), `signoff/` (configurations, locked limits,
 pending list), `tests/` (tcltest files; `cases/` written here, `fixtures/`
-taken from the kit).
+taken from the kit and from the design review), `doc/` (the design review
+table).
