@@ -19,6 +19,7 @@ the run record of all nine cells, which were not characterised again.
 | D1 | stage _58_ of R1's path 2 (extracted ss_125C_1v60, nand2_1 A to Y, B high) alone, three decks: an ideal ramp of OpenSTA's transition (133.256 ps, 20 to 80 %) at A, and as load the next stage's nand2_1 B pin with A high and 5.95 fF on its output, an ideal capacitor of vacap's B fall_capacitance (2.24576 fF), or the nand2_1 B pin with A low | 2026-12-21, /tmp, one core | 30 s |
 | Q3 | `make study STUDY_BUILD=/work/p4/build` at 32e1068, where the study's two OpenSTA scripts share one proc file; the report equals Q1's in every line but its run and wall time (19.1 s); Q1's report stayed committed until Q4 | 2026-12-21, /work/p4b, one core | 20.6 s |
 | Q4 | `make study STUDY_BUILD=/work/p4/build` once the review table had moved to doc/design_review.rst, whose path the left-out reason of ebufn_8 carries into the report; the report equals Q1's in every other line but its wall time (22.7 s), and it is the one committed since | 2026-12-21, /work/wt-23, one core | 24.9 s |
+| P9 | `make -k -j6` (all) from an empty build/ on a clean clone of 32e1068 under `env -i`, pinned to six cores (`taskset -c 2-7`): every cell characterised again, then maxcap-check-all, the map, `make paths`, the findings, the Miller and method-2 reports, `make study` and signoff of the four configurations | 2026-12-21, /work/p9, beside C1, C2 and the fault's runs F1 and F2 | 80 min 8 s |
 | C1 | `.ci/run` on a clean clone of 32e1068 under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21, beside P9 and the fault runs on the other six cores | 48 min 37 s |
 
 ## The timed-path gate
@@ -169,6 +170,18 @@ max_capacitance pins and `-violators` lists 104. The 20 that are dropped
 have slacks of -0.000142 to -0.000959 pF, and the smallest violation listed
 is -0.001021 pF. The study never reads `-violators` (finding F15).
 
+## The main job from an empty build
+
+P9 ran the whole main job from an empty build/ at 32e1068 and ended with no
+failed target in 80 min 8 s on six cores (413.8 CPU-min of user time),
+beside the two CI runs. Every written library passed the timed-path gate,
+and its 42 paths gave the same arrivals as R1 to the last digit printed.
+`make study` wrote sta/study_loads.lib and sta/study.v unchanged and a
+report equal to Q1's in every line but its run and wall time (19.6 s).
+signoff ended SIGNOFF PASS on sample_plain and SIGNOFF OPEN on
+sample_extracted, hd_plain and hd_extracted, on their pending rows. P9 does
+not measure the main job's budget, which is set for eight cores.
+
 ## What this evidence does not establish
 
 - Each stage of a path runs in the first side state of its written table.
@@ -188,8 +201,8 @@ is -0.001021 pF. The study never reads `-violators` (finding F15).
   crossings of path 2, not shown at every stage.
 - The flip fanouts are OpenSTA's, from the kit's driver tables. No ngspice
   run checks them; test `study-hand-maxcap` checks one by hand.
-- R1 and Q1 ran on P4's build as it stood. The libraries were not
-  characterised again at the commit that timed them.
+- R1 and Q1 ran on P4's build as it stood. P9 characterised every cell
+  again at 32e1068, and its paths and study agree with R1's and Q1's.
 
 ## CI
 
