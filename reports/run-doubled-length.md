@@ -17,6 +17,8 @@ cost of the fault's build.
 | F1 | a clean clone of the fault's first commit, with the plain tt_025C_1v80 runs, cell groups and CI sample library of run P4 of the run record of all nine cells copied in; the patch applied, then `make relib-nand4b2` pinned to one core; `vacap compare` of nand4b_2's cell group before and after; `signoff run signoff/sample_plain.toml --only arcs` on the patched library | 2026-12-21, /work/fx, one core, beside a CI run and a main job | build 2 min 14 s, signoff 18 s |
 | F2 | a clean clone with the fault in signoff/sample_plain.toml and all of P4's build copied in; `signoff run signoff/sample_plain.toml --only faults -v` | 2026-12-21, /work/fy, two cores, beside a CI run and a main job | 5 min 28 s |
 
+| C2 | `.ci/run` on a clean clone of 2a2d5d1 (the fault and the review table merged) under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21, beside P9 of the run record of the STA study for its first 28 minutes | 49 min 33 s |
+
 ## What the doubled device moves
 
 B's written capacitances (F1):
@@ -69,6 +71,15 @@ cores. doubled_length was caught by the named item: "the table gives
 (+32.8%, allowed 41.3 ps) from A_N=0 B=1 C=1 D=1", the same figures as F1.
 The clean build passes the item: P4's sample_plain arcs passed 160 of 160
 (the run record of all nine cells).
+
+## CI
+
+C2 was green in 49 min 33 s (`make test` 2,972 s): "547 passed, 1 failed",
+the failure the listed miss grid-screen-interior-slower. Its tests ran
+make-fault-doubled-length-own-cell and make-fault-doubled-length-netlist
+and the 26 tests of the review table. sample_plain ended SIGNOFF PASS with
+faults 5 of 5 in 188 s, doubled_length among them, caught by the named
+item. sample_extracted ended SIGNOFF OPEN on its pending rows.
 
 ## What this evidence does not establish
 
