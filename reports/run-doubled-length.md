@@ -78,8 +78,9 @@ C2 was green in 49 min 33 s (`make test` 2,972 s): "547 passed, 1 failed",
 the failure the listed miss grid-screen-interior-slower. Its tests ran
 make-fault-doubled-length-own-cell and make-fault-doubled-length-netlist
 and the 26 tests of the review table. sample_plain ended SIGNOFF PASS with
-faults 5 of 5 in 188 s, doubled_length among them, caught by the named
-item. sample_extracted ended SIGNOFF OPEN on its pending rows.
+faults 5 of 5 in 188 s, doubled_length among them. The check passes a
+fault only where its named item fails with the fault in; the run printed
+no items, which F2 did with -v. sample_extracted ended SIGNOFF OPEN on its pending rows.
 
 ## What this evidence does not establish
 
