@@ -171,6 +171,10 @@ test paths-config-missing-key {a setting that config/sta.tcl lacks fails} -body 
   vacap::config::sta no_such_setting
 } -returnCodes error -result {config: sta.tcl sets no no_such_setting}
 
+test paths-config-interp-variable {a variable of the reading interpreter is no setting} -body {
+  vacap::config::sta tcl_version
+} -returnCodes error -result {config: sta.tcl sets no tcl_version}
+
 test paths-config-garbled {a garbled config/sta.tcl fails} -body {
   set dir [test_dir paths-config-garbled]
   foreach file {cells.tcl corners.tcl} {

@@ -97,11 +97,12 @@ proc vacap::config::sta { key } {
   load
   if { ![info exists sta] } {
     set interp [interp create -safe]
+    set own [$interp eval {info vars}]
     set status [catch {$interp invokehidden source [file join $config_dir sta.tcl]} message]
     if { !$status } {
       set sta [dict create]
       foreach name [$interp eval {info vars}] {
-        if { ![$interp eval [list array exists $name]] } {
+        if { $name ni $own && ![$interp eval [list array exists $name]] } {
           dict set sta $name [$interp eval [list set $name]]
         }
       }
