@@ -17,6 +17,7 @@ cost of the fault's build.
 | F1 | a clean clone of the fault's first commit, with the plain tt_025C_1v80 runs, cell groups and CI sample library of run P4 of the run record of all nine cells copied in; the patch applied, then `make relib-nand4b2` pinned to one core; `vacap compare` of nand4b_2's cell group before and after; `signoff run signoff/sample_plain.toml --only arcs` on the patched library | 2026-12-21, /work/fx, one core, beside a CI run and a main job | build 2 min 14 s, signoff 18 s |
 | F2 | a clean clone with the fault in signoff/sample_plain.toml and all of P4's build copied in; `signoff run signoff/sample_plain.toml --only faults -v` | 2026-12-21, /work/fy, two cores, beside a CI run and a main job | 5 min 28 s |
 
+| C3 | `.ci/run` on a clean clone of 3a91e4f, as C2 | 2026-12-21 | 51 min 56 s |
 | C2 | `.ci/run` on a clean clone of 2a2d5d1 (the fault and the review table merged) under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21, beside P9 of the run record of the STA study for its first 28 minutes | 49 min 33 s |
 
 ## What the doubled device moves
@@ -81,6 +82,12 @@ and the 26 tests of the review table. sample_plain ended SIGNOFF PASS with
 faults 5 of 5 in 188 s, doubled_length among them. The check passes a
 fault only where its named item fails with the fault in; the run printed
 no items, which F2 did with -v. sample_extracted ended SIGNOFF OPEN on its pending rows.
+
+C3, the same on a clean clone of 3a91e4f (config::sta takes only the
+variables that config/sta.tcl sets), was green in 51 min 56 s: "548 passed,
+1 failed", the same listed miss, sample_plain SIGNOFF PASS with faults 5 of
+5 in 153 s, and sample_extracted SIGNOFF OPEN. It ran alone on its two
+cores, with the other six idle but for a few short checks.
 
 ## What this evidence does not establish
 
