@@ -16,7 +16,6 @@ cost of the fault's build.
 |---|---|---|---|
 | F1 | a clean clone of the fault's first commit, with the plain tt_025C_1v80 runs, cell groups and CI sample library of run P4 of the run record of all nine cells copied in; the patch applied, then `make relib-nand4b2` pinned to one core; `vacap compare` of nand4b_2's cell group before and after; `signoff run signoff/sample_plain.toml --only arcs` on the patched library | 2026-12-21, /work/fx, one core, beside a CI run and a main job | build 2 min 14 s, signoff 18 s |
 | F2 | a clean clone with the fault in signoff/sample_plain.toml and all of P4's build copied in; `signoff run signoff/sample_plain.toml --only faults -v` | 2026-12-21, /work/fy, two cores, beside a CI run and a main job | 5 min 28 s |
-
 | C2 | `.ci/run` on a clean clone of 2a2d5d1 (the fault and the review table merged) under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21, beside P9 of the run record of the STA study for its first 28 minutes | 49 min 33 s |
 | C3 | `.ci/run` on a clean clone of 3a91e4f, as C2 | 2026-12-21 | 51 min 56 s |
 
