@@ -57,7 +57,8 @@ cell_runs_done = $(if $(call pin_runs,$1),$(call cell_dir,$1)/maxcap/max_capacit
 
 SOURCES := $(wildcard lib/vacap/*.tcl) $(wildcard templates/*.cir) $(wildcard config/*.tcl) bin/vacap
 
-.PHONY: all libraries sample clean-sample relib-sample relib-nand4b2 extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map paths sample-paths readback sample-readback method2 sample-method2 screen-interior study clean
+PHONY_SETTINGS := settings-runs accuracy
+.PHONY: $(PHONY_SETTINGS) all libraries sample clean-sample relib-sample relib-nand4b2 extract findings sample-findings miller sample-miller reports signoff test unit maxcap-check maxcap-check-all map sample-map paths sample-paths readback sample-readback method2 sample-method2 screen-interior study clean
 all: libraries readback maxcap-check-all map paths findings miller method2 study signoff
 
 # Netlists, by the cell's full name (signoff's {cell}): the kit's
@@ -280,6 +281,33 @@ screen-interior:
 	$(if $(RUN),,$(error screen-interior needs RUN=KIND/CORNER/CELL))
 	$(if $(TABLE),,$(error screen-interior needs TABLE=PIN/OUTPUT/SENSE/EDGE))
 	$(VACAP) screen-interior build/run/$(RUN) $(TABLE) $(if $(NETLIST),-netlist $(NETLIST)) -ngspice '$(strip $(LAUNCH) $(NGSPICE))'
+
+# The tables runs of the accuracy set again under other integration
+# settings, on the max_capacitance records of build/run, in
+# build/settings/NAME. The reference has a four times finer longest step,
+# reltol ten times tighter and every point at its full stop:
+#   make settings-runs NAME=reference SETTINGS='-reltol 1e-5 -steps 800 -stops full'
+# make accuracy NAME=... then sets the point figures of build/run (NAME=build)
+# or of build/settings/NAME against the reference's. MAXCAP_ROOT takes the
+# records from another build's runs, which make then never rebuilds. Not
+# part of all.
+ACCURACY_RUNS := $(foreach k,$(KINDS),$(foreach c,inv_1 xnor3_1,$(foreach p,$(call pins,$(c)),$(k)/tt_025C_1v80/$(c)/pin_$(p))) \
+  $(k)/tt_025C_1v80/mux4_2/pin_S0)
+settings-runs:
+	$(if $(NAME),,$(error settings-runs needs NAME=folder and SETTINGS='-reltol X -trtol X -steps N'))
+	$(MAKE) $(foreach r,$(ACCURACY_RUNS),build/settings/$(NAME)/$(r)/ngspice.done)
+MAXCAP_ROOT ?= build/run
+build/settings/%/ngspice.done: $(MAXCAP_ROOT)/$$(call kind,$$(call drop_name,$$*))/$$(call corner,$$(call drop_name,$$*))/$$(call cell,$$(call drop_name,$$*))/maxcap/max_capacitance.tcl $(SOURCES)
+	mkdir -p $(@D)/../maxcap && cp $< $(@D)/../maxcap/
+	$(VACAP) deck $(call cell,$(call drop_name,$*)) $(call corner,$(call drop_name,$*)) $(call kind,$(call drop_name,$*)) \
+	  -dir $(@D) -run $(call run,$(call drop_name,$*)) $(SETTINGS)
+	$(call run_ngspice,$(@D))
+	touch $@
+drop_name = $(patsubst $(firstword $(subst /, ,$1))/%,%,$1)
+
+accuracy:
+	$(if $(NAME),,$(error accuracy needs NAME=folder of the candidate under build/settings, or build for build/run))
+	$(VACAP) accuracy build/settings/reference $(if $(filter build,$(NAME)),$(MAXCAP_ROOT),build/settings/$(NAME)) -runs '$(ACCURACY_RUNS)'
 
 # The STA study at the hot corner (config/sta.tcl): OpenSTA's flip fanouts
 # of the kit's drivers with the kit's loads and with vacap's, and the

@@ -8,7 +8,7 @@ DRIVER_NETLIST
 * Gear integration with a tight truncation error: against a 0.05 ps step,
 * ngspice's defaults missed a 25 ps output transition by up to 19 %
 * (reports/run-first-cells.md, transient accuracy).
-.option method=gear trtol=0.15 reltol=1e-4
+OPTIONS
 .temp TEMP
 * The figures of the corner proof, as ngspice evaluates them from the
 * loaded section.
@@ -48,6 +48,8 @@ let vc_hi = 0
 let vc_r = 0
 let vc_sl = 0
 let vc_dl = 0
+let vc_nd = -1e30
+let vc_nt = -1e30
 CAPACITANCE
 MAXCAP
 STAGES

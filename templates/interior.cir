@@ -6,7 +6,7 @@
 * The circuit and options of the tables run (templates/char.cir with no
 * reference driver), so that a point run here matches the same point there.
 .option scale=1e-6
-.option method=gear trtol=0.15 reltol=1e-4
+OPTIONS
 .temp TEMP
 
 SUPPLIES

@@ -6,19 +6,39 @@
 * thresholds. Where the output has not finished by tstop, tstop doubles
 * (at most RETRIES runs, by count). An enabled three-state output starts at
 * the other rail (the hold alters below).
+* A heavier point's delay vc_nd and transition vc_nt (s), when the stage
+* gives them and the run sizes its stops, bound this point's last crossing
+* from above, so tstop stops STOP_TRANSITIONS transitions after that bound.
+* The longest step stays at the full stop's share, so that a shorter stop
+* takes fewer steps and not finer ones.
 SIDES
 HOLDS
 let vc_ramp = $sl * RAMP_PER_NS
 let vc_cl = $ld * 1e-12
-let vc_tstop = TD + vc_ramp + SETTLE_S + SETTLE_PER_F * vc_cl
+let vc_full = TD + vc_ramp + SETTLE_S + SETTLE_PER_F * vc_cl
+let vc_tstop = vc_full
+
+* Size the stop from the heavier point
+if SIZED & (const.vc_nd > -1e29) & (const.vc_nt > -1e29)
+  let vc_sized = TD + IN_SHARE * vc_ramp + const.vc_nd + STOP_TRANSITIONS * const.vc_nt
+  if vc_sized < TD + vc_ramp
+    let vc_sized = TD + vc_ramp
+  end
+  if vc_sized < vc_full
+    let vc_tstop = vc_sized
+  end
+end
 let vc_dd = 0
 let vc_tt = 0
 let vc_try = 0
 while vc_try < RETRIES
-  let vc_tstep = vc_tstop / STEPS
+  let vc_tmax = vc_full / STEPS
+  if vc_tstop > vc_full
+    let vc_tmax = vc_tstop / STEPS
+  end
   alter CLOAD = $&vc_cl
   alter @SRC[pulse] = [ V1 V2 TD $&vc_ramp $&vc_ramp 1 2 ]
-  tran $&vc_tstep $&vc_tstop
+  tran $&vc_tmax $&vc_tstop 0 $&vc_tmax
   let const.vc_ntran = const.vc_ntran + 1
   let vc_d = -1e30
   let vc_t = -1e30
@@ -34,10 +54,16 @@ while vc_try < RETRIES
     let vc_tstop = 2 * vc_tstop
   end
 end
+
+* Log the point and pass it on to the next lighter one
 if vc_try > RETRIES
   echo "vacap: delay/ID/STATE/$sl/$ld = $&vc_dd" >> vacap.log
   echo "vacap: transition/ID/STATE/$sl/$ld = $&vc_tt" >> vacap.log
+  let const.vc_nd = vc_dd
+  let const.vc_nt = vc_tt
 else
   echo "vacap: delay/ID/STATE/$sl/$ld = NOT_MEASURED" >> vacap.log
   echo "vacap: transition/ID/STATE/$sl/$ld = NOT_MEASURED" >> vacap.log
+  let const.vc_nd = -1e30
+  let const.vc_nt = -1e30
 end

@@ -26,7 +26,8 @@ test grid-initial-axes {7 by 7 geometric from 10 ps and 0.5 fF} -body {
 # points from fn (slew load state -> {delay transition} in ns).
 proc fill_table { id states fn cmax } {
   set log [dict create]
-  for { set stage 1 } { $stage <= 4 } { incr stage } {
+  set stages [llength [vacap::deck::stage_numbers]]
+  for { set stage 1 } { $stage <= $stages } { incr stage } {
     set t [vacap::grid::refine $log $id $states 1.5 $cmax]
     if { [dict get $t status] ne "need" } {
       return [list $t $stage]
@@ -38,17 +39,17 @@ proc fill_table { id states fn cmax } {
       dict set log [vacap::grid::key transition $id $state $s $l] [expr {$tr * 1e-9}]
     }
   }
-  return [list [vacap::grid::refine $log $id $states 1.5 $cmax] 5]
+  return [list [vacap::grid::refine $log $id $states 1.5 $cmax] [incr stages]]
 }
 
 proc plane { s l state } {
   return [list [expr {0.02 + 0.3 * $s + 5.0 * $l}] [expr {0.01 + 0.1 * $s + 8.0 * $l}]]
 }
 
-test grid-refine-plane {a plane passes at its first grid, in two stages} -body {
+test grid-refine-plane {a plane passes at its first grid: its grid, then its centres} -body {
   lassign [fill_table A/Y/negative_unate/rise - plane 0.15] t stages
   list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] $stages
-} -result {ok 0 7 2}
+} -result {ok 0 7 3}
 
 proc bend { s l state } {
   # curved in slew: the 7 by 7 grid misses between slews
@@ -59,7 +60,7 @@ proc bend { s l state } {
 test grid-refine-bend {a curved table gains points in one round and then passes} -body {
   lassign [fill_table A/Y/negative_unate/rise - bend 0.15] t stages
   list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] [llength [dict get $t loads]] $stages
-} -result {ok 1 9 12 3}
+} -result {ok 1 9 12 5}
 
 proc steep { s l state } {
   # curved in load: two rounds of insertion
@@ -70,7 +71,7 @@ proc steep { s l state } {
 test grid-refine-two-rounds {a steeper curve needs both rounds and then passes} -body {
   lassign [fill_table A/Y/negative_unate/rise - steep 0.15] t stages
   list [dict get $t status] [dict get $t rounds] $stages
-} -result {ok 2 4}
+} -result {ok 2 7}
 
 proc rough { s l state } {
   # a value that interpolation can never follow: a cusp at every load
@@ -172,7 +173,8 @@ test grid-insert-cap {insertion stops at 13 points an axis} -body {
 # would fill it, from fn (slew state -> {delay transition} in ns).
 proc fill_slews { id states fn } {
   set log [dict create]
-  for { set stage 1 } { $stage <= 4 } { incr stage } {
+  set stages [llength [vacap::deck::stage_numbers]]
+  for { set stage 1 } { $stage <= $stages } { incr stage } {
     set t [vacap::grid::refine_slews $log $id $states 1.5]
     if { [dict get $t status] ne "need" } {
       return [list $t $stage $log]
@@ -184,7 +186,7 @@ proc fill_slews { id states fn } {
       dict set log [vacap::grid::key transition $id $state $s -] [expr {$tr * 1e-9}]
     }
   }
-  return [list [vacap::grid::refine_slews $log $id $states 1.5] 5 $log]
+  return [list [vacap::grid::refine_slews $log $id $states 1.5] [incr stages] $log]
 }
 
 proc line_1d { s state } {

@@ -39,6 +39,22 @@ test profile-two-stages {a phase in two stages adds up} -body {
   list $n [format %.1f $s]
 } -result {20 8.0}
 
+test profile-grid-and-centres {the grid and the centres of a round are their own columns, and columns no run holds are left out} -body {
+  set lines [concat [lrange $marks 0 7] {
+    "vacap: ntran/stage2/grid0/start = 25" "vacap: cpu/stage2/grid0/start = 12.7"
+    "vacap: ntran/stage2/grid0/end = 35" "vacap: cpu/stage2/grid0/end = 16.0"
+    "vacap: ntran/stage3/centres0/start = 35" "vacap: cpu/stage3/centres0/start = 16.1"
+    "vacap: ntran/stage3/centres0/end = 40" "vacap: cpu/stage3/centres0/end = 18.0"}]
+  lindex [split [vacap::report::profile_text [list [profile_run grid-centres $lines]]] \n] 0
+} -result {| run | transients | CPU s | load n / s | capacitance n / s | screen n / s | grid0 n / s | centres0 n / s | other n / s |}
+
+test profile-unknown-phase {a phase that the profile has no column for fails, naming it} -body {
+  set lines [concat [lrange $marks 0 7] {
+    "vacap: ntran/stage2/grid9/start = 25" "vacap: cpu/stage2/grid9/start = 12.7"
+    "vacap: ntran/stage2/grid9/end = 35" "vacap: cpu/stage2/grid9/end = 16.0"}]
+  vacap::report::profile_text [list [profile_run unknown $lines]]
+} -returnCodes error -match glob -result {profile: */profile-unknown: phase grid9 is none of *}
+
 puts "profile.test: inputs that fail"
 
 test profile-no-end {a start without its end fails, naming the mark} -body {

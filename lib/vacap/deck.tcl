@@ -5,7 +5,17 @@ namespace eval vacap::deck {
   variable td 20e-12
   # Most tstop doublings per point
   variable retries 3
-  variable steps 200
+
+  # Integration of every run: gear, with a tight truncation error, because
+  # against a 0.05 ps step ngspice's defaults missed a 25 ps output
+  # transition by up to 19 % (reports/run-first-cells.md, transient
+  # accuracy). A table point's longest step is its full stop over steps.
+  # Stops are sized from a heavier point unless stops is full.
+  variable integration {reltol 1e-4 trtol 0.15 steps 200 stops sized}
+
+  # A table point sized from a heavier one stops this many of that point's
+  # transitions after its delay.
+  variable stop_transitions 2
 
   # Longest step of a capacitance run, as a share of its ramp. Halving it
   # to ramp/400 moved no capacitance by more than 0.024 % on xnor3_1 and
@@ -25,7 +35,7 @@ namespace eval vacap::deck {
   variable settle 0.5e-9
 
   # Phases of the tables, in the order a stage runs them
-  variable phases {screen round0 round1 round2}
+  variable phases {screen grid0 centres0 grid1 centres1 grid2 centres2}
 }
 
 proc vacap::deck::template { name } {
@@ -66,7 +76,8 @@ proc vacap::deck::run_facts { cell corner_name kind netlist arcs_path {sort capa
              netlist [file normalize $netlist] ports $ports \
              header [file tail $header_path] facts $facts arcs $arcs \
              vdd [dict get $corner vdd] cap_slew [vacap::config::cap_slew] \
-             models [vacap::config::kit_file models] sort $sort]
+             models [vacap::config::kit_file models] sort $sort \
+             integration $vacap::deck::integration]
 
   # Name the tables run's pin and its max_capacitance record
   switch -- $sort {
@@ -137,6 +148,22 @@ proc vacap::deck::read_run { dir } {
   set text [vacap::read_text [file join $dir run.tcl]]
   regsub -all -line {^#.*$} $text "" text
   return [string trim $text]
+}
+
+# A run's integration settings; a run written before they were recorded
+# ran at the defaults
+proc vacap::deck::integration_of { run } {
+  variable integration
+  if { [dict exists $run integration] } {
+    return [dict merge $integration [dict get $run integration]]
+  }
+  return $integration
+}
+
+# The options line of a run's deck
+proc vacap::deck::options_line { run } {
+  set settings [integration_of $run]
+  return ".option method=gear trtol=[dict get $settings trtol] reltol=[dict get $settings reltol]"
 }
 
 # Header threshold as fraction
@@ -309,7 +336,7 @@ proc vacap::deck::write { dir run {parts ""} } {
 
   # Write the decks
   set mapping [dict merge [circuit_parts $run [expr {$drivers ? $vacap::loadmatch::small : {}}]] [dict create \
-    TITLE [run_title $run $parts] \
+    TITLE [run_title $run $parts] OPTIONS [options_line $run] \
     DRIVER_NETLIST [expr {$drivers ? ".include \"drivers.spice\"" : "* no reference driver"}] \
     PROOF_FIGURES [vacap::corner_proof::echo_lines [dict get $run ports]] \
     CAPACITANCE [expr {"capacitance" in $parts ? [phase capacitance [capacitance_blocks $run] \
@@ -600,9 +627,10 @@ proc vacap::deck::transition_levels { facts vdd oedge } {
   return [expr {$oedge eq "rise" ? [list $lower $upper] : [list $upper $lower]}]
 }
 
-# The stages of a tables run: screening, the first grid and two rounds
+# The stages of a tables run: screening, then the grid and the centres of
+# the first index and of each of two rounds
 proc vacap::deck::stage_numbers {} {
-  return {1 2 3 4}
+  return {1 2 3 4 5 6 7}
 }
 
 # Plan and source each stage
@@ -619,10 +647,11 @@ proc vacap::deck::stage_calls { dir } {
 ################################################################
 # vacap deck CELL CORNER KIND
 
-vacap::define_cmd_args "deck" {CELL CORNER KIND [-run capacitance|maxcap|pin_PIN] [-netlist file] [-arcs file] [-dir folder]}
+vacap::define_cmd_args "deck" {CELL CORNER KIND [-run capacitance|maxcap|pin_PIN] [-netlist file] [-arcs file] [-dir folder]
+    [-reltol X] [-trtol X] [-steps N] [-stops sized|full]}
 
 proc vacap::cmd_deck { args } {
-  parse_key_args "deck" args keys {-run -netlist -arcs -dir}
+  parse_key_args "deck" args keys {-run -netlist -arcs -dir -reltol -trtol -steps -stops}
   check_argc "deck" $args 3 3
 
   # Resolve the names and paths
@@ -637,6 +666,7 @@ proc vacap::cmd_deck { args } {
   set dir [expr {[dict exists $keys -dir] ? [dict get $keys -dir] \
                    : [file join build run $kind $corner $short [deck::run_folder $sort $pin]]}]
   set run [deck::run_facts $cell $corner $kind $netlist $arcs $sort $pin]
+  dict set run integration [deck::integration_keys [dict get $run integration] $keys]
 
   # Require the max_capacitance record of a tables run
   if { $sort eq "tables" } {
@@ -651,6 +681,29 @@ proc vacap::cmd_deck { args } {
 
   # Write the deck
   deck::write $dir $run
+}
+
+# Integration settings given on the command line, each a positive number
+# (steps a whole one)
+proc vacap::deck::integration_keys { settings keys } {
+  if { [dict exists $keys -stops] } {
+    if { [dict get $keys -stops] ni {sized full} } {
+      error "deck: -stops is '[dict get $keys -stops]', not sized or full"
+    }
+    dict set settings stops [dict get $keys -stops]
+  }
+  foreach {key name} {-reltol reltol -trtol trtol -steps steps} {
+    if { ![dict exists $keys $key] } {
+      continue
+    }
+    set value [dict get $keys $key]
+    set kind [expr {$name eq "steps" ? "entier" : "double"}]
+    if { ![string is $kind -strict $value] || $value <= 0 } {
+      error "deck: $key is '$value', not a positive [expr {$kind eq "entier" ? "whole number" : "number"}]"
+    }
+    dict set settings $name $value
+  }
+  return $settings
 }
 
 # Sort and pin of a run name: capacitance, maxcap or pin_PIN
@@ -865,22 +918,20 @@ proc vacap::deck::stage_script { dir run log stage maxcap } {
         dict lappend by_state $state [list $slew $load]
       }
 
-      # Write a script per state
+      # Write a script per state and the calls of its points
       dict for {state pts} $by_state {
         incr n
         set name s${stage}_$n.cir
         vacap::write_text [file join $dir $name] [point_script $run $table $state]
         lappend lines "* [dict get $table id], side state $state"
-
-        # Loop over slews and loads
-        set by_slew [dict create]
-        foreach pt $pts {
-          dict lappend by_slew [lindex $pt 0] [lindex $pt 1]
+        if { [llength [dict get $table loads]] == 0 } {
+          lappend lines {*}[slew_lines $pts $name]
+        } elseif { [string match centres* $phase] } {
+          lappend lines {*}[centre_lines $log $table $state $pts $name]
+        } else {
+          lappend lines {*}[row_lines $log $table $state $pts $name]
         }
-        dict for {slew loads} $by_slew {
-          lappend lines "set sl = $slew" "foreach ld $loads" "  source $name" "end"
-          incr points [llength $loads]
-        }
+        incr points [llength $pts]
       }
     }
     lappend lines [cpu_mark stage$stage/$phase/end]
@@ -889,6 +940,116 @@ proc vacap::deck::stage_script { dir run log stage maxcap } {
   # Log the point count
   lappend lines "echo \"vacap: stage$stage/points = $points\" >> vacap.log"
   return "[join $lines \n]\n"
+}
+
+# Calls of a table on the slew axis alone, which has no load to size from
+proc vacap::deck::slew_lines { pts name } {
+  set lines {}
+  foreach pt $pts {
+    lappend lines "set sl = [lindex $pt 0]" "foreach ld [lindex $pt 1]" "  source $name" "end"
+  }
+  return $lines
+}
+
+# Calls of grid points, each slew row from its heaviest load down, so that
+# each point's stop is sized from the heavier one just run. A run of loads
+# starts from the next heavier point of the index where the log holds it,
+# and at the full stop where it does not.
+proc vacap::deck::row_lines { log table state pts name } {
+  set id [dict get $table id]
+  set loads [dict get $table loads]
+  set by_slew [dict create]
+  foreach pt $pts {
+    dict lappend by_slew [lindex $pt 0] [lindex $pt 1]
+  }
+  set lines {}
+  dict for {slew needed} $by_slew {
+    lappend lines "set sl = $slew"
+    foreach run [load_runs $loads $needed] {
+      set above [expr {[lsearch -exact -real $loads [lindex $run 0]] + 1}]
+      set heavier {}
+      if { $above < [llength $loads] } {
+        set heavier [list [list $slew [lindex $loads $above]]]
+      }
+      lappend lines {*}[neighbour_bound $log $id $state $heavier] "foreach ld [join $run]" "  source $name" "end"
+    }
+  }
+  return $lines
+}
+
+# Needed loads of one row, heaviest first, in runs of neighbours on the
+# index
+proc vacap::deck::load_runs { loads needed } {
+  set runs {}
+  set run {}
+  set last ""
+  foreach load [lsort -real -decreasing $needed] {
+    set at [lsearch -exact -real $loads $load]
+    if { $at < 0 } {
+      error "deck: load $load is not on the index $loads"
+    }
+    if { $last ne "" && $at != $last - 1 } {
+      lappend runs $run
+      set run {}
+    }
+    lappend run $load
+    set last $at
+  }
+  if { [llength $run] } {
+    lappend runs $run
+  }
+  return $runs
+}
+
+# Calls of centres, each sized from the largest delay and the largest
+# transition of its four corners
+proc vacap::deck::centre_lines { log table state pts name } {
+  set id [dict get $table id]
+  set slews [dict get $table slews]
+  set loads [dict get $table loads]
+  set smids [vacap::grid::centres $slews]
+  set lmids [vacap::grid::centres $loads]
+  set lines {}
+  foreach pt $pts {
+    lassign $pt slew load
+    set i [lsearch -exact -real $smids $slew]
+    set j [lsearch -exact -real $lmids $load]
+    if { $i < 0 || $j < 0 } {
+      error "deck: $id: point at slew $slew and load $load is no centre of the index"
+    }
+    set corners {}
+    foreach a [list $i [expr {$i + 1}]] {
+      foreach b [list $j [expr {$j + 1}]] {
+        lappend corners [list [lindex $slews $a] [lindex $loads $b]]
+      }
+    }
+    lappend lines "set sl = $slew" {*}[neighbour_bound $log $id $state $corners] \
+      "set ld = $load" "source $name"
+  }
+  return $lines
+}
+
+# The lines that hand a point the largest delay and transition (s) of the
+# given measured points, or no bound where there is none or one of them is
+# not measured
+proc vacap::deck::neighbour_bound { log id state points } {
+  set delay ""
+  set transition ""
+  foreach pt $points {
+    lassign $pt slew load
+    set d [vacap::ngspice_log::value $log [vacap::grid::key delay $id $state $slew $load]]
+    set t [vacap::ngspice_log::value $log [vacap::grid::key transition $id $state $slew $load]]
+    if { $d eq "NOT_MEASURED" || $t eq "NOT_MEASURED" } {
+      set delay ""
+      break
+    }
+    set delay [expr {$delay eq "" ? $d : max($delay, $d)}]
+    set transition [expr {$transition eq "" ? $t : max($transition, $t)}]
+  }
+  if { $delay eq "" } {
+    return [list "let const.vc_nd = -1e30" "let const.vc_nt = -1e30"]
+  }
+  return [list "let const.vc_nd = [num $delay]" "let const.vc_nt = [num $transition]"]
 }
 
 proc vacap::deck::point_script { run table state } {
@@ -924,7 +1085,6 @@ proc vacap::deck::table_context { run table } {
 proc vacap::deck::disable_mapping { run table state } {
   variable td
   variable retries
-  variable steps
   lassign [table_context $run $table] facts vdd group edge oedge pin out v1 v2
   return [dict create \
     ID [dict get $table id] STATE $state EDGE $edge OUTEDGE $oedge \
@@ -934,7 +1094,7 @@ proc vacap::deck::disable_mapping { run table state } {
     VHOLD [num [expr {[fraction $facts output $oedge] * $vdd}]] \
     V1 $v1 V2 $v2 TD [num $td] \
     RAMP_PER_NS [num [expr {1e-9 * [ramp_per_index $facts $edge]}]] \
-    SETTLE_S [num 0.6e-9] RETRIES $retries STEPS $steps \
+    SETTLE_S [num 0.6e-9] RETRIES $retries STEPS [dict get [integration_of $run] steps] \
     VIN [num [expr {[fraction $facts input $edge] * $vdd}]] \
     SHARE1 [num [fraction $facts slew_upper $oedge]] \
     SHARE2 [num [fraction $facts slew_lower $oedge]]]
@@ -944,8 +1104,9 @@ proc vacap::deck::disable_mapping { run table state } {
 proc vacap::deck::point_mapping { run table state } {
   variable td
   variable retries
-  variable steps
+  variable stop_transitions
   lassign [table_context $run $table] facts vdd group edge oedge pin out v1 v2
+  set vin [expr {[fraction $facts input $edge] * $vdd}]
   lassign [transition_levels $facts $vdd $oedge] vt1 vt2
 
   # Start at the other rail
@@ -967,8 +1128,10 @@ proc vacap::deck::point_mapping { run table state } {
     V1 $v1 V2 $v2 TD [num $td] \
     RAMP_PER_NS [num [expr {1e-9 * [ramp_per_index $facts $edge]}]] \
     SETTLE_S [num 0.6e-9] SETTLE_PER_F [num $per_f] \
-    RETRIES $retries STEPS $steps \
-    VIN [num [expr {[fraction $facts input $edge] * $vdd}]] \
+    RETRIES $retries STEPS [dict get [integration_of $run] steps] \
+    VIN [num $vin] IN_SHARE [num [expr {($vin - $v1) / ($v2 - $v1)}]] \
+    STOP_TRANSITIONS $stop_transitions \
+    SIZED [expr {[dict get [integration_of $run] stops] eq "sized" ? 1 : 0}] \
     VOUT [num [expr {[fraction $facts output $oedge] * $vdd}]] \
     VT1 [num $vt1] VT2 [num $vt2]]
 }

@@ -236,7 +236,9 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
     set result [check_round $log $id $chosen $slews $loads]
     dict set result states $chosen
     dict set result rounds $round
-    dict set result phase round$round
+    if { [dict get $result status] eq "need" } {
+      dict set result phase [dict get $result part]$round
+    }
     if { [dict get $result status] ne "miss" } {
       return $result
     }
@@ -254,34 +256,21 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
   }
 }
 
-# Grid points and centres of the current index: what is still to run, or
-# the table and its centre misses.
+# Grid points, then centres, of the current index: what is still to run
+# (part grid or centres), or the table and its centre misses. The grid
+# runs first, so that each centre's stop can be sized from its corners.
 proc vacap::grid::check_round { log id states slews loads } {
-  set need {}
-  set failed ""
   set smids [centres $slews]
   set lmids [centres $loads]
-  foreach axes [list [list $slews $loads] [list $smids $lmids]] {
-    lassign $axes xs ys
-    foreach s $xs {
-      foreach l $ys {
-        foreach state $states {
-          set v [point $log $id $state $s $l]
-          if { $v eq "" } {
-            lappend need [list $state $s $l]
-          } elseif { "NOT_MEASURED" in $v && $failed eq "" } {
-            set failed [key delay $id $state $s $l]
-          }
-        }
-      }
-    }
-  }
   set result [dict create slews $slews loads $loads]
-  if { [llength $need] > 0 } {
-    return [dict replace $result status need need $need]
-  }
-  if { $failed ne "" } {
-    return [dict replace $result status not_measured reason "point $failed NOT_MEASURED"]
+  foreach part {grid centres} axes [list [list $slews $loads] [list $smids $lmids]] {
+    lassign [missing_points $log $id $states {*}$axes] need failed
+    if { [llength $need] > 0 } {
+      return [dict replace $result status need need $need part $part]
+    }
+    if { $failed ne "" } {
+      return [dict replace $result status not_measured reason "point $failed NOT_MEASURED"]
+    }
   }
   set tables [dict create delay {} transition {}]
   foreach s $slews {
@@ -328,6 +317,25 @@ proc vacap::grid::check_round { log id states slews loads } {
   dict set result misses $misses
   dict set result status [expr {[llength $misses] ? "miss" : "ok"}]
   return $result
+}
+
+# Points of the given axes not yet run, and the first that failed
+proc vacap::grid::missing_points { log id states slews loads } {
+  set need {}
+  set failed ""
+  foreach s $slews {
+    foreach l $loads {
+      foreach state $states {
+        set v [point $log $id $state $s $l]
+        if { $v eq "" } {
+          lappend need [list $state $s $l]
+        } elseif { "NOT_MEASURED" in $v && $failed eq "" } {
+          set failed [key delay $id $state $s $l]
+        }
+      }
+    }
+  }
+  return [list $need $failed]
 }
 
 # Insert the slew and load midpoints of each missed cell, the worst cells
@@ -397,7 +405,7 @@ proc vacap::grid::refine_slews { log id states max_transition } {
       }
       dict set values $s $best
     }
-    set result [dict create slews $slews loads {} states $states rounds $round phase round$round]
+    set result [dict create slews $slews loads {} states $states rounds $round phase grid$round]
     if { [llength $need] > 0 } {
       return [dict replace $result status need need $need]
     }

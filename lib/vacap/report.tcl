@@ -1,8 +1,12 @@
 # Run reports
 
 namespace eval vacap::report {
-  # The phases of vacap profile, in the order of its columns
-  variable phases {load capacitance method2 maxcap screen round0 round1 round2 other}
+  # The phases of vacap profile, in the order of its columns. Runs written
+  # before the grid and the centres of a round ran apart mark roundN.
+  variable phases {
+    load capacitance method2 maxcap screen round0 grid0 centres0
+    round1 grid1 centres1 round2 grid2 centres2 other
+  }
 }
 
 # One row of vacap runs-report: transients, CPU seconds and memory of a
@@ -123,13 +127,30 @@ proc vacap::report::run_time { dir } {
 
 proc vacap::report::profile_text { dirs } {
   variable phases
+
+  # Read every run, and keep the columns of the phases they hold
+  set runs {}
+  set seen [dict create load 1 other 1]
+  foreach dir $dirs {
+    set figures [run_phases $dir]
+    foreach phase [dict keys [lindex $figures 0]] {
+      if { $phase ni $phases } {
+        error "profile: $dir: phase $phase is none of $phases"
+      }
+      dict set seen $phase 1
+    }
+    lappend runs $dir $figures
+  }
+  set phases [lmap phase $phases {expr {[dict exists $seen $phase] ? $phase : [continue]}}]
+
+  # Tabulate
   set head "| run | transients | CPU s | [join [lmap p $phases {string cat $p " n / s"}] { | }] |"
   set lines [list $head "|[string repeat ---| [expr {[llength $phases] + 3}]]"]
   set totals [dict create]
   set all_tran 0
   set all_cpu 0.0
-  foreach dir $dirs {
-    lassign [run_phases $dir] sums transients cpu
+  foreach {dir figures} $runs {
+    lassign $figures sums transients cpu
     set cells {}
     foreach phase $phases {
       set pair [expr {[dict exists $sums $phase] ? [dict get $sums $phase] : {0 0}}]

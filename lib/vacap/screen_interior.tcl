@@ -208,10 +208,12 @@ proc vacap::screen_interior::write_deck { folder inputs } {
     vacap::write_text [file join $folder point$n.cir] [vacap::deck::point_script $run $table $state]
   }
 
-  # Run the self-check point
+  # Run the self-check point. Every point here runs at its full stop: the
+  # point script sizes a stop only from a heavier point handed to it.
+  set full [list "  let const.vc_nd = -1e30" "  let const.vc_nt = -1e30"]
   lassign [check_point $inputs] state slew load
   set check [list "* [dict get $table id], side state $state, at grid point slew $slew ns, load $load pF" \
-               "set sl = $slew" "foreach ld $load" "  source [dict get $scripts $state]" "end"]
+               "set sl = $slew" "foreach ld $load" {*}$full "  source [dict get $scripts $state]" "end"]
 
   # Run every state at every centre
   set centres {}
@@ -219,7 +221,7 @@ proc vacap::screen_interior::write_deck { folder inputs } {
   foreach state [dict get $inputs states] {
     lappend centres "* [dict get $table id], side state $state"
     foreach slew [vacap::grid::centres [dict get $entry index_1]] {
-      lappend centres "set sl = $slew" "foreach ld $load_centres" \
+      lappend centres "set sl = $slew" "foreach ld $load_centres" {*}$full \
         "  source [dict get $scripts $state]" "end"
     }
   }
@@ -227,7 +229,7 @@ proc vacap::screen_interior::write_deck { folder inputs } {
   # Fill templates/interior.cir
   set mapping [dict merge [vacap::deck::circuit_parts $run {}] [dict create \
     TITLE "[dict get $run cell] at [dict get $run corner name], [dict get $run kind] netlist: every side state of [dict get $table id] at every centre of its table" \
-    SELF_CHECK [join $check \n] CENTRES [join $centres \n]]]
+    OPTIONS [vacap::deck::options_line $run] SELF_CHECK [join $check \n] CENTRES [join $centres \n]]]
   set deck [file join $folder interior.cir]
   vacap::write_text $deck [vacap::deck::fill [vacap::deck::template interior.cir] $mapping]
 

@@ -208,7 +208,7 @@ foreach part {
   config liberty_read func arcs netlist interp grid deck ngspice_log
   liberty_write maxcap_check pending report corner_proof findings histogram
   driver_off map miller loadmatch readback gather compare screen_interior
-  paths study review
+  paths study review predict accuracy
 } {
   source [file join $vacap::lib_dir $part.tcl]
 }

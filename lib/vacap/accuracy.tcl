@@ -1,0 +1,3 @@
+# Point figures against a reference run
+
+namespace eval vacap::accuracy {}

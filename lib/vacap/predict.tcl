@@ -1,0 +1,3 @@
+# Centre prediction from second differences
+
+namespace eval vacap::predict {}
