@@ -8,9 +8,11 @@
 * the other rail (the hold alters below).
 * A heavier point's delay vc_nd and transition vc_nt (s), when the stage
 * gives them and the run sizes its stops, bound this point's last crossing
-* from above, so tstop stops STOP_TRANSITIONS transitions after that bound.
-* The longest step stays at the full stop's share, so that a shorter stop
-* takes fewer steps and not finer ones.
+* from above: tstop ends STOP_TRANSITIONS of those transitions after the
+* input's threshold crossing and that delay (a negative delay counts as
+* 0, so that the input's crossing lies inside). The longest step stays at
+* the full stop's share, so that a shorter stop takes fewer steps and not
+* finer ones.
 SIDES
 HOLDS
 let vc_ramp = $sl * RAMP_PER_NS
@@ -20,10 +22,11 @@ let vc_tstop = vc_full
 
 * Size the stop from the heavier point
 if SIZED & (const.vc_nd > -1e29) & (const.vc_nt > -1e29)
-  let vc_sized = TD + IN_SHARE * vc_ramp + const.vc_nd + STOP_TRANSITIONS * const.vc_nt
-  if vc_sized < TD + vc_ramp
-    let vc_sized = TD + vc_ramp
+  let vc_after = const.vc_nd
+  if vc_after < 0
+    let vc_after = 0
   end
+  let vc_sized = TD + IN_SHARE * vc_ramp + vc_after + STOP_TRANSITIONS * const.vc_nt
   if vc_sized < vc_full
     let vc_tstop = vc_sized
   end

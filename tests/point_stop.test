@@ -156,7 +156,7 @@ puts "point_stop.test: integration settings of a run"
 
 test point-stop-settings {settings given to the deck replace the defaults one by one} -body {
   vacap::deck::integration_keys $vacap::deck::integration {-steps 800 -reltol 1e-5 -stops full}
-} -result {reltol 1e-5 trtol 0.15 steps 800 stops full}
+} -result {reltol 1e-5 trtol 0.15 steps 800 stops full transitions 1}
 
 test point-stop-settings-steps-fraction {a longest-step count that is no whole number fails} -body {
   vacap::deck::integration_keys $vacap::deck::integration {-steps 200.5}
@@ -172,6 +172,6 @@ test point-stop-settings-stops {a stop rule other than sized or full fails} -bod
 
 test point-stop-settings-old-run {a run written before the settings were recorded ran at the defaults} -body {
   list [vacap::deck::integration_of [dict create cell x]] [vacap::deck::options_line [dict create integration {reltol 1e-5}]]
-} -result {{reltol 1e-4 trtol 0.15 steps 200 stops sized} {.option method=gear trtol=0.15 reltol=1e-5}}
+} -result {{reltol 1e-4 trtol 0.15 steps 200 stops sized transitions 1} {.option method=gear trtol=0.15 reltol=1e-5}}
 
 cleanupTests

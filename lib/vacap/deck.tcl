@@ -10,12 +10,9 @@ namespace eval vacap::deck {
   # against a 0.05 ps step ngspice's defaults missed a 25 ps output
   # transition by up to 19 % (reports/run-first-cells.md, transient
   # accuracy). A table point's longest step is its full stop over steps.
-  # Stops are sized from a heavier point unless stops is full.
-  variable integration {reltol 1e-4 trtol 0.15 steps 200 stops sized}
-
-  # A table point sized from a heavier one stops this many of that point's
-  # transitions after its delay.
-  variable stop_transitions 2
+  # Stops are sized from a heavier point unless stops is full, and end
+  # that many of the heavier point's transitions after its delay.
+  variable integration {reltol 1e-4 trtol 0.15 steps 200 stops sized transitions 1}
 
   # Longest step of a capacitance run, as a share of its ramp. Halving it
   # to ramp/400 moved no capacitance by more than 0.024 % on xnor3_1 and
@@ -648,10 +645,10 @@ proc vacap::deck::stage_calls { dir } {
 # vacap deck CELL CORNER KIND
 
 vacap::define_cmd_args "deck" {CELL CORNER KIND [-run capacitance|maxcap|pin_PIN] [-netlist file] [-arcs file] [-dir folder]
-    [-reltol X] [-trtol X] [-steps N] [-stops sized|full]}
+    [-reltol X] [-trtol X] [-steps N] [-stops sized|full] [-transitions X]}
 
 proc vacap::cmd_deck { args } {
-  parse_key_args "deck" args keys {-run -netlist -arcs -dir -reltol -trtol -steps -stops}
+  parse_key_args "deck" args keys {-run -netlist -arcs -dir -reltol -trtol -steps -stops -transitions}
   check_argc "deck" $args 3 3
 
   # Resolve the names and paths
@@ -692,7 +689,7 @@ proc vacap::deck::integration_keys { settings keys } {
     }
     dict set settings stops [dict get $keys -stops]
   }
-  foreach {key name} {-reltol reltol -trtol trtol -steps steps} {
+  foreach {key name} {-reltol reltol -trtol trtol -steps steps -transitions transitions} {
     if { ![dict exists $keys $key] } {
       continue
     }
@@ -1104,7 +1101,6 @@ proc vacap::deck::disable_mapping { run table state } {
 proc vacap::deck::point_mapping { run table state } {
   variable td
   variable retries
-  variable stop_transitions
   lassign [table_context $run $table] facts vdd group edge oedge pin out v1 v2
   set vin [expr {[fraction $facts input $edge] * $vdd}]
   lassign [transition_levels $facts $vdd $oedge] vt1 vt2
@@ -1130,7 +1126,7 @@ proc vacap::deck::point_mapping { run table state } {
     SETTLE_S [num 0.6e-9] SETTLE_PER_F [num $per_f] \
     RETRIES $retries STEPS [dict get [integration_of $run] steps] \
     VIN [num $vin] IN_SHARE [num [expr {($vin - $v1) / ($v2 - $v1)}]] \
-    STOP_TRANSITIONS $stop_transitions \
+    STOP_TRANSITIONS [dict get [integration_of $run] transitions] \
     SIZED [expr {[dict get [integration_of $run] stops] eq "sized" ? 1 : 0}] \
     VOUT [num [expr {[fraction $facts output $oedge] * $vdd}]] \
     VT1 [num $vt1] VT2 [num $vt2]]
