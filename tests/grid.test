@@ -46,10 +46,63 @@ proc plane { s l state } {
   return [list [expr {0.02 + 0.3 * $s + 5.0 * $l}] [expr {0.01 + 0.1 * $s + 8.0 * $l}]]
 }
 
-test grid-refine-plane {a plane passes at its first grid: its grid, then its centres} -body {
+test grid-refine-plane {a plane passes at its first grid, with no centre run: nothing curves} -body {
   lassign [fill_table A/Y/negative_unate/rise - plane 0.15] t stages
-  list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] $stages
-} -result {ok 0 7 3}
+  list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] $stages [dict get $t skipped]
+} -result {ok 0 7 2 36}
+
+proc last_interval { s l state } {
+  # a plane, curved only past the sixth slew and the sixth load of the
+  # first grid (0.650743 ns, 0.0579746 pF)
+  set d [expr {0.02 + 0.3 * $s + 5.0 * $l}]
+  if { $s > 0.650743 } {
+    set d [expr {$d + 0.2 * ($s - 0.650743) ** 2}]
+  }
+  if { $l > 0.0579746 } {
+    set d [expr {$d + 40.0 * ($l - 0.0579746) ** 2}]
+  }
+  return [list $d $d]
+}
+
+test grid-centres-last-interval {a table curved only in the last interval of each axis runs the centres beside it and skips the flat ones} -body {
+  set id A/Y/negative_unate/rise
+  set log [dict create]
+  foreach item [dict get [vacap::grid::refine $log $id - 1.5 0.15] need] {
+    lassign $item state s l
+    lassign [last_interval $s $l $state] d tr
+    dict set log [vacap::grid::key delay $id $state $s $l] [expr {$d * 1e-9}]
+    dict set log [vacap::grid::key transition $id $state $s $l] [expr {$tr * 1e-9}]
+  }
+  set t [vacap::grid::refine $log $id - 1.5 0.15]
+  set pairs [lmap item [dict get $t need] {lrange $item 1 2}]
+  set smids [vacap::grid::centres [dict get $t slews]]
+  set lmids [vacap::grid::centres [dict get $t loads]]
+  list [dict get $t part] [llength $pairs] \
+    [expr {[list [lindex $smids end] [lindex $lmids end]] in $pairs}] \
+    [expr {[list [lindex $smids 0] [lindex $lmids 0]] in $pairs}] \
+    [expr {[list [lindex $smids 3] [lindex $lmids 3]] in $pairs}]
+} -result {centres 20 1 0 0}
+
+test grid-centres-logged-checked {a centre already in the log is checked even where the grid predicts no miss} -body {
+  lassign [fill_table A/Y/negative_unate/rise - plane 0.15] t
+  set id A/Y/negative_unate/rise
+  set log [dict create]
+  foreach s [dict get $t slews] {
+    foreach l [dict get $t loads] {
+      lassign [plane $s $l -] d tr
+      dict set log [vacap::grid::key delay $id - $s $l] [expr {$d * 1e-9}]
+      dict set log [vacap::grid::key transition $id - $s $l] [expr {$tr * 1e-9}]
+    }
+  }
+  set s [lindex [vacap::grid::centres [dict get $t slews]] 2]
+  set l [lindex [vacap::grid::centres [dict get $t loads]] 2]
+  lassign [plane $s $l -] d tr
+  dict set log [vacap::grid::key delay $id - $s $l] [expr {2.0 * $d * 1e-9}]
+  dict set log [vacap::grid::key transition $id - $s $l] [expr {$tr * 1e-9}]
+  set round [vacap::grid::check_round $log $id - [dict get $t slews] [dict get $t loads]]
+  lassign [lindex [dict get $round misses] 0] i j ratio
+  list [dict get $round status] [llength [dict get $round misses]] $i $j [format %.1f $ratio] [dict get $round skipped]
+} -result {miss 1 2 2 10.0 35}
 
 proc bend { s l state } {
   # curved in slew: the 7 by 7 grid misses between slews

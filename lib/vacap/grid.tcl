@@ -258,20 +258,31 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
 
 # Grid points, then centres, of the current index: what is still to run
 # (part grid or centres), or the table and its centre misses. The grid
-# runs first, so that each centre's stop can be sized from its corners.
+# runs first, so that each centre's stop can be sized from its corners and
+# the grid's own second differences can choose the centres to run. A
+# centre that the log already holds, from an earlier round, is checked
+# too.
 proc vacap::grid::check_round { log id states slews loads } {
   set smids [centres $slews]
   set lmids [centres $loads]
   set result [dict create slews $slews loads $loads]
-  foreach part {grid centres} axes [list [list $slews $loads] [list $smids $lmids]] {
-    lassign [missing_points $log $id $states {*}$axes] need failed
-    if { [llength $need] > 0 } {
-      return [dict replace $result status need need $need part $part]
-    }
-    if { $failed ne "" } {
-      return [dict replace $result status not_measured reason "point $failed NOT_MEASURED"]
+
+  # Run the grid
+  set grid {}
+  foreach s $slews {
+    foreach l $loads {
+      lappend grid [list $s $l]
     }
   }
+  lassign [missing_points $log $id $states $grid] need failed
+  if { [llength $need] > 0 } {
+    return [dict replace $result status need need $need part grid]
+  }
+  if { $failed ne "" } {
+    return [dict replace $result status not_measured reason "point $failed NOT_MEASURED"]
+  }
+
+  # Take the table, the pointwise maximum over the states
   set tables [dict create delay {} transition {}]
   foreach s $slews {
     set drow {}
@@ -284,31 +295,54 @@ proc vacap::grid::check_round { log id states slews loads } {
     dict lappend tables delay $drow
     dict lappend tables transition $trow
   }
+
+  # Choose the centres and run them
+  set checked {}
+  set skipped 0
+  foreach plan [vacap::predict::centres $slews $loads [dict get $tables delay] [dict get $tables transition]] {
+    lassign $plan i j ratio runs
+    set point [list [lindex $smids $i] [lindex $lmids $j]]
+    if { $runs || [max_point $log $id $states {*}$point] ne "" } {
+      lappend checked [list $i $j]
+    } else {
+      incr skipped
+    }
+  }
+  set points [lmap ij $checked {list [lindex $smids [lindex $ij 0]] [lindex $lmids [lindex $ij 1]]}]
+  lassign [missing_points $log $id $states $points] need failed
+  if { [llength $need] > 0 } {
+    return [dict replace $result status need need $need part centres]
+  }
+  if { $failed ne "" } {
+    return [dict replace $result status not_measured reason "point $failed NOT_MEASURED"]
+  }
+  dict set result skipped $skipped
+
+  # Check each centre run against the table
   set misses {}
   set worst ""
   set worst_err -1
-  for { set i 0 } { $i < [llength $smids] } { incr i } {
-    for { set j 0 } { $j < [llength $lmids] } { incr j } {
-      set s [lindex $smids $i]
-      set l [lindex $lmids $j]
-      set direct [max_point $log $id $states $s $l]
-      set missed 0
-      set cell_err 0
-      foreach q {delay transition} direct_value $direct {
-        set p [vacap::interp::bilinear $slews $loads [dict get $tables $q] $s $l]
-        set err [bound_ratio $direct_value $p]
-        if { [is_miss $direct_value $p] } {
-          set missed 1
-          set cell_err [expr {max($cell_err, $err)}]
-        }
-        if { $err > $worst_err } {
-          set worst_err $err
-          set worst [list $q $s $l $direct_value $p]
-        }
+  foreach ij $checked {
+    lassign $ij i j
+    set s [lindex $smids $i]
+    set l [lindex $lmids $j]
+    set direct [max_point $log $id $states $s $l]
+    set missed 0
+    set cell_err 0
+    foreach q {delay transition} direct_value $direct {
+      set p [vacap::interp::bilinear $slews $loads [dict get $tables $q] $s $l]
+      set err [bound_ratio $direct_value $p]
+      if { [is_miss $direct_value $p] } {
+        set missed 1
+        set cell_err [expr {max($cell_err, $err)}]
       }
-      if { $missed } {
-        lappend misses [list $i $j $cell_err]
+      if { $err > $worst_err } {
+        set worst_err $err
+        set worst [list $q $s $l $direct_value $p]
       }
+    }
+    if { $missed } {
+      lappend misses [list $i $j $cell_err]
     }
   }
   dict set result delay [dict get $tables delay]
@@ -319,19 +353,18 @@ proc vacap::grid::check_round { log id states slews loads } {
   return $result
 }
 
-# Points of the given axes not yet run, and the first that failed
-proc vacap::grid::missing_points { log id states slews loads } {
+# Points {slew load} not yet run in each state, and the first that failed
+proc vacap::grid::missing_points { log id states points } {
   set need {}
   set failed ""
-  foreach s $slews {
-    foreach l $loads {
-      foreach state $states {
-        set v [point $log $id $state $s $l]
-        if { $v eq "" } {
-          lappend need [list $state $s $l]
-        } elseif { "NOT_MEASURED" in $v && $failed eq "" } {
-          set failed [key delay $id $state $s $l]
-        }
+  foreach pt $points {
+    lassign $pt s l
+    foreach state $states {
+      set v [point $log $id $state $s $l]
+      if { $v eq "" } {
+        lappend need [list $state $s $l]
+      } elseif { "NOT_MEASURED" in $v && $failed eq "" } {
+        set failed [key delay $id $state $s $l]
       }
     }
   }
