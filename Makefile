@@ -287,10 +287,9 @@ screen-interior:
 # build/settings/NAME. The reference has a four times finer longest step,
 # reltol ten times tighter and every point at its full stop:
 #   make settings-runs NAME=reference SETTINGS='-reltol 1e-5 -steps 800 -stops full'
-# make accuracy NAME=... then sets the point figures of build/run (NAME=build)
-# or of build/settings/NAME against the reference's. MAXCAP_ROOT takes the
-# records from another build's runs, which make then never rebuilds. Not
-# part of all.
+# make accuracy then sets the point figures of build/run, or of each root
+# in ROOTS, against the reference's. MAXCAP_ROOT takes the records from
+# another build's runs, which make then never rebuilds. Not part of all.
 ACCURACY_RUNS := $(foreach k,$(KINDS),$(foreach c,inv_1 xnor3_1,$(foreach p,$(call pins,$(c)),$(k)/tt_025C_1v80/$(c)/pin_$(p))) \
   $(k)/tt_025C_1v80/mux4_2/pin_S0)
 settings-runs:
@@ -305,9 +304,9 @@ build/settings/%/ngspice.done: $(MAXCAP_ROOT)/$$(call kind,$$(call drop_name,$$*
 	touch $@
 drop_name = $(patsubst $(firstword $(subst /, ,$1))/%,%,$1)
 
+ROOTS ?= build/run
 accuracy:
-	$(if $(NAME),,$(error accuracy needs NAME=folder of the candidate under build/settings, or build for build/run))
-	$(VACAP) accuracy build/settings/reference $(if $(filter build,$(NAME)),$(MAXCAP_ROOT),build/settings/$(NAME)) -runs '$(ACCURACY_RUNS)'
+	$(VACAP) accuracy build/settings/reference $(ROOTS) -runs '$(ACCURACY_RUNS)'
 
 # The STA study at the hot corner (config/sta.tcl): OpenSTA's flip fanouts
 # of the kit's drivers with the kit's loads and with vacap's, and the

@@ -40,7 +40,8 @@ proc made_up_cell { dir } {
   set pin [file join $dir pin_A]
   file mkdir $pin
   write_case $pin run.tcl "[dict replace $run sort tables pin A maxcap_record ../maxcap/max_capacitance.tcl]\n"
-  write_case $pin char.cir "* tables deck of made_up_1 pin A, written by tests/split.test\n"
+  write_case $pin char.cir [join [concat [list "* tables deck of made_up_1 pin A, written by tests/split.test"] \
+    [lmap n [vacap::deck::stage_numbers] {string cat "source stage$n.cir"}] [list ""]] \n]
   write_case $pin corner_proof.tcl $proof
   write_case $pin vacap.log [join [concat [lmap n [vacap::deck::stage_numbers] {string cat "vacap: stage$n/points = 0"}] \
     [list "vacap: transients = 0" ""]] \n]
@@ -76,6 +77,22 @@ test split-gather-stage-unplanned {the gather step fails on a tables run whose l
   write_case [file join $dir pin_A] vacap.log "vacap: stage1/points = 0\nvacap: stage2/points = 0\nvacap: stage3/points = 0\nvacap: transients = 0\n"
   vacap::gather::measure $dir
 } -returnCodes error -match glob -result {measure: made_up_1 at tt_025C_1v80, plain: the tables run of pin A never ran its stage 4 (see */pin_A/ngspice.log)}
+
+test split-gather-no-stage {the gather step fails on a tables run whose deck sources no stage} -body {
+  set dir [test_dir split-gather-no-stage]
+  made_up_cell $dir
+  write_case [file join $dir pin_A] char.cir "* tables deck of made_up_1 pin A, written by tests/split.test\n"
+  vacap::gather::measure $dir
+} -returnCodes error -match glob -result {measure: made_up_1 at tt_025C_1v80, plain: the deck of the tables run of pin A sources no stage (*/pin_A/char.cir)}
+
+test split-gather-four-stages {a tables run whose deck sources four stages, as runs did before the centres ran apart, is read} -body {
+  set dir [test_dir split-gather-four]
+  made_up_cell $dir
+  set pin [file join $dir pin_A]
+  write_case $pin char.cir "source stage1.cir\nsource stage2.cir\nsource stage3.cir\nsource stage4.cir\n"
+  write_case $pin vacap.log "vacap: stage1/points = 0\nvacap: stage2/points = 0\nvacap: stage3/points = 0\nvacap: stage4/points = 0\nvacap: transients = 0\n"
+  dict get [vacap::gather::measure $dir] transients
+} -result 50
 
 test split-gather-other-corner {the gather step fails on a max_capacitance record of another corner} -body {
   set dir [test_dir split-gather-corner]

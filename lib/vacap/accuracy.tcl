@@ -170,7 +170,7 @@ proc vacap::accuracy::count { n } {
 }
 
 proc vacap::accuracy::number { value } {
-  return [expr {$value eq "" ? "none" : [format %.4g $value]}]
+  return [expr {$value eq "" ? "none" : [format %.6g $value]}]
 }
 
 # A summary's row of the candidate's table

@@ -116,10 +116,16 @@ proc vacap::gather::tables_log { run pin dir } {
     error "[what $run]: $dir is a run at [dict get $pin_run corner name]"
   }
 
-  # Require every stage to have been planned, because a stage that vacap
-  # plan could not write leaves ngspice going on without it
+  # Require every stage that the deck sources to have been planned,
+  # because a stage that vacap plan could not write leaves ngspice going on
+  # without it. A run written before the grid and the centres ran apart
+  # has four stages.
   set log [vacap::ngspice_log::read $path]
-  foreach stage [vacap::deck::stage_numbers] {
+  set stages [regexp -all -inline -line {^source stage(\d+)\.cir$} [vacap::read_text [file join $dir char.cir]]]
+  if { [llength $stages] == 0 } {
+    error "[what $run]: the deck of the tables run of pin $pin sources no stage ([file join $dir char.cir])"
+  }
+  foreach {line stage} $stages {
     if { ![dict exists $log stage$stage/points] } {
       error "[what $run]: the tables run of pin $pin never ran its stage $stage (see [file join $dir ngspice.log])"
     }

@@ -75,6 +75,7 @@ HOME.
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
 | `build/reports/sample/` | the same for the CI sample (`make sample-findings`, `make sample-miller`, `make sample-method2`) |
 | `build/signoff/NAME/` | signoff's report and the decks it ran |
+| `build/settings/NAME/KIND/CORNER/CELL/pin_PIN/` | `make settings-runs`: a tables run again under other integration settings, with a copy of the max_capacitance record it read in `../maxcap/` |
 | `build/screen_interior/KIND/CORNER/CELL/PIN/OUTPUT/SENSE/EDGE/` | `vacap screen-interior`: the deck `interior.cir` that runs every side state of one table at every centre of its index, its point scripts, `vacap.log` and `cpu.txt` |
 | `build/reports/screen_interior/KIND_CORNER_CELL_PIN_OUTPUT_SENSE_EDGE.md` | its report, which names the run folder and the deck |
 | `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
@@ -95,7 +96,9 @@ measured error, and stands on signoff/pending.
 
 `vacap profile DIR ...` tabulates the transients and ngspice CPU seconds of
 each run by phase (the model load, capacitance, the second method,
-max_capacitance, screening and each refinement round), from the CPU marks
+max_capacitance, screening, and the grid and the centres of each round:
+grid0 and centres0 are the first grid and its centres; runs made before
+they ran apart mark round0), from the CPU marks
 that every deck prints. `vacap compare OLD.lib NEW.lib` lists every figure
 of two libraries or cell groups that differs by more than 0.1 % and, for a
 delay or transition, by more than 0.1 ps; it fails when one does. Both
@@ -104,6 +107,26 @@ measured saving and the figures it moved. `vacap kit-medians CSV ...` reads
 the reference CSVs that signoff writes (build/signoff/NAME/models/) and
 gives, for each cell and for the whole library, the kit median that
 signoff judges (the median of |vacap - kit| / |kit|) and the signed median.
+
+Two commands serve the levers on the tables. `vacap replay-centres DIR ...`
+replays the refinement of every table of finished tables runs and, for
+each centre, sets the prediction of the grid's second differences against
+the centre's direct value. It counts the centres that the prediction would
+skip and the misses it keeps, gives the least predicted ratio among the
+misses, and fails when a miss would be skipped (`-share` tries another
+share). `make settings-runs NAME=N SETTINGS='...'` runs the tables runs of
+inv_1, xnor3_1 and mux4_2's pin S0 at tt_025C_1v80 in both kinds again
+into build/settings/N, with the `vacap deck` settings given (`-reltol`,
+`-trtol`, `-steps`, `-stops full`, `-transitions`) and the
+max_capacitance records of build/run (or of `MAXCAP_ROOT`). The reference
+is
+
+    make settings-runs NAME=reference SETTINGS='-reltol 1e-5 -steps 800 -stops full'
+
+and `vacap accuracy REF ROOT ... -runs '...'` gives, over the point
+figures that every root holds, the largest and the median difference of
+each root from the reference, in ps and in % (the % only where the
+reference is 1 ps or more).
 
 ## Side states between the screening points
 
@@ -255,9 +278,28 @@ row that moved it, the binding proof's counts and the wall time.
   are run in full, and the pointwise maximum is written.
 - Index: 7 by 7 geometric (10 ps to default_max_transition, 0.5 fF to
   max_capacitance), then at most two rounds of refinement at the centre of
-  every cell (the arithmetic midpoint in both axes), at most 13 points an
-  axis. The centres after the last insertion are run too; a table that still
-  misses 5 % and 2 ps there leaves its cell out.
+  the cells (the arithmetic midpoint in both axes), at most 13 points an
+  axis. The grid of a round runs first. A centre then runs only where the
+  grid's own second differences predict an interpolation error above a
+  quarter of the bound (the curvature of each axis at the cell's end nodes
+  times h^2 / 8, both axes added, against 5 % of the interpolated value or
+  2 ps); a centre already in the log from an earlier round is checked too.
+  The centres after the last insertion are run in the same way; a table
+  that still misses 5 % and 2 ps at a centre leaves its cell out. Tables on
+  the slew axis alone (three_state_disable) run every midpoint.
+- Table points: each slew row runs from its heaviest load down. The
+  heaviest point runs to its full stop (the ramp, 0.6 ns and three
+  default_max_transition at max_capacitance, scaled by the load); each
+  lighter one stops one of the heavier point's transitions after the
+  input's threshold crossing and the heavier point's delay (a negative
+  delay counted as 0), because a lighter load crosses earlier. A centre is
+  sized in the same way from the largest delay and transition of its four
+  corners. The longest step passed to `tran` is the full stop over 200 in
+  every case, so a shorter stop takes fewer steps and not finer ones. A
+  point whose output has not finished by its stop doubles the stop (at
+  most three times, by count); a heavier point that is NOT_MEASURED sizes
+  nothing, and the point runs to its full stop. Transients integrate with
+  gear, trtol 0.15 and reltol 1e-4.
 - max_capacitance: the load at which the output transition at the largest
   slew index reaches default_max_transition, by doubling and bisection
   limited by count. The search stops at the first load whose transition
