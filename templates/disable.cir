@@ -11,8 +11,11 @@
 * not the load, sets the output, so the table has no load axis.
 * Slew index $sl (ns) comes from the stage that sources this script. Where
 * the current has not fallen by tstop, tstop doubles (at most RETRIES runs,
-* by count).
+* by count). The output's load is set to the smallest load index, because
+* a load left by the point before shifts the delay (0.36 ps on ebufn_8
+* TE_B at tt_025C_1v80).
 SIDES
+alter CLOAD = LOAD_MIN
 alter @HOLDSRC[pulse] = [ VHOLD VHOLD 0 1p 1p 1 2 ]
 alter @HOLDCTL[pulse] = [ 1 1 0 1p 1p 1 2 ]
 let vc_ramp = $sl * RAMP_PER_NS

@@ -568,4 +568,45 @@ test hand-ebufn8-disable-second-deck {ebufn_8 three_state_disable TE_B to Z at 0
   list $states $within $differ
 } -result {{rise A:0 fall A:1} {1 1} {1 1}}
 
+# A load left on Z by the point before must not move a disable point: the
+# script sets Z's load itself. Before it did, the rise delay at this slew
+# read 64.04 ps after a point at max_capacitance and 63.68 ps after one at
+# the smallest load.
+test hand-ebufn8-disable-load-left {a disable point gives the same delay after a point that left 150 fF on Z as after none} -body {
+  set dir [test_dir hand-ebufn8-disable-load]
+  set run [ebufn8_run $dir]
+  vacap::deck::write $dir $run circuit
+  foreach g [dict get $run arcs three_state_groups] {
+    if { [dict get $g pin] eq "TE_B" && [dict get $g type] eq "three_state_disable" } {
+      set group $g
+    }
+  }
+  set state [lindex [dict get $group rise] 0]
+  set table [dict create id [vacap::grid::table_id $group rise] group $group edge rise]
+  write_case $dir disable_rise.cir [vacap::deck::point_script $run $table $state]
+  set text [vacap::read_text [file join $dir char.cir]]
+  set load [vacap::deck::load_name Z]
+  set key delay/[dict get $table id]/$state/$::disable_slew/-
+  set runs [join [list "set sl = $::disable_slew" "source disable_rise.cir" \
+    "alter $load = 150f" "source disable_rise.cir"] \n]
+  write_case $dir char.cir [string map [list "\nquit\n" "\n$runs\nquit\n"] $text]
+  # Read the log's lines whole: the key is logged twice, and the log
+  # reader refuses a key with two values
+  set here [pwd]
+  cd $dir
+  set status [catch {exec ngspice -b char.cir > ngspice.log 2>@1} message]
+  cd $here
+  if { $status } {
+    error "ngspice failed in $dir: $message"
+  }
+  set values [regexp -all -inline -line "^vacap: [string map {/ \\/ . \\.} $key] = (\\S+)\$" \
+                [vacap::read_text [file join $dir vacap.log]]]
+  if { [llength $values] != 4 } {
+    error "vacap.log of $dir holds [expr {[llength $values] / 2}] lines of $key, not 2"
+  }
+  lassign $values - first - second
+  puts [format "ebufn_8 disable rise: %.4f ps with nothing before, %.4f ps after 150 fF" [expr {$first * 1e12}] [expr {$second * 1e12}]]
+  expr {abs($first - $second) < 0.01e-12}
+} -result 1
+
 cleanupTests

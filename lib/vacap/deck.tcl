@@ -1088,6 +1088,7 @@ proc vacap::deck::disable_mapping { run table state } {
     OUTLEVEL [expr {$oedge eq "rise" ? 0 : 1}] \
     SIDES [side_alters $state $vdd] SRC [source_name $pin] INNODE [node $pin] \
     HOLDSRC [hold_source $out] HOLDCTL [hold_control $out] \
+    CLOAD [load_name $out] LOAD_MIN [num [expr {$vacap::grid::load_min * 1e-12}]] \
     VHOLD [num [expr {[fraction $facts output $oedge] * $vdd}]] \
     V1 $v1 V2 $v2 TD [num $td] \
     RAMP_PER_NS [num [expr {1e-9 * [ramp_per_index $facts $edge]}]] \
