@@ -36,7 +36,7 @@ fix or its part is not built), or no change (the finding needed none, and
 what keeps watch on it is named).
 
 The sections follow the review's rounds. The project's own findings come
-last: S1 to S3 from a second review of the plan, and F1 to F17 found while
+last: S1 to S3 from a second review of the plan, and F1 to F20 found while
 building. The design review has no S or F ids, so these ids name only the
 project's findings.
 
@@ -496,10 +496,12 @@ Review of the next release's plan, and of the split runs
      - The next release's locks stay out of the shared lock until its first
        issue is filed. That issue copies the lock and lists the cold corner
        as not built in its first commit.
-     - Nothing in the project yet, because the fix belongs to the next
-       release's first issue. signoff's limits hold no ss_n40C_1v60 today,
-       and pending ``vacap:corner:ss_n40C_1v60`` holds the cold corner.
-     - open (next release)
+     - The first commit of the issue on the cost of the tables copied the
+       lock (hd's ss_n40C_1v60 and hdll's three limits files) and listed
+       ``hd_plain:liberty:ss_n40C_1v60/present`` and
+       ``hd_extracted:liberty:ss_n40C_1v60/present`` as not built.
+       signoff's lock check holds the copies equal.
+     - built
    * - V7
      - The next release's main job cannot meet 60 minutes on 8 cores by the
        plan's figures, about 600 CPU-min against 480.
@@ -547,8 +549,9 @@ Review of the next release's plan, and of the split runs
      - Test ``design-review-ids`` (every id of
        tests/fixtures/design_review_ids.txt, made by
        tests/fixtures/design_review_ids.sh, has its row here). Nothing
-       checks that the copy is renewed when the review grows.
-     - built. The renewal is open (next release).
+       checks that the copy is renewed when the review grows. The copy was
+       made again with W1 to W5.
+     - built
    * - V11
      - A run for each cell, corner, kind and input pin would leave ebufn_8's
        Z, its driver-off runs and its second method in no run, and every
@@ -605,6 +608,72 @@ Review of the next release's plan, and of the split runs
        relib-nand4b2`` in a patched copy names nand4b_2's six runs and no
        run of another cell); run F1 of reports/run-doubled-length.md (the
        build took 2 min 14 s on one core).
+     - built
+
+Review of the cost issues and the next release's drafts
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - ``vacap plan`` wrote every grid point and centre of a table into one
+       stage, so no point had a measured neighbour to size its stop from,
+       and ``tran`` took its longest step from the stop, so a shorter stop
+       would have given finer steps and not fewer.
+     - low
+     - Each slew row runs from its heaviest load down, each lighter point's
+       stop is sized from the heavier point just run, the centres run in a
+       stage after the grid sized from their corners, and the longest step
+       is passed to ``tran`` at the full stop's share.
+     - Tests ``point-stop-*`` (rows, runs of loads, centres in both orders,
+       a NOT_MEASURED neighbour, a garbled log, and in ngspice a point
+       sized once and a point that crosses late). Run E1 of
+       reports/run-table-cost.md measures the saving.
+     - built
+   * - W2
+     - The cost issue could close with no saving, because CI already met
+       60 minutes, and at its 40 minutes the next release would still miss
+       its budget.
+     - medium
+     - Two issues. The second closes only with the main job at most 220
+       CPU-min of ngspice and CI within 40 minutes on 2 cores.
+     - Nothing yet. The first issue's figures are in
+       reports/run-table-cost.md, and pending ``vacap:build:budget_main_job``
+       holds the main job.
+     - open (the second cost issue)
+   * - W3
+     - An hdll CI sample of inv_1 and nand4b_2 cannot be mapped, because
+       ABC needs a 2-input gate and ``vacap map`` the mapping base.
+     - medium
+     - hdll's sample is inv_1, nand2_1, buf_1 and nand4b_2.
+     - Nothing yet: the locked sample_hdll_plain limits are copied, and no
+       hdll cell is built (pending ``vacap:hdll:*``).
+     - open (the hdll issue)
+   * - W4
+     - hdll_plain pointed signoff at vacap's CDL copy, so a copier fault
+       would pass the arcs check.
+     - high
+     - hdll_plain and sample_hdll_plain set no ``netlist`` key, so signoff
+       simulates the kit's own CDL.
+     - Nothing yet: no hdll configuration is written (pending
+       ``vacap:hdll:*``).
+     - open (the hdll issue)
+   * - W5
+     - Put into the shared lock with the cold-corner issue, the lock would
+       have left rows under a corner that no configuration holds, or turned
+       CI red for every open issue.
+     - medium
+     - The lock came with the cost issue, whose first commit copied it and
+       listed the cold corner as not built.
+     - signoff's lock check in CI, and the two rows of signoff/pending
+       named under V6.
      - built
 
 The second review of the plan
@@ -923,3 +992,57 @@ Found while building the STA study and the timed-path gate
      - ``make paths``, ``make sample-paths``. Runs R1 and D1 of
        reports/run-sta.md.
      - no change
+
+Found while making the tables cheaper
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F18
+     - A three_state_disable point kept the output load that the point
+       before it had set, so its delay depended on the order of the
+       points. ebufn_8 TE_B's disable delays moved by 0.35 to 0.42 ps
+       when the enable points before them ran from the heaviest load down
+       (run E1 of reports/run-table-cost.md).
+     - medium
+     - The disable script sets the output's load to the smallest load
+       index before each point.
+     - Test ``hand-ebufn8-disable-load-left`` (the same delay after a point
+       that left 150 fF on Z as after none; 63.676 against 63.826 ps
+       without the fix).
+     - built
+   * - F19
+     - The stop of each table point saves far less than the review's
+       estimate of the simulated time. A transient's steps are set mostly
+       by its longest step, the full stop over 200, and the full stop of
+       a slow cell already ends near its output's last crossing. On the
+       CI sample's tables runs the stops alone cut the first grid and its
+       centres to 79.5 % of today's CPU (run E1 of
+       reports/run-table-cost.md).
+     - low
+     - None to the stop. The centres' prediction carries the rest of the
+       saving.
+     - Run E1 of reports/run-table-cost.md.
+     - no change
+   * - F20
+     - The centres' prediction from second differences under-rates a
+       table that bends sharply between two grid points. Its least ratio
+       among the 92 misses of a whole main job is 0.428, at mux4_2 S1 to X
+       at extracted tt_025C_1v80, whose transition at the lightest load
+       falls and then rises along slew (run Y1 of
+       reports/run-table-cost.md).
+     - high
+     - The share is 0.25 of the bound, which skips no miss of that main
+       job, with the least miss 1.7 times above it. A new corner or cell
+       is replayed before its build is trusted.
+     - Tests ``predict-*`` and ``replay-*``; ``vacap replay-centres`` on a
+       finished build fails when a miss would be skipped.
+     - built
+

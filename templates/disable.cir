@@ -12,7 +12,7 @@
 * Slew index $sl (ns) comes from the stage that sources this script. Where
 * the current has not fallen by tstop, tstop doubles (at most RETRIES runs,
 * by count). The output's load is set to the smallest load index, because
-* a load left by the point before shifts the delay (0.36 ps on ebufn_8
+* a load left by the point before shifted the delay (up to 0.42 ps on ebufn_8
 * TE_B at tt_025C_1v80).
 SIDES
 alter CLOAD = LOAD_MIN

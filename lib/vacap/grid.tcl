@@ -320,37 +320,45 @@ proc vacap::grid::check_round { log id states slews loads } {
 
   # Check each centre run against the table
   set misses {}
-  set worst ""
-  set worst_err -1
+  set worst {}
   foreach ij $checked {
     lassign $ij i j
     set s [lindex $smids $i]
     set l [lindex $lmids $j]
-    set direct [max_point $log $id $states $s $l]
-    set missed 0
-    set cell_err 0
-    foreach q {delay transition} direct_value $direct {
-      set p [vacap::interp::bilinear $slews $loads [dict get $tables $q] $s $l]
-      set err [bound_ratio $direct_value $p]
-      if { [is_miss $direct_value $p] } {
-        set missed 1
-        set cell_err [expr {max($cell_err, $err)}]
-      }
-      if { $err > $worst_err } {
-        set worst_err $err
-        set worst [list $q $s $l $direct_value $p]
-      }
+    set figures {}
+    foreach q {delay transition} direct [max_point $log $id $states $s $l] {
+      lappend figures $q $direct [vacap::interp::bilinear $slews $loads [dict get $tables $q] $s $l]
     }
-    if { $missed } {
+    set cell_err [judge_centre $figures $s $l worst]
+    if { $cell_err > 0 } {
       lappend misses [list $i $j $cell_err]
     }
   }
   dict set result delay [dict get $tables delay]
   dict set result transition [dict get $tables transition]
-  dict set result worst $worst
+  dict set result worst [lindex $worst 1]
   dict set result misses $misses
   dict set result status [expr {[llength $misses] ? "miss" : "ok"}]
   return $result
+}
+
+# Judge one centre from {quantity direct interpolated ...} in ns: the
+# largest bound ratio among its misses, 0 where nothing misses. The worst
+# centre so far, {ratio {quantity slew load direct interpolated}}, is kept
+# in worst_var.
+proc vacap::grid::judge_centre { figures slew load worst_var } {
+  upvar 1 $worst_var worst
+  set cell_err 0
+  foreach {q direct p} $figures {
+    set err [bound_ratio $direct $p]
+    if { [is_miss $direct $p] } {
+      set cell_err [expr {max($cell_err, $err)}]
+    }
+    if { [llength $worst] == 0 || $err > [lindex $worst 0] } {
+      set worst [list $err [list $q $slew $load $direct $p]]
+    }
+  }
+  return $cell_err
 }
 
 # Points {slew load} not yet run in each state, and the first that failed
@@ -452,31 +460,21 @@ proc vacap::grid::refine_slews { log id states max_transition } {
       }
     }
     set misses {}
-    set worst ""
-    set worst_err -1
+    set worst {}
     for { set i 0 } { $i < [llength $mids] } { incr i } {
       set s [lindex $mids $i]
-      set missed 0
-      set cell_err 0
+      set figures {}
       foreach q {delay transition} direct [dict get $values $s] {
-        set p [vacap::interp::linear $slews [dict get $rows $q] $s]
-        set err [bound_ratio $direct $p]
-        if { [is_miss $direct $p] } {
-          set missed 1
-          set cell_err [expr {max($cell_err, $err)}]
-        }
-        if { $err > $worst_err } {
-          set worst_err $err
-          set worst [list $q $s - $direct $p]
-        }
+        lappend figures $q $direct [vacap::interp::linear $slews [dict get $rows $q] $s]
       }
-      if { $missed } {
+      set cell_err [judge_centre $figures $s - worst]
+      if { $cell_err > 0 } {
         lappend misses [list $i $cell_err]
       }
     }
     dict set result delay [list [dict get $rows delay]]
     dict set result transition [list [dict get $rows transition]]
-    dict set result worst $worst
+    dict set result worst [lindex $worst 1]
     dict set result misses $misses
     if { [llength $misses] == 0 } {
       return [dict replace $result status ok]
