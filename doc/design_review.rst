@@ -634,8 +634,8 @@ Review of the cost issues and the next release's drafts
        is passed to ``tran`` at the full stop's share.
      - Tests ``point-stop-*`` (rows, runs of loads, centres in both orders,
        a NOT_MEASURED neighbour, a garbled log, and in ngspice a point
-       sized once and a point that crosses late). Run E1 of
-       reports/run-table-cost.md measures the saving.
+       sized once and a point that crosses late). Runs E1 and E3 of
+       reports/run-table-cost.md measure the saving.
      - built
    * - W2
      - The cost issue could close with no saving, because CI already met
@@ -1023,13 +1023,13 @@ Found while making the tables cheaper
        estimate of the simulated time. A transient's steps are set mostly
        by its longest step, the full stop over 200, and the full stop of
        a slow cell already ends near its output's last crossing. On the
-       CI sample's tables runs the stops alone cut the first grid and its
-       centres to 79.5 % of today's CPU (run E1 of
+       CI sample's tables runs, under equal load, the stops alone cut the
+       first grid and its centres to 72.7 % of today's CPU (run E3 of
        reports/run-table-cost.md).
      - low
      - None to the stop. The centres' prediction carries the rest of the
        saving.
-     - Run E1 of reports/run-table-cost.md.
+     - Runs E1 and E3 of reports/run-table-cost.md.
      - no change
    * - F20
      - The centres' prediction from second differences under-rates a
@@ -1040,9 +1040,13 @@ Found while making the tables cheaper
        reports/run-table-cost.md).
      - high
      - The share is 0.25 of the bound, which skips no miss of that main
-       job, with the least miss 1.7 times above it. A new corner or cell
-       is replayed before its build is trusted.
-     - Tests ``predict-*`` and ``replay-*``; ``vacap replay-centres`` on a
-       finished build fails when a miss would be skipped.
+       job, with the least miss 1.7 times above it. The share is a setting
+       of the run (``vacap deck -share``), and runs at a share of 0 run
+       every centre, so ``vacap replay-centres`` can judge a new corner or
+       cell on them. Nothing makes a new corner's build wait for such a
+       replay.
+     - Tests ``predict-*``, the replay's among them. ``vacap
+       replay-centres`` on a finished build fails when a miss would be
+       skipped (run Y1 of reports/run-table-cost.md).
      - built
 

@@ -51,6 +51,19 @@ test grid-refine-plane {a plane passes at its first grid, with no centre run: no
   list [dict get $t status] [dict get $t rounds] [llength [dict get $t slews]] $stages [dict get $t skipped]
 } -result {ok 0 7 2 36}
 
+test grid-centres-share-zero {at a share of 0 every centre of a plane runs} -body {
+  set id A/Y/negative_unate/rise
+  set log [dict create]
+  foreach item [dict get [vacap::grid::refine $log $id - 1.5 0.15 0] need] {
+    lassign $item state s l
+    lassign [plane $s $l $state] d tr
+    dict set log [vacap::grid::key delay $id $state $s $l] [expr {$d * 1e-9}]
+    dict set log [vacap::grid::key transition $id $state $s $l] [expr {$tr * 1e-9}]
+  }
+  set t [vacap::grid::refine $log $id - 1.5 0.15 0]
+  list [dict get $t part] [llength [dict get $t need]]
+} -result {centres 36}
+
 proc last_interval { s l state } {
   # a plane, curved only past the sixth slew and the sixth load of the
   # first grid (0.650743 ns, 0.0579746 pF)

@@ -155,8 +155,8 @@ test point-stop-longest-step {the point passes its longest step to tran, at the 
 puts "point_stop.test: integration settings of a run"
 
 test point-stop-settings {settings given to the deck replace the defaults one by one} -body {
-  vacap::deck::integration_keys $vacap::deck::integration {-steps 800 -reltol 1e-5 -stops full}
-} -result {reltol 1e-5 trtol 0.15 steps 800 stops full transitions 1}
+  vacap::deck::integration_keys [vacap::deck::integration_of {}] {-steps 800 -reltol 1e-5 -stops full -share 0}
+} -result {reltol 1e-5 trtol 0.15 steps 800 stops full transitions 1 share 0}
 
 test point-stop-settings-steps-fraction {a longest-step count that is no whole number fails} -body {
   vacap::deck::integration_keys $vacap::deck::integration {-steps 200.5}
@@ -166,12 +166,16 @@ test point-stop-settings-reltol-zero {a reltol of 0 fails} -body {
   vacap::deck::integration_keys $vacap::deck::integration {-reltol 0}
 } -returnCodes error -result {deck: -reltol is '0', not a positive number}
 
+test point-stop-settings-share-negative {a share below 0 fails} -body {
+  vacap::deck::integration_keys $vacap::deck::integration {-share -0.01}
+} -returnCodes error -result {deck: -share is '-0.01', not a number of 0 or more}
+
 test point-stop-settings-stops {a stop rule other than sized or full fails} -body {
   vacap::deck::integration_keys $vacap::deck::integration {-stops short}
 } -returnCodes error -result {deck: -stops is 'short', not sized or full}
 
 test point-stop-settings-old-run {a run written before the settings were recorded ran at the defaults} -body {
   list [vacap::deck::integration_of [dict create cell x]] [vacap::deck::options_line [dict create integration {reltol 1e-5}]]
-} -result {{reltol 1e-4 trtol 0.15 steps 200 stops sized transitions 1} {.option method=gear trtol=0.15 reltol=1e-5}}
+} -result {{reltol 1e-4 trtol 0.15 steps 200 stops sized transitions 1 share 0.25} {.option method=gear trtol=0.15 reltol=1e-5}}
 
 cleanupTests

@@ -11,8 +11,10 @@ namespace eval vacap::deck {
   # transition by up to 19 % (reports/run-first-cells.md, transient
   # accuracy). A table point's longest step is its full stop over steps.
   # Stops are sized from a heavier point unless stops is full, and end
-  # that many of the heavier point's transitions after its delay.
-  variable integration {reltol 1e-4 trtol 0.15 steps 200 stops sized transitions 1}
+  # that many of the heavier point's transitions after its delay. A
+  # centre runs where its predicted error exceeds share of the bound (the
+  # predictor's own where empty; at 0 every centre runs).
+  variable integration {reltol 1e-4 trtol 0.15 steps 200 stops sized transitions 1 share {}}
 
   # Longest step of a capacitance run, as a share of its ramp. Halving it
   # to ramp/400 moved no capacitance by more than 0.024 % on xnor3_1 and
@@ -74,7 +76,7 @@ proc vacap::deck::run_facts { cell corner_name kind netlist arcs_path {sort capa
              header [file tail $header_path] facts $facts arcs $arcs \
              vdd [dict get $corner vdd] cap_slew [vacap::config::cap_slew] \
              models [vacap::config::kit_file models] sort $sort \
-             integration $vacap::deck::integration]
+             integration [integration_of {}]]
 
   # Name the tables run's pin and its max_capacitance record
   switch -- $sort {
@@ -151,10 +153,14 @@ proc vacap::deck::read_run { dir } {
 # ran at the defaults
 proc vacap::deck::integration_of { run } {
   variable integration
+  set settings $integration
   if { [dict exists $run integration] } {
-    return [dict merge $integration [dict get $run integration]]
+    set settings [dict merge $settings [dict get $run integration]]
   }
-  return $integration
+  if { [dict get $settings share] eq "" } {
+    dict set settings share $vacap::predict::share
+  }
+  return $settings
 }
 
 # The options line of a run's deck
@@ -645,10 +651,10 @@ proc vacap::deck::stage_calls { dir } {
 # vacap deck CELL CORNER KIND
 
 vacap::define_cmd_args "deck" {CELL CORNER KIND [-run capacitance|maxcap|pin_PIN] [-netlist file] [-arcs file] [-dir folder]
-    [-reltol X] [-trtol X] [-steps N] [-stops sized|full] [-transitions X]}
+    [-reltol X] [-trtol X] [-steps N] [-stops sized|full] [-transitions X] [-share X]}
 
 proc vacap::cmd_deck { args } {
-  parse_key_args "deck" args keys {-run -netlist -arcs -dir -reltol -trtol -steps -stops -transitions}
+  parse_key_args "deck" args keys {-run -netlist -arcs -dir -reltol -trtol -steps -stops -transitions -share}
   check_argc "deck" $args 3 3
 
   # Resolve the names and paths
@@ -688,6 +694,13 @@ proc vacap::deck::integration_keys { settings keys } {
       error "deck: -stops is '[dict get $keys -stops]', not sized or full"
     }
     dict set settings stops [dict get $keys -stops]
+  }
+  if { [dict exists $keys -share] } {
+    set value [dict get $keys -share]
+    if { ![string is double -strict $value] || $value < 0 } {
+      error "deck: -share is '$value', not a number of 0 or more"
+    }
+    dict set settings share $value
   }
   foreach {key name} {-reltol reltol -trtol trtol -steps steps -transitions transitions} {
     if { ![dict exists $keys $key] } {
@@ -879,7 +892,7 @@ proc vacap::deck::tables { run log maxcap } {
                         status not_measured reason "max_capacitance NOT_MEASURED"]
       continue
     }
-    set t [vacap::grid::refine $log $id $states $max_transition $cmax]
+    set t [vacap::grid::refine $log $id $states $max_transition $cmax [dict get [integration_of $run] share]]
     lappend tables [dict merge $t [dict create id $id group $group edge $edge cmax $cmax]]
   }
   return $tables

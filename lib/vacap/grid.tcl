@@ -207,7 +207,8 @@ proc vacap::grid::max_point { log id states slew load } {
 }
 
 ################################################################
-# Refinement of one table. Returns a dict:
+# Refinement of one table, its centres chosen at the given share of the
+# bound (the predictor's own where none is given). Returns a dict:
 #   status  need | ok | miss | not_measured
 #   states  the chosen states
 #   slews loads  the index (current)
@@ -217,7 +218,7 @@ proc vacap::grid::max_point { log id states slew load } {
 #   rounds  insertion rounds done
 #   reason  words for a table that is not ok
 
-proc vacap::grid::refine { log id states max_transition max_capacitance } {
+proc vacap::grid::refine { log id states max_transition max_capacitance {share ""} } {
   variable max_rounds
   lassign [initial_axes $max_transition $max_capacitance] slews loads
   lassign [choose_states $log $id $states $slews $loads] status detail
@@ -233,7 +234,7 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
   }
   set chosen $detail
   for { set round 0 } { 1 } { incr round } {
-    set result [check_round $log $id $chosen $slews $loads]
+    set result [check_round $log $id $chosen $slews $loads $share]
     dict set result states $chosen
     dict set result rounds $round
     if { [dict get $result status] eq "need" } {
@@ -262,7 +263,7 @@ proc vacap::grid::refine { log id states max_transition max_capacitance } {
 # the grid's own second differences can choose the centres to run. A
 # centre that the log already holds, from an earlier round, is checked
 # too.
-proc vacap::grid::check_round { log id states slews loads } {
+proc vacap::grid::check_round { log id states slews loads {share ""} } {
   set smids [centres $slews]
   set lmids [centres $loads]
   set result [dict create slews $slews loads $loads]
@@ -299,7 +300,7 @@ proc vacap::grid::check_round { log id states slews loads } {
   # Choose the centres and run them
   set checked {}
   set skipped 0
-  foreach plan [vacap::predict::centres $slews $loads [dict get $tables delay] [dict get $tables transition]] {
+  foreach plan [vacap::predict::centres $slews $loads [dict get $tables delay] [dict get $tables transition] $share] {
     lassign $plan i j ratio runs
     set point [list [lindex $smids $i] [lindex $lmids $j]]
     if { $runs || [max_point $log $id $states {*}$point] ne "" } {

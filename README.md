@@ -117,7 +117,8 @@ misses, and fails when a miss would be skipped (`-share` tries another
 share). `make settings-runs NAME=N SETTINGS='...'` runs the tables runs of
 inv_1, xnor3_1 and mux4_2's pin S0 at tt_025C_1v80 in both kinds again
 into build/settings/N, with the `vacap deck` settings given (`-reltol`,
-`-trtol`, `-steps`, `-stops full`, `-transitions`) and the
+`-trtol`, `-steps`, `-stops full`, `-transitions`, and `-share`, where 0
+runs every centre, so that the replay can judge a share) and the
 max_capacitance records of build/run (or of `MAXCAP_ROOT`). The reference
 is
 
