@@ -1,23 +1,24 @@
 *ng_script
-* One point of table ID (three_state_disable), side state STATE: the input
-* EDGE edge turns the output off from its OUTLEVEL level. The output is held
-* by an ideal source at VHOLD V, its delay threshold of the OUTEDGE edge
-* (Liberty's 0 to Z is the rise table); the delay runs from the input's
-* threshold crossing to the instant the holding source's current has
-* fallen to half its value at the start, when the driver was on; the
-* transition, from the instant that current has fallen to SHARE1 of that
-* value to the instant it has fallen to SHARE2, the output edge's slew
-* thresholds (the written transition is this over the derate). The source,
-* not the load, sets the output, so the table has no load axis.
-* Slew index $sl (ns) comes from the stage that sources this script. Where
-* the current has not fallen by tstop, tstop doubles (at most RETRIES runs,
-* by count). The output's load is set to the smallest load index, because
-* a load left by the point before shifted the delay (up to 0.42 ps on ebufn_8
-* TE_B at tt_025C_1v80).
+* One point of table ID (three_state_disable), side state STATE
+
+* Hold the output by an ideal source at VHOLD V, its delay threshold of the
+* OUTEDGE edge, while the input's EDGE edge turns it off from its OUTLEVEL
+* level (Liberty's 0 to Z is the rise table). The source, not the load,
+* sets the output, so the table has no load axis. The load is set to the
+* smallest load index all the same, because a load left by the point
+* before shifted the delay (up to 0.42 ps on ebufn_8 TE_B at
+* tt_025C_1v80).
 SIDES
 alter CLOAD = LOAD_MIN
 alter @HOLDSRC[pulse] = [ VHOLD VHOLD 0 1p 1p 1 2 ]
 alter @HOLDCTL[pulse] = [ 1 1 0 1p 1p 1 2 ]
+
+* Run until the source's current has fallen, doubling tstop (at most
+* RETRIES runs, by count), from the slew index $sl (ns) that the stage
+* sets. The delay runs from the input's threshold crossing to the instant
+* the current has fallen to half its value at the start, when the driver
+* was on; the transition from SHARE1 of that value to SHARE2, the output
+* edge's slew thresholds (the written transition is this over the derate).
 let vc_ramp = $sl * RAMP_PER_NS
 let vc_tstop = TD + vc_ramp + SETTLE_S
 let vc_dd = 0

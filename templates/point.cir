@@ -1,26 +1,23 @@
 *ng_script
-* One point of table ID, side state STATE: input EDGE, output OUTEDGE.
-* Slew index $sl (ns, lower-to-upper over the derate) and load $ld (pF)
-* come from the stage that sources this script. Delay from the input's to
-* the output's threshold crossing; transition between the output's slew
-* thresholds. Where the output has not finished by tstop, tstop doubles
-* (at most RETRIES runs, by count). An enabled three-state output starts at
-* the other rail (the hold alters below).
-* A heavier point's delay vc_nd and transition vc_nt (s), when the stage
-* gives them and the run sizes its stops, bound this point's last crossing
-* from above: tstop ends STOP_TRANSITIONS of those transitions after the
-* input's threshold crossing and that delay (a negative delay counts as
-* 0, so that the input's crossing lies inside). The longest step stays at
-* the full stop's share, so that a shorter stop takes fewer steps and not
-* finer ones.
+* One point of table ID, side state STATE
+
+* Set the side inputs, and start an enabled three-state output at the
+* other rail
 SIDES
 HOLDS
+
+* Take the full stop from the slew index $sl (ns) and load $ld (pF) that
+* the stage sets
 let vc_ramp = $sl * RAMP_PER_NS
 let vc_cl = $ld * 1e-12
 let vc_full = TD + vc_ramp + SETTLE_S + SETTLE_PER_F * vc_cl
 let vc_tstop = vc_full
 
-* Size the stop from the heavier point
+* Size the stop from the heavier point. Its delay vc_nd and transition
+* vc_nt (s), when the stage gives them and the run sizes its stops, bound
+* this point's last crossing from above: tstop ends STOP_TRANSITIONS of
+* those transitions after the input's threshold crossing and that delay. A
+* negative delay counts as 0, so that the input's crossing lies inside.
 if SIZED & (const.vc_nd > -1e29) & (const.vc_nt > -1e29)
   let vc_after = const.vc_nd
   if vc_after < 0
@@ -31,6 +28,12 @@ if SIZED & (const.vc_nd > -1e29) & (const.vc_nt > -1e29)
     let vc_tstop = vc_sized
   end
 end
+
+* Run until the output has finished, doubling tstop (at most RETRIES runs,
+* by count). The longest step stays at the full stop's share, so that a
+* shorter stop takes fewer steps and not finer ones. Delay runs from the
+* input's to the output's threshold crossing (EDGE in, OUTEDGE out), and
+* the transition between the output's slew thresholds.
 let vc_dd = 0
 let vc_tt = 0
 let vc_try = 0

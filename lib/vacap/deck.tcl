@@ -686,8 +686,8 @@ proc vacap::cmd_deck { args } {
   deck::write $dir $run
 }
 
-# Integration settings given on the command line, each a positive number
-# (steps a whole one)
+# Integration settings given on the command line: stops sized or full, a
+# share of 0 or more, and the others positive numbers (steps a whole one)
 proc vacap::deck::integration_keys { settings keys } {
   if { [dict exists $keys -stops] } {
     if { [dict get $keys -stops] ni {sized full} } {
