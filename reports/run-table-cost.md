@@ -35,6 +35,7 @@ between runs that met the same load.
 | E3 | the same 51 tables runs of ab2367c (v0), 0ecd323 (v1) and f9ca3c5 (v2) from one queue that alternates the variants run by run, eight jobs on eight cores, so that every variant meets the same load | 15 min 7 s |
 | C0 | `.ci/run` on a clean clone of ab2367c under `env -i` with PATH and PDK_ROOT only, ../shared beside it, pinned to two cores | 57 min 55 s |
 | C1 | the same on a clean clone of f4ed0d2, pinned to two other cores, at the same time as C0 | 50 min 21 s |
+| C2 | the same on a clean clone of ca070e3 (C1's code with the share as a setting of the run, samples/ written again from C1, this record and restyled comments in the point scripts), pinned to two cores, with nothing else on the machine | 43 min 12 s |
 
 The tables runs of E1 to E3 were started by a shell loop that runs `vacap
 deck` and ngspice in each run's folder as make does; the loop is not part
@@ -227,7 +228,14 @@ the machine. Step times are read from the files each step wrote.
 
 C0 took longer than the project's earlier record of the same code (51 min
 56 s in run C3 of the doubled-length record), because C1 ran beside it
-for 50 of its 58 minutes. The aim of 40
+for 50 of its 58 minutes.
+
+C2 ran alone: `.ci/run` was green in 43 min 12 s (`make test` 2,590 s,
+610 passed and the one listed miss). Its suite took 6 min 7 s, the CI
+sample 26 min 23 s, max_capacitance's direct runs 5 min 34 s, the other
+checks 1 min 47 s and signoff 3 min 21 s (sample_plain PASS with faults 5
+of 5, sample_extracted OPEN on its pending rows). Its three libraries are
+byte for byte C1's, and so equal samples/. The aim of 40
 minutes on two cores belongs to the next issue: the sample's build is
 still 61 % of C1, and max_capacitance's direct runs another 14 %.
 
