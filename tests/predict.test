@@ -100,6 +100,12 @@ test predict-share-exactly {a ratio exactly at the share skips the centre, and a
     [llength [running [vacap::predict::centres $unit_axis $unit_axis $rows $rows [expr {$ratio * 0.999}]]]]
 } -result {0 4}
 
+test predict-share-zero-flat {at a share of 0 every centre of a flat table runs; at the default none does} -body {
+  set rows [table_rows $unit_axis $unit_axis flat]
+  list [llength [running [vacap::predict::centres $unit_axis $unit_axis $rows $rows 0]]] \
+    [llength [running [vacap::predict::centres $unit_axis $unit_axis $rows $rows]]]
+} -result {4 0}
+
 test predict-share-variable {the share defaults to the namespace's, a quarter} -body {
   set vacap::predict::share
 } -result 0.25
@@ -219,6 +225,20 @@ test predict-replay-missing-point {a log that lacks a centre of the last round f
   }}}
   vacap::cmd_replay_centres $cell
 } -returnCodes error -match glob -result {replay-centres: could not replay 1 of the folders, the first */pin_A: table A/Y/negative_unate/* cannot be replayed (need: the log lacks 1 points, the first *)}
+
+test predict-replay-skipped-centre {a log that lacks a centre that the share would skip fails, as a run made with the prediction does} -body {
+  set cell [replay_copy predict-replay-skipped-centre]
+  set dir [file join $cell pin_A]
+  set run [vacap::deck::read_run $dir]
+  set log [vacap::ngspice_log::read [file join $dir vacap.log]]
+  set table [lindex [vacap::deck::tables $run $log [vacap::deck::run_max_capacitance $dir $run]] 0]
+  set result [lindex [vacap::predict::rounds $log $table [dict get $run facts default_max_transition]] 0]
+  set skipped [lsearch -index 3 -inline [vacap::predict::judge_round $result 0.25] 0]
+  lassign $skipped i j
+  set point [lindex [vacap::grid::centres [dict get $result slews]] $i]/[lindex [vacap::grid::centres [dict get $result loads]] $j]
+  edit_log $cell [list apply {{point lines} {lsearch -all -inline -not -glob $lines "*/$point = *"}} $point]
+  vacap::cmd_replay_centres $cell
+} -returnCodes error -match glob -result {replay-centres: could not replay 1 of the folders, the first */pin_A: table A/Y/*: round 0 cannot be replayed (need)}
 
 test predict-replay-not-tables {a run folder that is no tables run fails} -body {
   set cell [replay_copy predict-replay-not-tables]

@@ -110,7 +110,7 @@ proc vacap::predict::centre_ratio { slews loads rows by_column by_row i j } {
 
 # Every centre of a table: {i j ratio runs}, ratio the larger of delay's
 # and transition's predicted error over its bound, runs 1 where that
-# exceeds the share
+# exceeds the share, and at a share of 0 always, a flat cell's too
 proc vacap::predict::centres { slews loads delay transition {share ""} } {
   if { $share eq "" } {
     set share $vacap::predict::share
@@ -125,7 +125,7 @@ proc vacap::predict::centres { slews loads delay transition {share ""} } {
   for { set i 0 } { $i < [llength $slews] - 1 } { incr i } {
     for { set j 0 } { $j < [llength $loads] - 1 } { incr j } {
       set ratio [expr {max([lindex $delay_ratios $i $j], [lindex $transition_ratios $i $j])}]
-      lappend result [list $i $j $ratio [expr {$ratio > $share}]]
+      lappend result [list $i $j $ratio [expr {$ratio > $share || $share <= 0}]]
     }
   }
   return $result
@@ -155,10 +155,11 @@ proc vacap::predict::rounds { log table max_transition } {
     error "table $id: screening is not complete ($status)"
   }
 
-  # Step through the rounds
+  # Step through the rounds with every centre required, so that a centre
+  # the log lacks fails the replay instead of counting as no miss
   set results {}
   for { set round 0 } { 1 } { incr round } {
-    set result [vacap::grid::check_round $log $id $states $slews $loads]
+    set result [vacap::grid::check_round $log $id $states $slews $loads 0]
     if { [dict get $result status] ni {ok miss} } {
       error "table $id: round $round cannot be replayed ([dict get $result status])"
     }
