@@ -5,69 +5,120 @@ SIDES
 HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
 let vc_tr = 0
+let vc_f = 0
+let vc_next = 0
 let vc_runs = 0
+let vc_load = LOAD_START
+let vc_aim = TARGET * (1 - TOL / 2)
 let vc_lo = 0
-let vc_hi = LOAD_START
-let vc_cload_f = vc_hi
-let vc_grow = 0
-let vc_nstep = 0
-* Double the load from LOAD_START (at most GROW_STEPS times), then halve
-* the bracket (at most BISECT_STEPS steps)
+let vc_f_lo = 0
+let vc_has_lo = 0
+let vc_hi = 0
+let vc_f_hi = 0
+let vc_has_hi = 0
+let vc_prev = 0
+let vc_f_prev = 0
+let vc_has_prev = 0
+let vc_last = 0
+let vc_free = 0
+let vc_bracketed = 0
+let vc_in_bracket = 0
+* Search towards the middle of the tolerance band: secant steps through
+* the last two loads until a load passes TARGET and one falls short, each
+* step at most GROW times the last load (at most GROW_STEPS runs), then
+* regula falsi with the Illinois halving inside that bracket (at most
+* BRACKET_STEPS runs)
 let vc_phase = 1
-while (vc_phase > 0) & (vc_runs < GROW_STEPS + BISECT_STEPS + 1)
+while vc_phase > 0
   let vc_runs = vc_runs + 1
-  alter CLOAD = $&vc_cload_f
+  alter CLOAD = $&vc_load
   tran TSTEP TSTOP
   let const.vc_ntran = const.vc_ntran + 1
   let vc_t = -1e30
   meas tran vc_t trig v(OUTNODE) val=VT1 OUTEDGE=1 targ v(OUTNODE) val=VT2 OUTEDGE=1
   let const.vc_tr = vc_t
   destroy all
+
+  * Stop at the first load whose transition lies below TARGET and within
+  * the share TOL of it, the tolerance of max_capacitance's own check, so
+  * that the value always lies on the safe side
   if vc_tr < -1e29
     let vc_phase = -1
   else
-    * Stop at the first load whose transition lies below TARGET and within
-    * the share TOL of it, the tolerance of max_capacitance's own check, so
-    * that the value always lies on the safe side
     if (vc_tr < TARGET) & (TARGET - vc_tr <= TOL * TARGET)
-      let vc_lo = vc_cload_f
       let vc_phase = 0
+    end
+  end
+
+  * Count the run against its phase's limit
+  if vc_phase > 0
+    if vc_in_bracket > 0.5
+      let vc_bracketed = vc_bracketed + 1
+      if vc_bracketed >= BRACKET_STEPS
+        let vc_phase = -3
+      end
     else
-      if vc_phase = 1
-        if vc_tr < TARGET
-          let vc_lo = vc_hi
-          let vc_hi = 2 * vc_hi
-          let vc_grow = vc_grow + 1
-          if vc_grow >= GROW_STEPS
-            let vc_phase = -2
-          end
-        else
-          let vc_phase = 2
-        end
-      else
-        if vc_tr < TARGET
-          let vc_lo = vc_cload_f
-        else
-          let vc_hi = vc_cload_f
-        end
-        let vc_nstep = vc_nstep + 1
-        if vc_nstep >= BISECT_STEPS
-          let vc_phase = -3
-        end
+      let vc_free = vc_free + 1
+      if vc_free >= GROW_STEPS
+        let vc_phase = -2
       end
     end
   end
-  if vc_phase = 1
-    let vc_cload_f = vc_hi
-  end
-  if vc_phase = 2
-    let vc_cload_f = (vc_lo + vc_hi) / 2
+
+  * Move the end on this run's side, halving the other end's residual
+  * where the same end moves twice running
+  if vc_phase > 0
+    let vc_f = vc_tr - vc_aim
+    if vc_tr < TARGET
+      if (vc_last < -0.5) & (vc_has_hi > 0.5)
+        let vc_f_hi = vc_f_hi / 2
+      end
+      let vc_lo = vc_load
+      let vc_f_lo = vc_f
+      let vc_has_lo = 1
+      let vc_last = -1
+    else
+      if (vc_last > 0.5) & (vc_has_lo > 0.5)
+        let vc_f_lo = vc_f_lo / 2
+      end
+      let vc_hi = vc_load
+      let vc_f_hi = vc_f
+      let vc_has_hi = 1
+      let vc_last = 1
+    end
+
+    * Take the next load
+    if (vc_has_lo > 0.5) & (vc_has_hi > 0.5)
+      let vc_in_bracket = 1
+      let vc_next = vc_lo - vc_f_lo * (vc_hi - vc_lo) / (vc_f_hi - vc_f_lo)
+      if (vc_next <= vc_lo) | (vc_next >= vc_hi)
+        let vc_next = (vc_lo + vc_hi) / 2
+      end
+    else
+      let vc_next = vc_load * vc_aim / vc_tr
+      if vc_has_prev > 0.5
+        if (vc_f - vc_f_prev) / (vc_load - vc_prev) > 0
+          let vc_next = vc_load - vc_f * (vc_load - vc_prev) / (vc_f - vc_f_prev)
+        end
+      end
+      if vc_next > GROW * vc_load
+        let vc_next = GROW * vc_load
+      end
+      if vc_next < vc_load / GROW
+        let vc_next = vc_load / GROW
+      end
+    end
+    let vc_prev = vc_load
+    let vc_f_prev = vc_f
+    let vc_has_prev = 1
+    let vc_load = vc_next
   end
 end
+
 * Print the load, or NOT_MEASURED where a count ran out or a run had no
 * transition, and the transients the search took
 if vc_phase = 0
-  echo "vacap: KEY = $&vc_lo" >> vacap.log
+  echo "vacap: KEY = $&vc_load" >> vacap.log
 else
   echo "vacap: KEY = NOT_MEASURED" >> vacap.log
 end

@@ -22,10 +22,12 @@ namespace eval vacap::deck {
   # all nine cells).
   variable cap_steps 200
 
-  # max_capacitance search limits
-  variable grow_steps 8
-  variable bisect_steps 24
+  # max_capacitance search: its first load, the largest factor of one
+  # step before a bracket, and the runs before and inside a bracket
   variable load_start 5e-14
+  variable grow 4
+  variable grow_steps 8
+  variable bracket_steps 24
 
   # An enabled three-state output is let go half of TD before the edge.
   variable release [expr {20e-12 / 2}]
@@ -581,11 +583,12 @@ proc vacap::deck::first_load { arcs } {
   return [load_name [lindex [dict get $arcs outputs] 0]]
 }
 
-# Bisect every arc for max_capacitance
+# Search every arc for max_capacitance
 proc vacap::deck::maxcap_blocks { run } {
   variable td
+  variable grow
   variable grow_steps
-  variable bisect_steps
+  variable bracket_steps
   variable load_start
   set facts [dict get $run facts]
   set vdd [dict get $run vdd]
@@ -613,8 +616,8 @@ proc vacap::deck::maxcap_blocks { run } {
           V1 $v1 V2 $v2 TD [num $td] RAMP [num $ramp] \
           CLOAD [load_name $out] OUTNODE [node $out] OUTEDGE $oedge \
           VT1 [num $vt1] VT2 [num $vt2] TARGET [num $target] \
-          LOAD_START [num $load_start] GROW_STEPS $grow_steps \
-          BISECT_STEPS $bisect_steps TOL [num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
+          LOAD_START [num $load_start] GROW [num $grow] GROW_STEPS $grow_steps \
+          BRACKET_STEPS $bracket_steps TOL [num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
           TSTEP [num [expr {$tstop / 400}]] TSTOP [num $tstop] \
           KEY "maxcap/[vacap::grid::table_id $group $edge]/$state"]]
       }
