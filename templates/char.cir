@@ -47,6 +47,17 @@ let vc_lo = 0
 let vc_hi = 0
 let vc_r = 0
 let vc_sl = 0
+let vc_stuck = 0
+let vc_f = 0
+let vc_next = 0
+let vc_f_lo = 0
+let vc_has_lo = 0
+let vc_f_hi = 0
+let vc_has_hi = 0
+let vc_prev = 0
+let vc_f_prev = 0
+let vc_has_prev = 0
+let vc_last = 0
 let vc_dl = 0
 let vc_nd = -1e30
 let vc_nt = -1e30

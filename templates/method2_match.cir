@@ -1,15 +1,30 @@
 * The input ramp of inv_SIZE that gives PIN, EDGE edge, side state STATE,
-* a lower-to-upper time of TARGET s within TOLERANCE s: bisection on a
-* geometric scale between LOW and HIGH s, at most STEPS runs, by count.
-* The run that meets it gives the delay from the driver input's delay
-* threshold to the pin's.
-let const.vc_lo = LOW
-let const.vc_hi = HIGH
+* a lower-to-upper time of TARGET s within TOLERANCE s, between LOW and
+* HIGH s, at most STEPS runs, by count. The run that meets it gives the
+* delay from the driver input's delay threshold to the pin's.
 let const.vc_r = FIRST
 let const.vc_nstep = 0
 let const.vc_found = 0
+let const.vc_stuck = 0
 let const.vc_dl = -1e30
-while (vc_found < 0.5) & (vc_nstep < STEPS)
+let const.vc_sl = -1e30
+let const.vc_f = 0
+let const.vc_next = 0
+let const.vc_lo = 0
+let const.vc_f_lo = 0
+let const.vc_has_lo = 0
+let const.vc_hi = 0
+let const.vc_f_hi = 0
+let const.vc_has_hi = 0
+let const.vc_prev = 0
+let const.vc_f_prev = 0
+let const.vc_has_prev = 0
+let const.vc_last = 0
+* Step by the secant through the last two ramps until one ramp gives too
+* fast an edge and one too slow, each step at most GROW times the last
+* ramp and never past LOW or HIGH, then by regula falsi with the Illinois
+* halving inside that bracket
+while (vc_found < 0.5) & (vc_stuck < 0.5) & (vc_nstep < STEPS)
   let const.vc_nstep = vc_nstep + 1
   alter @vdrv[pulse] = [ DV1 DV2 TD $&vc_r $&vc_r 1 2 ]
   let vc_ts = TD + vc_r + SETTLE
@@ -29,19 +44,71 @@ while (vc_found < 0.5) & (vc_nstep < STEPS)
   end
   let const.vc_dl = vc_d
   destroy all
+
+  * Stop where the edge meets the target, or fail where it has none
   if vc_sl < -1e29
-    let const.vc_nstep = STEPS + 1
+    let vc_nstep = STEPS + 1
   else
     if abs(vc_sl - TARGET) <= TOLERANCE
-      let const.vc_found = 1
-    else
-      if vc_sl < TARGET
-        let const.vc_lo = vc_r
-      else
-        let const.vc_hi = vc_r
-      end
-      let const.vc_r = sqrt(vc_lo * vc_hi)
+      let vc_found = 1
     end
+  end
+
+  * Move the end on this run's side, halving the other end's residual
+  * where the same end moves twice running
+  if (vc_found < 0.5) & (vc_nstep <= STEPS)
+    let vc_f = vc_sl - TARGET
+    if vc_f < 0
+      if (vc_last < -0.5) & (vc_has_hi > 0.5)
+        let vc_f_hi = vc_f_hi / 2
+      end
+      let vc_lo = vc_r
+      let vc_f_lo = vc_f
+      let vc_has_lo = 1
+      let vc_last = -1
+    else
+      if (vc_last > 0.5) & (vc_has_lo > 0.5)
+        let vc_f_lo = vc_f_lo / 2
+      end
+      let vc_hi = vc_r
+      let vc_f_hi = vc_f
+      let vc_has_hi = 1
+      let vc_last = 1
+    end
+
+    * Take the next ramp, and give up where a bound is reached short of it
+    if (vc_has_lo > 0.5) & (vc_has_hi > 0.5)
+      let vc_next = vc_lo - vc_f_lo * (vc_hi - vc_lo) / (vc_f_hi - vc_f_lo)
+      if (vc_next <= vc_lo) | (vc_next >= vc_hi)
+        let vc_next = sqrt(vc_lo * vc_hi)
+      end
+    else
+      let vc_next = vc_r * TARGET / vc_sl
+      if vc_has_prev > 0.5
+        if (vc_f - vc_f_prev) / (vc_r - vc_prev) > 0
+          let vc_next = vc_r - vc_f * (vc_r - vc_prev) / (vc_f - vc_f_prev)
+        end
+      end
+      if vc_next > GROW * vc_r
+        let vc_next = GROW * vc_r
+      end
+      if vc_next < vc_r / GROW
+        let vc_next = vc_r / GROW
+      end
+      if vc_next > HIGH
+        let vc_next = HIGH
+      end
+      if vc_next < LOW
+        let vc_next = LOW
+      end
+      if vc_next = vc_r
+        let vc_stuck = 1
+      end
+    end
+    let vc_prev = vc_r
+    let vc_f_prev = vc_f
+    let vc_has_prev = 1
+    let vc_r = vc_next
   end
 end
 if vc_nstep > STEPS

@@ -1,5 +1,5 @@
 * PIN, EDGE edge, side state STATE, from inv_SIZE at the input ramp that
-* the bisection found on this edge: the delay from the driver input's
+* the search found on this edge: the delay from the driver input's
 * delay threshold to the pin's.
 if vc_found > 0.5
 SIDES

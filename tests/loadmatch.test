@@ -98,13 +98,13 @@ test loadmatch-records-not-monotone {a sweep that falls somewhere fails} -body {
   list [dict get $record c2] [dict get $record verdict] [string match "interp: not monotone*" [dict get $record reason]]
 } -result {NOT_MEASURED NOT_MEASURED 1}
 
-test loadmatch-records-no-ramp {no input ramp within the bisection: NOT_MEASURED with the reason} -body {
+test loadmatch-records-no-ramp {no input ramp within the search: NOT_MEASURED with the reason} -body {
   set log [sweep_log {10e-12 20e-12 50e-12} 15e-12]
   dict set log method2/A/rise/ramp NOT_MEASURED
   dict set log method2/A/rise/steps 16
   set record [sweep_record $log]
   list [dict get $record c2] [dict get $record reason]
-} -result {NOT_MEASURED {no input ramp of inv_1 within 16 bisection steps gives cap_slew within 1 %}}
+} -result {NOT_MEASURED {no input ramp of inv_1 from 10 ps to 10 ns gives cap_slew within 1 % (the search stopped after 16 runs)}}
 
 test loadmatch-records-garbled-sweep {a sweep point NOT_MEASURED fails the pin edge} -body {
   set log [sweep_log {10e-12 NOT_MEASURED 50e-12} 15e-12]
@@ -129,7 +129,7 @@ test loadmatch-hand-5fF {method 2 on an ideal 5 fF capacitor gives 5 fF within 0
   }
 } -result {{rise 1 inv_1} {fall 1 inv_1}}
 
-test loadmatch-bisection-reached {the bisection gives the pin cap_slew within 1 % in at most 16 runs} -body {
+test loadmatch-search-reached {the search gives the pin cap_slew within 1 % in at most 16 runs} -body {
   set log [vacap::ngspice_log::read [file join [file join $::root build tests loadmatch-cap5f] vacap.log]]
   lmap edge {rise fall} {
     set steps [dict get $log method2/A/$edge/steps]
@@ -138,18 +138,19 @@ test loadmatch-bisection-reached {the bisection gives the pin cap_slew within 1 
   }
 } -result {{1 1} {1 1}}
 
-test loadmatch-bisection-unreached {a bracket that cannot reach cap_slew stops after 16 runs and fails} -body {
+test loadmatch-search-unreached {a HIGH that cannot reach cap_slew stops the search when it is reached and fails} -body {
   set dir [test_dir loadmatch-unreached]
   set run [cap_run cap5f]
   vacap::deck::write $dir $run {capacitance drivers}
   set vacap [file join $::root bin vacap]
 
-  # Cut the bisection's bracket to 20 ps in stage 2, as written
+  # Cut the search's first ramp and its HIGH to 20 ps in stage 2, as written
   write_case $dir cut.tcl {
     set f [open loadmatch2.cir]
     set text [read $f]
     close $f
-    regsub -all -line {^let const\.vc_(hi|r) = [-+0-9.e]+$} $text {let const.vc_\1 = 2e-11} text
+    regsub -all -line {^let const\.vc_r = [-+0-9.e]+$} $text {let const.vc_r = 2e-11} text
+    regsub -all -line {^(\s*)(if vc_next > |let vc_next = )1e-08$} $text {\1\22e-11} text
     set f [open loadmatch2.cir w]
     puts -nonewline $f $text
     close $f
@@ -161,7 +162,7 @@ test loadmatch-bisection-unreached {a bracket that cannot reach cap_slew stops a
   set log [run_ngspice $dir char.cir]
   set record [record_of [vacap::loadmatch::records $run $log] cap/A/rise/-]
   list [dict get $log method2/A/rise/steps] [dict get $record c2] [dict get $record reason]
-} -result {16 NOT_MEASURED {no input ramp of inv_1 within 16 bisection steps gives cap_slew within 1 %}}
+} -result {1 NOT_MEASURED {no input ramp of inv_1 from 10 ps to 10 ns gives cap_slew within 1 % (the search stopped after 1 runs)}}
 
 test loadmatch-heavy-takes-inv-2 {a 12 fF pin, too heavy for inv_1 rising, takes inv_2, and C2 is 12 fF within 0.5 %} -body {
   lassign [method2_run cap12f [cap_run cap12f]] dir log

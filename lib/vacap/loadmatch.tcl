@@ -15,11 +15,13 @@ namespace eval vacap::loadmatch {
   variable own_driver vacap_driver_inv_
 
   # Input ramps (0 to 100 %, s): the one that picks the driver, and the
-  # bracket of the bisection, which stops within 1 % of cap_slew or after
-  # 16 runs, by count.
+  # bounds of the search, which stops within 1 % of cap_slew or after 16
+  # runs, by count. Before it brackets, a step takes the ramp at most
+  # four times longer or shorter.
   variable fast_ramp 10e-12
   variable slow_ramp 10e-9
-  variable bisect_steps 16
+  variable search_steps 16
+  variable search_grow 4
   variable slew_share 0.01
 
   # Each run lasts the driver's ramp and `settle` after it, at a step of
@@ -295,12 +297,13 @@ proc vacap::loadmatch::pick_script { run log circuit sizes last } {
   return [list "source $circuit.cir" "save [save_list $arcs]" {*}[proof_lines $run $circuit/] {*}$lines]
 }
 
-# The match of each pin edge whose driver is one of sizes: the bisection
+# The match of each pin edge whose driver is one of sizes: the search
 # in the written state, every other state at that ramp, and the sweep.
 proc vacap::loadmatch::match_script { run log sizes } {
   variable fast_ramp
   variable slow_ramp
-  variable bisect_steps
+  variable search_steps
+  variable search_grow
   variable slew_share
   set arcs [dict get $run arcs]
   set lines {}
@@ -313,7 +316,7 @@ proc vacap::loadmatch::match_script { run log sizes } {
     set size [expr {int($size)}]
     set mapping [dict merge [edge_mapping $run $pin $edge] [dict create SIZE $size]]
 
-    # Bisect in the written state, from 10 ps if that already meets it
+    # Search in the written state, from 10 ps if that already meets it
     set fast [vacap::ngspice_log::value $log method2/$pin/$edge/fast/$size]
     set target [expr {[dict get $run cap_slew] * 1e-9}]
     set first [expr {abs($fast - $target) <= $slew_share * $target ? $fast_ramp : sqrt($fast_ramp * $slow_ramp)}]
@@ -323,7 +326,7 @@ proc vacap::loadmatch::match_script { run log sizes } {
       [set_switch [driver_switch $size] 1] \
       [vacap::deck::fill [vacap::deck::template method2_match.cir] [dict merge $written_mapping \
         [dict create LOW [vacap::deck::num $fast_ramp] HIGH [vacap::deck::num $slow_ramp] \
-           FIRST [vacap::deck::num $first] STEPS $bisect_steps]]]
+           FIRST [vacap::deck::num $first] STEPS $search_steps GROW [vacap::deck::num $search_grow]]]]
 
     # Run the other states at that ramp
     foreach cap_run $runs {
@@ -474,6 +477,8 @@ proc vacap::loadmatch::sweep_points { log pin edge } {
 # The driver and input ramp of a pin edge, and why there are none.
 proc vacap::loadmatch::driver_facts { log pin edge } {
   variable drivers
+  variable fast_ramp
+  variable slow_ramp
   set size [vacap::ngspice_log::value $log method2/$pin/$edge/driver]
   set ramp [vacap::ngspice_log::value $log method2/$pin/$edge/ramp]
   set reason ""
@@ -484,7 +489,7 @@ proc vacap::loadmatch::driver_facts { log pin edge } {
     }
     set reason "no reference driver up to inv_16 gives a lower-to-upper time of cap_slew from a 10 ps input ramp ([join $fastest {, }] s)"
   } elseif { $ramp eq "NOT_MEASURED" } {
-    set reason "no input ramp of inv_[expr {int($size)}] within [vacap::ngspice_log::value $log method2/$pin/$edge/steps] bisection steps gives cap_slew within 1 %"
+    set reason "no input ramp of inv_[expr {int($size)}] from [vacap::fmt [expr {$fast_ramp * 1e12}]] ps to [vacap::fmt [expr {$slow_ramp * 1e9}]] ns gives cap_slew within 1 % (the search stopped after [vacap::ngspice_log::value $log method2/$pin/$edge/steps] runs)"
   }
   set driver [expr {$size eq "NOT_MEASURED" ? $size : "inv_[expr {int($size)}]"}]
   set ramp_ps [expr {$ramp eq "NOT_MEASURED" ? $ramp : [vacap::fmt [expr {$ramp * 1e12}]]}]
