@@ -310,24 +310,27 @@ accuracy:
 
 # The STA study at the hot corner (config/sta.tcl): OpenSTA's flip fanouts
 # of the kit's drivers with the kit's loads and with vacap's, and the
-# checks of sta/study.v that change between the two. The load copy is
-# written from the meas.tcl of every built cell at the study's kind and
-# corner. STUDY_BUILD reads another build's runs, library and findings,
-# which make then never rebuilds; STUDY_RUN names the run in the report.
+# checks that change between the two on a design of rungs. The load copy
+# is written from the meas.tcl of every built cell at the study's kind and
+# corner. The copy and the design are build results in STUDY_DIR and are
+# not committed. STUDY_BUILD reads another build's runs, library and
+# findings, which make then never rebuilds; STUDY_RUN names the run in the
+# report.
 STUDY_KIND := $(shell $(VACAP) config sta study_kind)
 STUDY_CORNER := $(shell $(VACAP) config sta study_corner)
 STUDY_BUILD ?= build
 STUDY_RUN ?= make study on this machine
+STUDY_DIR := build/study
 STUDY_MEAS := $(foreach c,$(CELLS),$(STUDY_BUILD)/run/$(STUDY_KIND)/$(STUDY_CORNER)/$(c)/meas.tcl)
 STUDY_LIB := $(STUDY_BUILD)/$(STUDY_KIND)/lib/$(STUDY_CORNER).lib
 
 study: reports/sta-study.md
-sta/study_loads.lib: $(STUDY_MEAS) $(STUDY_LIB) $(SOURCES)
+$(STUDY_DIR)/study_loads.lib: $(STUDY_MEAS) $(STUDY_LIB) $(SOURCES)
 	$(VACAP) study-loads -runs $(STUDY_BUILD)/run -lib $(STUDY_LIB) -out $@
-reports/sta-study.md: sta/study_loads.lib $(STUDY_MEAS) $(STUDY_LIB) $(STUDY_BUILD)/reports/findings.csv signoff/pending \
+reports/sta-study.md: $(STUDY_DIR)/study_loads.lib $(STUDY_MEAS) $(STUDY_LIB) $(STUDY_BUILD)/reports/findings.csv signoff/pending \
                       $(wildcard sta/study_*.tcl) sta/study.ys sta/study_grow.v $(SOURCES)
 	$(VACAP) study -runs $(STUDY_BUILD)/run -lib $(STUDY_LIB) -loads $< -findings $(STUDY_BUILD)/reports/findings.csv \
-	  -design sta/study.v -md $@ -run "$(STUDY_RUN)"
+	  -dir $(STUDY_DIR) -design $(STUDY_DIR)/study.v -md $@ -run "$(STUDY_RUN)"
 
 reports: findings miller method2
 	cp build/reports/findings.csv build/reports/histograms.md build/reports/miller.md build/reports/method2.md reports/

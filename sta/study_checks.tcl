@@ -2,11 +2,11 @@
 
 # vacap study fills in PROCS, LIBRARIES, NETLIST, TOP, INPUT_TRANSITION,
 # LOAD_LIBRARY and LOAD_PREFIX, and runs this script in OpenSTA on the
-# netlist that Yosys wrote from sta/study.v: once as it is, the kit's cells
-# as loads (LOAD_LIBRARY empty), and once with every load instance
-# replaced by vacap's prefixed copy of its cell. The drivers are the kit's
-# in both. Every line that vacap reads starts with "vacap: " or belongs to
-# the report below it.
+# netlist that Yosys wrote from the design of rungs: once as it is, the
+# kit's cells as loads (LOAD_LIBRARY empty), and once with every load
+# instance replaced by vacap's prefixed copy of its cell. The drivers are
+# the kit's in both. Every line that vacap reads starts with "vacap: " or
+# belongs to the report below it.
 
 foreach library LIBRARIES {
   read_liberty $library
