@@ -188,16 +188,34 @@ relib-nand4b2:
 	  $(foreach x,$(SAMPLE_CELLS),build/plain/tt_025C_1v80/cells/$(x).lib)
 
 # max_capacitance of every written output against a direct run at that
-# load: maxcap-check for the CI sample's libraries, one ngspice run a
-# library; maxcap-check-all for every cell of every library, one run a cell
-# group as soon as it is written (a cell left out has nothing to check).
-maxcap-check: $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check/sample/$(k)/$(c)/check.done))
-maxcap-check-all: $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/maxcap_check/$(k)/$(c)/$(x)/check.done)))
-build/maxcap_check/sample/%/check.done: build/sample/$$(call kind,$$*)/lib/$$(call corner,$$*).lib
-	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$< -dir build/maxcap_check/sample
-	touch $@
-build/maxcap_check/%/check.done: build/$$(call kind,$$*)/$$(call corner,$$*)/cells/$$(call cell,$$*).stamp
-	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):build/$(call kind,$*)/$(call corner,$*)/cells/$(call cell,$*).lib
+# load, one ngspice run for each input pin that the check ramps
+# (KIND/CORNER/CELL/pin_PIN, as soon as the cell group is written), then
+# one verdict over all of a cell's pins: maxcap-check-all for every cell of
+# every library, maxcap-check for the CI sample's libraries. The sample's
+# libraries are merged from the same cell groups, so their verdicts read
+# the cell groups' pin runs, and the judge fails a pin run whose deck the
+# library would not give. A cell left out has nothing to check.
+maxcap_pins = $(or $(MAXCAP_PINS_$1),$(eval MAXCAP_PINS_$1 := $(shell $(VACAP) maxcap-check -pins $1))$(MAXCAP_PINS_$1))
+maxcap_pin_runs = $(foreach p,$(call maxcap_pins,$(call cell,$1)),build/maxcap_check/$(call kind,$1)/$(call corner,$1)/$(call cell,$1)/pin_$(p)/check.done)
+cell_group = build/$(call kind,$1)/$(call corner,$1)/cells/$(call cell,$1)
+
+# The verdicts have static rules, so that only a pin run is left to the
+# pattern rule: make would otherwise take that pattern, with no
+# prerequisite, for a verdict too.
+MAXCAP_VERDICTS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/maxcap_check/$(k)/$(c)/$(x)/check.done)))
+SAMPLE_MAXCAP_VERDICTS := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),build/maxcap_check/sample/$(k)/$(c)/check.done))
+maxcap-check: $(SAMPLE_MAXCAP_VERDICTS)
+maxcap-check-all: $(MAXCAP_VERDICTS)
+$(SAMPLE_MAXCAP_VERDICTS): build/maxcap_check/sample/%/check.done: build/sample/$$(call kind,$$*)/lib/$$(call corner,$$*).lib \
+                                                                   $$(foreach x,$$(SAMPLE_CELLS),$$(call maxcap_pin_runs,$$*/$$(x)))
+	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$< -judge
+	mkdir -p $(@D) && touch $@
+$(MAXCAP_VERDICTS): build/maxcap_check/%/check.done: $$(call maxcap_pin_runs,$$*)
+	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$(call cell_group,$*).lib -judge
+	mkdir -p $(@D) && touch $@
+build/maxcap_check/%/check.done: $$(call cell_group,$$*).stamp
+	$(VACAP) maxcap-check -lib $(call kind,$*):$(call corner,$*):$(call cell_group,$*).lib \
+	  -pin $(patsubst pin_%,%,$(call run,$*)) -ngspice '$(strip $(LAUNCH) $(NGSPICE))'
 	mkdir -p $(@D) && touch $@
 
 # Yosys maps sta/map_small.v with each written library alone, proves the

@@ -116,14 +116,14 @@ proc write_cell_group { dir name } {
   return [file join $dir $name]
 }
 
-test maxcap-cell-group {a cell group alone is read as its one cell, and its check has a folder of its own} -body {
+test maxcap-cell-group {a cell group alone is read as its one cell, and each pin of a cell has a folder of its own} -body {
   set dir [test_dir maxcap-cell-group]
   set path [write_cell_group $dir inv_1.lib]
   list [llength [vacap::maxcap_check::cell_groups $path]] \
     [llength [vacap::maxcap_check::cell_groups [case_file map_base.lib]]] \
-    [vacap::maxcap_check::folder base plain tt_025C_1v80 $path] \
-    [vacap::maxcap_check::folder base plain tt_025C_1v80 [case_file map_base.lib]]
-} -result {1 3 base/plain/tt_025C_1v80/inv_1 base/plain/tt_025C_1v80}
+    [vacap::maxcap_check::folder base plain tt_025C_1v80 sky130_fd_sc_hd__inv_1 A] \
+    [vacap::maxcap_check::folder base plain tt_025C_1v80 sky130_fd_sc_hd__nand2_1 B]
+} -result {1 3 base/plain/tt_025C_1v80/inv_1/pin_A base/plain/tt_025C_1v80/nand2_1/pin_B}
 
 test maxcap-left-out {a cell that vacap liberty left out is named with its reason and not checked} -body {
   set dir [test_dir maxcap-left-out]
@@ -142,5 +142,202 @@ test maxcap-two-cell-groups {a file of two bare cell groups fails} -body {
   write_case $dir two.lib "$one\n$one"
   vacap::maxcap_check::cell_groups [file join $dir two.lib]
 } -returnCodes error -match glob -result "maxcap-check: */two.lib is neither one library group nor one cell group"
+
+test maxcap-left-out-pin-judge {a cell left out prints its line for a pin run and for the verdict, and checks nothing} -body {
+  set dir [test_dir maxcap-left-out-pin-judge]
+  write_case $dir ebufn_8.missing "two methods disagree: made up for this test\n"
+  vacap::cmd_maxcap_check -lib extracted:tt_025C_1v80:[file join $dir ebufn_8.lib] -dir $dir -pin A
+  vacap::cmd_maxcap_check -lib extracted:tt_025C_1v80:[file join $dir ebufn_8.lib] -dir $dir -judge
+  glob -nocomplain -directory $dir *
+} -match glob -output "*ebufn_8 not written, nothing to check*\n*ebufn_8 not written, nothing to check*\n" -result "*/ebufn_8.missing"
+
+test maxcap-pins-three-state {the ramped pins leave out a three-state enable, and a run of that pin fails} -body {
+  set dir [test_dir maxcap-pins-three-state]
+  set netlist [file join $dir ebufn_8.spice]
+  vacap::cmd_netlist ebufn_8 -out $netlist
+  set arcs [vacap::arcs::for_cell sky130_fd_sc_hd__ebufn_8]
+  set pins [vacap::maxcap_check::ramped_pins $arcs]
+  set cells [dict create sky130_fd_sc_hd__ebufn_8 [dict create arcs $arcs netlist $netlist max_capacitance {Z 0.5}]]
+  list $pins [catch {vacap::maxcap_check::deck plain tt_025C_1v80 $cells TE_B} message] $message
+} -result {A 1 {maxcap-check: no arc of ebufn_8 ramps input pin TE_B}}
+
+test maxcap-pin-option-pairs {-pin and -judge together, or -pins beside -lib, fail with the usage} -body {
+  list [catch {vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:x.lib -pin A -judge} one] $one \
+    [catch {vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:x.lib -pins nand2_1} two] [string match usage:* $two]
+} -match glob -result {1 {usage: vacap maxcap-check *} 1 1}
+
+# A copy of nand2_1's cell group in dir with its netlist and arcs beside it
+# under build/, where maxcap-check reads them. The test then runs from dir
+# and goes back to the root in its cleanup.
+proc maxcap_nand2_dir { name } {
+  set dir [test_dir $name]
+  file copy [case_file maxcap_nand2_1.lib] [file join $dir nand2_1.lib]
+  cd $dir
+  vacap::cmd_netlist nand2_1 -out [file join build netlists plain sky130_fd_sc_hd__nand2_1.spice]
+  vacap::cmd_arcs nand2_1 -out [file join build arcs nand2_1.tcl]
+  return $dir
+}
+
+# One pin's folder as its run would leave it: the deck, and every arc of
+# the pin at one transition in ns.
+proc write_pin_run { base cells pin ns } {
+  set cell [lindex [dict keys $cells] 0]
+  set entry [dict get $cells $cell]
+  set dir [vacap::maxcap_check::folder $base plain tt_025C_1v80 $cell $pin]
+  lassign [vacap::maxcap_check::deck plain tt_025C_1v80 $cells $pin] text facts
+  file mkdir $dir
+  write_case $dir check.cir $text
+  set seconds [expr {$ns * 1e-9 * [dict get $facts slew_derate_from_library]}]
+  set lines {}
+  foreach group [dict get $entry arcs groups] {
+    if { [dict get $group pin] ne $pin } {
+      continue
+    }
+    foreach edge {rise fall} {
+      foreach state [dict get $group states] {
+        lappend lines "vacap: nand2_1/[dict get $group output]/[vacap::grid::table_id $group $edge]/$state = $seconds"
+      }
+    }
+  }
+  write_case $dir vacap.log "[join $lines \n]\n"
+  return $dir
+}
+
+test maxcap-judge-greater-second {over two pins' logs the slower pin is judged: the second pin slower} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-greater-second]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.49
+  write_pin_run checks $cells B 1.505
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge
+} -cleanup {
+  cd $::root
+} -match glob -output "*PASS nand2_1 Y: max_capacitance 0.139063 pF, slowest transition 1.505 ns (B/Y/negative_unate/*) against max_transition 1.5 ns, 0.3333 % (bound 1.0 %)\n"
+
+test maxcap-judge-greater-first {over two pins' logs the slower pin is judged: the first pin slower} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-greater-first]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.505
+  write_pin_run checks $cells B 1.49
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge
+} -cleanup {
+  cd $::root
+} -match glob -output "*PASS nand2_1 Y: max_capacitance 0.139063 pF, slowest transition 1.505 ns (A/Y/negative_unate/*) against max_transition 1.5 ns, 0.3333 % (bound 1.0 %)\n"
+
+test maxcap-judge-fail-either-pin {one pin past the bound fails the output whichever pin it is} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-fail-either-pin]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.49
+  write_pin_run checks $cells B 1.516
+  list [catch {vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge} message] $message
+} -cleanup {
+  cd $::root
+} -match glob -output "*FAIL nand2_1 Y: * 1.516 ns (B/Y/*" -result {1 {maxcap-check: 1 outputs fail}}
+
+test maxcap-judge-missing-pin {a pin's folder that is missing fails the verdict, naming it} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-missing-pin]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.5
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge
+} -cleanup {
+  cd $::root
+} -returnCodes error -result {maxcap-check: no run of nand2_1 pin B: no folder checks/plain/tt_025C_1v80/nand2_1/pin_B}
+
+test maxcap-judge-missing-log {a pin's folder without its log fails the verdict, naming the file} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-missing-log]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.5
+  file delete [file join [write_pin_run checks $cells B 1.5] vacap.log]
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge
+} -cleanup {
+  cd $::root
+} -returnCodes error -result {vacap: no such file checks/plain/tt_025C_1v80/nand2_1/pin_B/vacap.log}
+
+test maxcap-judge-garbled-log {a garbled line of a pin's log fails the verdict, naming the file} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-garbled-log]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.5
+  set pin [write_pin_run checks $cells B 1.5]
+  set f [open [file join $pin vacap.log] a]
+  puts $f "vacap: nand2_1/Y/B/Y/negative_unate/rise/A:1 1.2e-9"
+  close $f
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge
+} -cleanup {
+  cd $::root
+} -returnCodes error -result {ngspice_log: checks/plain/tt_025C_1v80/nand2_1/pin_B/vacap.log: line 3 does not parse: vacap: nand2_1/Y/B/Y/negative_unate/rise/A:1 1.2e-9}
+
+test maxcap-judge-short-log {a pin's log that lacks an arc fails that output, never passes} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-short-log]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.5
+  set pin [write_pin_run checks $cells B 1.5]
+  set lines [split [string trim [vacap::read_text [file join $pin vacap.log]]] \n]
+  write_case $pin vacap.log "[lindex $lines 0]\n"
+  list [catch {vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge} message] $message
+} -cleanup {
+  cd $::root
+} -match glob -output "*FAIL nand2_1 Y: max_capacitance 0.139063 pF, slowest transition NOT_MEASURED ns*" -result {1 {maxcap-check: 1 outputs fail}}
+
+test maxcap-judge-other-deck {a pin's run of another max_capacitance fails the verdict, naming its deck} -body {
+  set dir [maxcap_nand2_dir maxcap-judge-other-deck]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  write_pin_run checks $cells A 1.5
+  dict set cells sky130_fd_sc_hd__nand2_1 max_capacitance Y 0.14
+  write_pin_run checks $cells B 1.5
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -judge
+} -cleanup {
+  cd $::root
+} -returnCodes error -result {maxcap-check: checks/plain/tt_025C_1v80/nand2_1/pin_B/check.cir is not the deck that plain tt_025C_1v80 nand2_1 gives for pin B; run that pin again}
+
+test maxcap-no-time {a pin run without its timer fails before ngspice} -body {
+  set dir [maxcap_nand2_dir maxcap-no-time]
+  set vacap::maxcap_check::time_command [file join $dir no_time]
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -pin A
+} -cleanup {
+  set vacap::maxcap_check::time_command /usr/bin/time
+  cd $::root
+} -returnCodes error -match glob -result {maxcap-check: no */maxcap-no-time/no_time to time ngspice with}
+
+test maxcap-no-ngspice {a pin run whose ngspice command cannot start fails} -body {
+  set dir [maxcap_nand2_dir maxcap-no-ngspice]
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks -pin A -ngspice [file join $dir no_ngspice]
+} -cleanup {
+  cd $::root
+} -returnCodes error -match glob -result {maxcap-check: ngspice failed on checks/plain/tt_025C_1v80/nand2_1/pin_A/check.cir: *}
+
+# Every transition of nand2_1 run one pin at a time and in one deck of the
+# whole cell: the same verdict, each transition within 0.1 %.
+test maxcap-split-nand2 {nand2_1 run by pin gives the whole deck's verdict and its transitions within 0.1 %} -body {
+  set dir [maxcap_nand2_dir maxcap-split-nand2]
+  set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
+  puts "checks.test: nand2_1 plain tt_025C_1v80 by pin in $dir/checks"
+  vacap::cmd_maxcap_check -lib plain:tt_025C_1v80:nand2_1.lib -dir checks
+  set split [vacap::maxcap_check::gather checks plain tt_025C_1v80 $cells]
+
+  puts "checks.test: nand2_1 plain tt_025C_1v80 in one deck in $dir/whole"
+  lassign [vacap::maxcap_check::deck plain tt_025C_1v80 $cells] text facts
+  file mkdir whole
+  write_case whole check.cir $text
+  write_case whole .spiceinit [vacap::read_text [vacap::config::kit_file spinit]]
+  set whole [run_ngspice whole check.cir]
+
+  # Compare each arc and the verdicts
+  set worst 0.0
+  dict for {key value} $whole {
+    set pct [expr {100.0 * ([dict get $split $key] - $value) / $value}]
+    puts [format "checks.test: %s whole %.6g s, by pin %.6g s, %+.4f %%" $key $value [dict get $split $key] $pct]
+    set worst [expr {max($worst, abs($pct))}]
+  }
+  set verdicts {}
+  foreach log [list $whole $split] {
+    set line [lindex [vacap::maxcap_check::judge $cells $log $facts] 1 0]
+    puts "checks.test: $line"
+    regexp {^(\S+) .*\((\S+)\)} $line -> result arc
+    lappend verdicts [list $result $arc]
+  }
+  list [dict size $whole] [expr {[lsort [dict keys $whole]] eq [lsort [dict keys $split]]}] \
+    [expr {$worst < 0.1}] [expr {[lindex $verdicts 0] eq [lindex $verdicts 1]}] [lindex $verdicts 0 0]
+} -cleanup {
+  cd $::root
+} -result {4 1 1 1 PASS}
 
 cleanupTests

@@ -5,6 +5,9 @@ namespace eval vacap::maxcap_check {
   # largest slew index; the slowest transition over the derate must lie
   # within this share of default_max_transition
   variable bound_pct 1.0
+
+  # Every pin's run is timed into its cpu.txt, as the tables runs are
+  variable time_command /usr/bin/time
 }
 
 # The verdict of one output: transitions, a dict arc -> written transition
@@ -31,17 +34,41 @@ proc vacap::maxcap_check::verdict { transitions limit } {
   return [list [expr {$ok ? "PASS" : "FAIL"}] $worst $worst_value $err]
 }
 
-# The deck: one instance of each cell for every arc, its output loaded by
-# the written max_capacitance, its input ramped at the largest slew index.
-proc vacap::maxcap_check::deck { kind corner cells } {
+# The input pins that the check ramps, in the order of the arcs: the pins
+# of the combinational groups. A three-state enable has no such group, so
+# it is never ramped here.
+proc vacap::maxcap_check::ramped_pins { arcs } {
+  set pins {}
+  foreach group [dict get $arcs groups] {
+    if { [dict get $group pin] ni $pins } {
+      lappend pins [dict get $group pin]
+    }
+  }
+  return $pins
+}
+
+proc vacap::maxcap_check::corner_facts { corner } {
   set c [vacap::config::corner $corner]
-  set facts [vacap::liberty::header_facts [vacap::liberty::read_header \
+  return [vacap::liberty::header_facts [vacap::liberty::read_header \
     [vacap::config::kit_file lib [dict get $c header]]]]
+}
+
+# The deck: one instance of each cell for every arc, or for every arc that
+# ramps pin where one is given, its output loaded by the written
+# max_capacitance, its input ramped at the largest slew index. Returns
+# {text facts instances}.
+proc vacap::maxcap_check::deck { kind corner cells {pin ""} } {
+  set c [vacap::config::corner $corner]
+  set facts [corner_facts $corner]
   set vdd [dict get $c vdd]
   set index [dict get $facts default_max_transition]
   set target [expr {$index * 1e-9 * [dict get $facts slew_derate_from_library]}]
   set td $vacap::deck::td
-  set lines [list "* vacap maxcap-check: max_capacitance of the $kind $corner library" \
+  set title "* vacap maxcap-check: max_capacitance of the $kind $corner library"
+  if { $pin ne "" } {
+    append title ", the arcs of input pin $pin"
+  }
+  set lines [list $title \
     "* against one direct run of every arc at that load." \
     "* Written by vacap maxcap-check (lib/vacap/maxcap_check.tcl)." \
     ".lib \"[vacap::config::kit_file models]\" [dict get $c section]"]
@@ -55,6 +82,9 @@ proc vacap::maxcap_check::deck { kind corner cells } {
     set ports [vacap::netlist::ports [dict get $entry netlist] $cell]
     lappend includes ".include \"[file normalize [dict get $entry netlist]]\""
     foreach group [dict get $arcs groups] {
+      if { $pin ne "" && [dict get $group pin] ne $pin } {
+        continue
+      }
       set out [dict get $group output]
       set cload [dict get $entry max_capacitance $out]
       foreach edge {rise fall} {
@@ -74,13 +104,13 @@ proc vacap::maxcap_check::deck { kind corner cells } {
               default { lappend nodes n${n}_[string tolower $port] }
             }
           }
-          foreach pin [dict get $arcs inputs] {
-            set node n${n}_[string tolower $pin]
-            if { $pin eq [dict get $group pin] } {
-              lappend body "v${n}_$pin $node 0 pulse($v1 $v2 [vacap::deck::num $td] [vacap::deck::num $ramp] [vacap::deck::num $ramp] 1 2)"
+          foreach input [dict get $arcs inputs] {
+            set node n${n}_[string tolower $input]
+            if { $input eq [dict get $group pin] } {
+              lappend body "v${n}_$input $node 0 pulse($v1 $v2 [vacap::deck::num $td] [vacap::deck::num $ramp] [vacap::deck::num $ramp] 1 2)"
             } else {
-              set v [expr {[dict get $levels $pin] ? $vdd : 0}]
-              lappend body "v${n}_$pin $node 0 $v"
+              set v [expr {[dict get $levels $input] ? $vdd : 0}]
+              lappend body "v${n}_$input $node 0 $v"
             }
           }
           lappend body "x$n [join $nodes] $cell" "c$n n${n}_[string tolower $out] 0 ${cload}p"
@@ -89,6 +119,9 @@ proc vacap::maxcap_check::deck { kind corner cells } {
         }
       }
     }
+  }
+  if { $n == 0 } {
+    error "maxcap-check: no arc of [join [lmap cell [dict keys $cells] {vacap::config::short_name $cell}]] ramps input pin $pin"
   }
   lappend lines {*}$includes ".option scale=1e-6" ".option method=gear trtol=0.15 reltol=1e-4" ".temp [dict get $c temp]" "vdd vdd 0 $vdd" {*}$body \
     ".control" "set num_threads=1"
@@ -106,7 +139,7 @@ proc vacap::maxcap_check::deck { kind corner cells } {
       "else" "  echo \"vacap: $key = NOT_MEASURED\" >> vacap.log" "end"
   }
   lappend lines "quit" ".endc" ".end"
-  return [list [join $lines \n] $facts]
+  return [list [join $lines \n] $facts [llength $meas]]
 }
 
 # The cell groups of a written file: a library's, or one cell group alone
@@ -186,17 +219,12 @@ proc vacap::fmt_or { value } {
   return $value
 }
 
-vacap::define_cmd_args "maxcap-check" {-lib KIND:CORNER:PATH [-lib ...] [-dir folder]}
+vacap::define_cmd_args "maxcap-check" {-lib KIND:CORNER:PATH [-lib ...] [-pin PIN | -judge] [-dir folder] [-ngspice command] | -pins CELL}
 
-# The folder of one check: base/KIND/CORNER for a library, and
-# base/KIND/CORNER/CELL for a cell group, which make checks as soon as the
-# cell is written.
-proc vacap::maxcap_check::folder { base kind corner path } {
-  set groups [cell_groups $path]
-  if { [llength $groups] == 1 && [dict get [lindex $groups 0] type] eq "cell" } {
-    return [file join $base $kind $corner [vacap::config::short_name [vacap::liberty::name [lindex $groups 0]]]]
-  }
-  return [file join $base $kind $corner]
+# The folder of one pin's run of a cell: base/KIND/CORNER/CELL/pin_PIN,
+# for a library's cell as for a cell group alone.
+proc vacap::maxcap_check::folder { base kind corner cell pin } {
+  return [file join $base $kind $corner [vacap::config::short_name $cell] pin_$pin]
 }
 
 # A cell group that vacap liberty left out: CELL.missing in place of
@@ -211,18 +239,95 @@ proc vacap::maxcap_check::left_out { kind corner path } {
   return "vacap maxcap-check, $kind $corner: [file tail [file rootname $path]] not written, nothing to check ($missing: $reason)"
 }
 
-proc vacap::cmd_maxcap_check { args } {
-  set libs {}
-  while { [lindex $args 0] eq "-lib" } {
-    lappend libs [lindex $args 1]
-    set args [lrange $args 2 end]
+# Write one pin's deck of a cell in dir and run it there under
+# time_command, which leaves cpu.txt. Returns {instances cpu_seconds}.
+proc vacap::maxcap_check::run_pin { dir kind corner cell entry pin ngspice } {
+  variable time_command
+  if { ![file executable $time_command] } {
+    error "maxcap-check: no $time_command to time ngspice with"
   }
-  parse_key_args "maxcap-check" args keys {-dir}
+  lassign [deck $kind $corner [dict create $cell $entry] $pin] text facts instances
+  file delete -force $dir
+  file mkdir $dir
+  vacap::write_text [file join $dir check.cir] $text
+  vacap::write_text [file join $dir .spiceinit] [vacap::read_text [vacap::config::kit_file spinit]]
+  set here [pwd]
+  cd $dir
+  set status [catch {exec $time_command -f {%U %S %M} -o cpu.txt {*}$ngspice -b check.cir > ngspice.log 2>@1} message]
+  cd $here
+  if { $status } {
+    error "maxcap-check: ngspice failed on [file join $dir check.cir]: $message"
+  }
+  set cpu [file join $dir cpu.txt]
+  lassign [vacap::read_text $cpu] user system
+  if { ![string is double -strict $user] || ![string is double -strict $system] } {
+    error "maxcap-check: $cpu holds no CPU times"
+  }
+  return [list $instances [expr {$user + $system}]]
+}
+
+# The logs of every ramped pin of the cells, merged: each arc lies in its
+# own pin's log. A pin's folder must hold exactly the deck that these
+# cells give, so a run of another cell group (an older max_capacitance,
+# netlist or corner) fails here and is never judged.
+proc vacap::maxcap_check::gather { base kind corner cells } {
+  set merged [dict create]
+  dict for {cell entry} $cells {
+    foreach pin [ramped_pins [dict get $entry arcs]] {
+      set dir [folder $base $kind $corner $cell $pin]
+      if { ![file isdirectory $dir] } {
+        error "maxcap-check: no run of [vacap::config::short_name $cell] pin $pin: no folder $dir"
+      }
+      set deck [file join $dir check.cir]
+      lassign [deck $kind $corner [dict create $cell $entry] $pin] text
+      if { [vacap::read_text $deck] ne $text } {
+        error "maxcap-check: $deck is not the deck that $kind $corner [vacap::config::short_name $cell] gives for pin $pin; run that pin again"
+      }
+      set path [file join $dir vacap.log]
+      dict for {key value} [vacap::ngspice_log::read $path] {
+        if { [dict exists $merged $key] } {
+          error "maxcap-check: $path holds $key, which another pin's log holds too"
+        }
+        dict set merged $key $value
+      }
+    }
+  }
+  return $merged
+}
+
+proc vacap::cmd_maxcap_check { args } {
+  # Take every -lib, wherever it stands
+  set libs {}
+  set rest {}
+  while { [llength $args] > 0 } {
+    if { [lindex $args 0] eq "-lib" && [llength $args] > 1 } {
+      lappend libs [lindex $args 1]
+      set args [lrange $args 2 end]
+    } else {
+      lappend rest [lindex $args 0]
+      set args [lrange $args 1 end]
+    }
+  }
+  set args $rest
+  parse_key_args "maxcap-check" args keys {-dir -pin -ngspice -pins} flags {-judge}
   check_argc "maxcap-check" $args 0 0
-  if { [llength $libs] == 0 } {
+
+  # List the ramped pins of a cell for make
+  if { [dict exists $keys -pins] } {
+    if { [llength $libs] > 0 || [dict size $keys] > 1 || [dict exists $flags -judge] } {
+      error [cmd_usage maxcap-check]
+    }
+    puts [maxcap_check::ramped_pins [arcs::for_cell [config::full_name [dict get $keys -pins]]]]
+    return
+  }
+
+  set pin [expr {[dict exists $keys -pin] ? [dict get $keys -pin] : ""}]
+  set judge_only [dict exists $flags -judge]
+  if { [llength $libs] == 0 || ($pin ne "" && $judge_only) } {
     error [cmd_usage maxcap-check]
   }
   set base [expr {[dict exists $keys -dir] ? [dict get $keys -dir] : [file join build maxcap_check]}]
+  set ngspice [expr {[dict exists $keys -ngspice] ? [dict get $keys -ngspice] : "ngspice"}]
   set failures 0
   foreach spec $libs {
     lassign [split $spec :] kind corner path
@@ -232,21 +337,33 @@ proc vacap::cmd_maxcap_check { args } {
       continue
     }
     set cells [maxcap_check::library_cells $kind $path]
-    lassign [maxcap_check::deck $kind $corner $cells] text facts
-    set dir [maxcap_check::folder $base $kind $corner $path]
-    file delete -force $dir
-    file mkdir $dir
-    write_text [file join $dir check.cir] $text
-    write_text [file join $dir .spiceinit] [read_text [config::kit_file spinit]]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b check.cir > ngspice.log 2>@1} message]
-    cd $here
-    if { $status } {
-      error "maxcap-check: ngspice failed on $dir/check.cir: $message"
+
+    # Run the named pin, or every ramped pin in turn
+    if { !$judge_only } {
+      dict for {cell entry} $cells {
+        set short [config::short_name $cell]
+        set pins [maxcap_check::ramped_pins [dict get $entry arcs]]
+        if { $pin ne "" } {
+          if { $pin ni $pins } {
+            error "maxcap-check: no arc of $short ramps input pin $pin (the check ramps $pins)"
+          }
+          set pins [list $pin]
+        }
+        foreach p $pins {
+          set dir [maxcap_check::folder $base $kind $corner $cell $p]
+          lassign [maxcap_check::run_pin $dir $kind $corner $cell $entry $p $ngspice] instances cpu
+          puts [format "vacap maxcap-check, %s %s: %s pin %s, %d instances, ngspice %.1f s CPU in %s" \
+            $kind $corner $short $p $instances $cpu $dir]
+        }
+      }
     }
-    set log [ngspice_log::read [file join $dir vacap.log]]
-    lassign [maxcap_check::judge $cells $log $facts] n lines
+    if { $pin ne "" } {
+      continue
+    }
+
+    # Judge every output over all its pins' runs
+    set log [maxcap_check::gather $base $kind $corner $cells]
+    lassign [maxcap_check::judge $cells $log [maxcap_check::corner_facts $corner]] n lines
     puts "vacap maxcap-check, $kind $corner:\n  [join $lines "\n  "]"
     incr failures $n
   }
