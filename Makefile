@@ -188,15 +188,16 @@ relib-nand4b2:
 	  $(foreach x,$(SAMPLE_CELLS),build/plain/tt_025C_1v80/cells/$(x).lib)
 
 # max_capacitance of every written output against a direct run at that
-# load, one ngspice run for each input pin that the check ramps
-# (KIND/CORNER/CELL/pin_PIN, as soon as the cell group is written), then
-# one verdict over all of a cell's pins: maxcap-check-all for every cell of
+# load, one ngspice run for each input pin that the check ramps of a large
+# cell (KIND/CORNER/CELL/pin_PIN) and one run of a small cell (CELL/all),
+# as soon as the cell group is written, then one verdict over all of a
+# cell's runs: maxcap-check-all for every cell of
 # every library, maxcap-check for the CI sample's libraries. The sample's
 # libraries are merged from the same cell groups, so their verdicts read
 # the cell groups' pin runs, and the judge fails a pin run whose deck the
 # library would not give. A cell left out has nothing to check.
 maxcap_pins = $(or $(MAXCAP_PINS_$1),$(eval MAXCAP_PINS_$1 := $(shell $(VACAP) maxcap-check -pins $1))$(MAXCAP_PINS_$1))
-maxcap_pin_runs = $(foreach p,$(call maxcap_pins,$(call cell,$1)),build/maxcap_check/$(call kind,$1)/$(call corner,$1)/$(call cell,$1)/pin_$(p)/check.done)
+maxcap_pin_runs = $(foreach p,$(call maxcap_pins,$(call cell,$1)),build/maxcap_check/$(call kind,$1)/$(call corner,$1)/$(call cell,$1)/$(if $(filter all,$(p)),all,pin_$(p))/check.done)
 cell_group = build/$(call kind,$1)/$(call corner,$1)/cells/$(call cell,$1)
 
 # The verdicts have static rules, so that only a pin run is left to the

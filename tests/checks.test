@@ -203,6 +203,12 @@ proc write_pin_run { base cells pin ns } {
   return $dir
 }
 
+# nand2_1 (4 instances) is a small cell, checked by one deck. These cases
+# split it by pin, with the threshold at 0, so that two pins' logs meet
+# in one verdict; the threshold is set back after them.
+set ::split_instances $vacap::maxcap_check::split_instances
+set vacap::maxcap_check::split_instances 0
+
 test maxcap-judge-greater-second {over two pins' logs the slower pin is judged: the second pin slower} -body {
   set dir [maxcap_nand2_dir maxcap-judge-greater-second]
   set cells [vacap::maxcap_check::library_cells plain nand2_1.lib]
@@ -287,6 +293,34 @@ test maxcap-judge-other-deck {a pin's run of another max_capacitance fails the v
 } -cleanup {
   cd $::root
 } -returnCodes error -result {maxcap-check: checks/plain/tt_025C_1v80/nand2_1/pin_B/check.cir is not the deck that plain tt_025C_1v80 nand2_1 gives for pin B; run that pin again}
+
+set vacap::maxcap_check::split_instances $::split_instances
+
+# A cell's runs: one deck at the threshold's count of instances, one a
+# ramped pin just past it
+proc parts_of { counts } {
+  set groups {}
+  set k 0
+  foreach count $counts {
+    set states [lrepeat $count -]
+    lappend groups [dict create pin P[incr k] output Y sense negative_unate states $states]
+  }
+  vacap::maxcap_check::parts [dict create groups $groups]
+}
+
+test maxcap-parts-at-threshold {a cell of exactly 16 instances runs one deck} -body {
+  parts_of {4 4}
+} -result all
+
+test maxcap-parts-past-threshold {a cell of 18 instances, the next count past 16, runs a deck for each ramped pin} -body {
+  parts_of {4 5}
+} -result {P1 P2}
+
+test maxcap-parts-cells {of the built cells, xnor3_1, o2bb2ai_4, fa_1 and mux4_2 split by pin} -body {
+  lmap cell {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4 fa_1 mux4_2} {
+    list $cell [vacap::maxcap_check::parts [vacap::arcs::for_cell [vacap::config::full_name $cell]]]
+  }
+} -result {{inv_1 all} {nand2_1 all} {buf_1 all} {nand4b_2 all} {xnor3_1 {A B C}} {ebufn_8 all} {o2bb2ai_4 {A1_N A2_N B1 B2}} {fa_1 {A B CIN}} {mux4_2 {A0 A1 A2 A3 S0 S1}}}
 
 test maxcap-no-time {a pin run without its timer fails before ngspice} -body {
   set dir [maxcap_nand2_dir maxcap-no-time]

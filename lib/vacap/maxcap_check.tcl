@@ -8,6 +8,12 @@ namespace eval vacap::maxcap_check {
 
   # Every pin's run is timed into its cpu.txt, as the tables runs are
   variable time_command /usr/bin/time
+
+  # A cell with more instances than this runs one deck for each ramped pin,
+  # and a smaller one a single deck (part all). Split by pin, nand4b_2 (8
+  # instances) took 2.6 times the CPU of its single deck, because each run
+  # loads the models again, and o2bb2ai_4 (24) a third less.
+  variable split_instances 16
 }
 
 # The verdict of one output: transitions, a dict arc -> written transition
@@ -47,6 +53,24 @@ proc vacap::maxcap_check::ramped_pins { arcs } {
   return $pins
 }
 
+# The instances of a cell's deck: one for every arc and edge
+proc vacap::maxcap_check::instances { arcs } {
+  set n 0
+  foreach group [dict get $arcs groups] {
+    incr n [expr {2 * [llength [dict get $group states]]}]
+  }
+  return $n
+}
+
+# The runs of a cell's check: each ramped pin of a large cell, or all
+proc vacap::maxcap_check::parts { arcs } {
+  variable split_instances
+  if { [instances $arcs] > $split_instances } {
+    return [ramped_pins $arcs]
+  }
+  return all
+}
+
 proc vacap::maxcap_check::corner_facts { corner } {
   set c [vacap::config::corner $corner]
   return [vacap::liberty::header_facts [vacap::liberty::read_header \
@@ -65,7 +89,7 @@ proc vacap::maxcap_check::deck { kind corner cells {pin ""} } {
   set target [expr {$index * 1e-9 * [dict get $facts slew_derate_from_library]}]
   set td $vacap::deck::td
   set title "* vacap maxcap-check: max_capacitance of the $kind $corner library"
-  if { $pin ne "" } {
+  if { $pin ni {"" all} } {
     append title ", the arcs of input pin $pin"
   }
   set lines [list $title \
@@ -82,7 +106,7 @@ proc vacap::maxcap_check::deck { kind corner cells {pin ""} } {
     set ports [vacap::netlist::ports [dict get $entry netlist] $cell]
     lappend includes ".include \"[file normalize [dict get $entry netlist]]\""
     foreach group [dict get $arcs groups] {
-      if { $pin ne "" && [dict get $group pin] ne $pin } {
+      if { $pin ni {"" all} && [dict get $group pin] ne $pin } {
         continue
       }
       set out [dict get $group output]
@@ -219,12 +243,13 @@ proc vacap::fmt_or { value } {
   return $value
 }
 
-vacap::define_cmd_args "maxcap-check" {-lib KIND:CORNER:PATH [-lib ...] [-pin PIN | -judge] [-dir folder] [-ngspice command] | -pins CELL}
+vacap::define_cmd_args "maxcap-check" {-lib KIND:CORNER:PATH [-lib ...] [-pin PIN|all | -judge] [-dir folder] [-ngspice command] | -pins CELL}
 
-# The folder of one pin's run of a cell: base/KIND/CORNER/CELL/pin_PIN,
-# for a library's cell as for a cell group alone.
+# The folder of one run of a cell: base/KIND/CORNER/CELL/pin_PIN, or
+# CELL/all for the single deck of a small cell, for a library's cell as
+# for a cell group alone.
 proc vacap::maxcap_check::folder { base kind corner cell pin } {
-  return [file join $base $kind $corner [vacap::config::short_name $cell] pin_$pin]
+  return [file join $base $kind $corner [vacap::config::short_name $cell] [expr {$pin eq "all" ? "all" : "pin_$pin"}]]
 }
 
 # A cell group that vacap liberty left out: CELL.missing in place of
@@ -273,7 +298,7 @@ proc vacap::maxcap_check::run_pin { dir kind corner cell entry pin ngspice } {
 proc vacap::maxcap_check::gather { base kind corner cells } {
   set merged [dict create]
   dict for {cell entry} $cells {
-    foreach pin [ramped_pins [dict get $entry arcs]] {
+    foreach pin [parts [dict get $entry arcs]] {
       set dir [folder $base $kind $corner $cell $pin]
       if { ![file isdirectory $dir] } {
         error "maxcap-check: no run of [vacap::config::short_name $cell] pin $pin: no folder $dir"
@@ -317,7 +342,7 @@ proc vacap::cmd_maxcap_check { args } {
     if { [llength $libs] > 0 || [dict size $keys] > 1 || [dict exists $flags -judge] } {
       error [cmd_usage maxcap-check]
     }
-    puts [maxcap_check::ramped_pins [arcs::for_cell [config::full_name [dict get $keys -pins]]]]
+    puts [maxcap_check::parts [arcs::for_cell [config::full_name [dict get $keys -pins]]]]
     return
   }
 
@@ -342,10 +367,11 @@ proc vacap::cmd_maxcap_check { args } {
     if { !$judge_only } {
       dict for {cell entry} $cells {
         set short [config::short_name $cell]
-        set pins [maxcap_check::ramped_pins [dict get $entry arcs]]
+        set pins [maxcap_check::parts [dict get $entry arcs]]
         if { $pin ne "" } {
-          if { $pin ni $pins } {
-            error "maxcap-check: no arc of $short ramps input pin $pin (the check ramps $pins)"
+          set ramped [maxcap_check::ramped_pins [dict get $entry arcs]]
+          if { $pin ni [list all {*}$ramped] } {
+            error "maxcap-check: no arc of $short ramps input pin $pin (the check ramps $ramped)"
           }
           set pins [list $pin]
         }
