@@ -65,11 +65,11 @@ HOME.
 | `build/KIND/CORNER/cells/CELL.lib` | the cell group, or `CELL.missing` with the reasons it was left out |
 | `build/KIND/lib/CORNER.lib` | the library `vacap_hd_KIND_CORNER`, every built cell under one header |
 | `build/sample/KIND/lib/CORNER.lib` | the CI sample's own library of the same name: the cells of `ci_sample` alone, so that a cell added to the main job never enters CI by itself |
-| `build/maxcap_check/` | the direct runs at each written max_capacitance: `KIND/CORNER/CELL/` from `make maxcap-check-all`, one run a cell group as soon as it is written (a cell left out has nothing written to check, and the check says so), and `sample/KIND/CORNER/` from `make maxcap-check`, one run a library of the CI sample |
+| `build/maxcap_check/KIND/CORNER/CELL/` | the direct runs at each written max_capacitance, as soon as the cell group is written: `pin_PIN/` for each ramped input pin of a cell of more than 16 instances (xnor3_1, o2bb2ai_4, fa_1, mux4_2), `all/` for the one deck of a smaller cell, each with its `check.cir`, `vacap.log` and `cpu.txt`. `make maxcap-check-all` judges every cell group over its runs, and `make maxcap-check` each CI sample library over the same runs of its cells (`sample/KIND/CORNER/check.done`). A cell left out has nothing written to check, and the check says so |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
 | `build/paths/KIND/CORNER/`, `build/paths/sample/KIND/CORNER/` | `vacap paths`: the map of sta/map_small.v with that library alone (`map/`), OpenSTA's script and report (`sta.tcl`, `sta.log`), and one folder a path (`path_N/`) with its deck `path.cir`, `ngspice.log` and `vacap.log`; the result lines are in `CORNER.txt` beside the folder (`make paths` for every library, `make sample-paths` in `make test` for the CI sample's) |
-| `build/study/` | `vacap study`: the OpenSTA and Yosys scripts and logs of the STA study, one folder a run (the two searches, the Yosys check of sta/study.v, the two check runs) |
-| `sta/study_loads.lib`, `sta/study.v`, `reports/sta-study.md` | the STA study's prefixed load copy, its design of rungs and its report, written by `make study` and committed; each says that it is generated |
+| `build/study/` | `vacap study`: the STA study's prefixed load copy `study_loads.lib`, its design of rungs `study.v`, and the OpenSTA and Yosys scripts and logs, one folder a run (the two searches, the Yosys check of the design, the two check runs) |
+| `reports/sta-study.md` | the STA study's report, written by `make study` and committed; it says that it is generated and names its run |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
@@ -204,7 +204,7 @@ ones. The drivers are the kit's cells of the mapping base (inv_1, nand2_1,
 buf_1), timed by the kit's Liberty in every run, and the loads are the input
 pins of the first set.
 
-`vacap study-loads` writes sta/study_loads.lib from the meas.tcl of every
+`vacap study-loads` writes build/study/study_loads.lib from the meas.tcl of every
 built cell measured at the study's kind and corner (config/sta.tcl), cells
 left out of the written library included. Each cell is the kit's under the
 prefix `vacap_` and carries vacap's input-pin capacitances only. A first-set
@@ -213,7 +213,7 @@ pin with no measurement fails the study by name.
 `vacap study` then has OpenSTA grow one net for each driver and load pin, a
 load at a time, once with the kit's cells as loads and once with the copy's.
 The flip fanout is the last fanout that meets both checks, and a net that
-still meets them at `study_fanout_limit` loads fails. sta/study.v holds rungs
+still meets them at `study_fanout_limit` loads fails. build/study/study.v holds rungs
 at fanout 1 and at each side's last meeting and first failing fanout. Yosys
 checks it against the kit's Liberty, and OpenSTA runs `report_check_types` on
 it with each set of loads. Limits are the libraries' own.
@@ -243,9 +243,13 @@ row that moved it, the binding proof's counts and the wall time.
 - Capacitance (method 2): the kit's plain inv_1 drives the pin, or the
   first of inv_2, inv_4, inv_8 and inv_16 that gives the pin a 20 to 80 %
   edge of 100 ps or less from a 10 ps input ramp (a pin that none can drive
-  fails by name). Its input ramp is set by bisection (at most 16 runs) so
-  that the pin's 20 to 80 % time in the state that method 1 wrote is 100 ps
-  within 1 %, and serves the pin's other states on that edge. The delay
+  fails by name). Its input ramp is set by a search between 10 ps and 10 ns
+  (at most 16 runs, by count) so that the pin's 20 to 80 % time in the state
+  that method 1 wrote is 100 ps within 1 %, and serves the pin's other
+  states on that edge. The search takes secant steps, each at most four
+  times the last ramp, until one ramp gives too fast an edge and one too
+  slow, then regula falsi with the Illinois halving between them; it gives
+  NOT_MEASURED where 10 ps or 10 ns is reached short of 100 ps. The delay
   from the driver's input threshold to the pin's is matched against the
   same driver into ideal capacitors (a geometric sweep, at most 1.1 apart,
   from 0.8 times the pin's least method-1 value to 1.25 times its largest);
@@ -302,10 +306,14 @@ row that moved it, the binding proof's counts and the wall time.
   nothing, and the point runs to its full stop. Transients integrate with
   gear, trtol 0.15 and reltol 1e-4.
 - max_capacitance: the load at which the output transition at the largest
-  slew index reaches default_max_transition, by doubling and bisection
-  limited by count. The search stops at the first load whose transition
-  lies below default_max_transition and within 1 % of it, the tolerance of
-  its own check; a count that runs out first gives NOT_MEASURED.
+  slew index reaches default_max_transition, by a search limited by count.
+  From 50 fF it takes secant steps, each at most four times the last load
+  (at most 8 runs), until one load passes the target and one falls short,
+  then regula falsi with the Illinois halving between them (at most 24
+  runs). It aims at 0.5 % below the target and stops at the first load whose
+  transition lies below default_max_transition and within 1 % of it, the
+  tolerance of its own check; a count that runs out first gives
+  NOT_MEASURED.
   `make maxcap-check` runs each written value directly and holds it to 1 %.
 - Corner proof: every run's deck text, ngspice's own "Doing analysis at
   TEMP" line of each transient, the supplies and model parameters that
