@@ -7,14 +7,14 @@ NETLISTS
 .option method=gear trtol=0.15 reltol=1e-4
 .temp TEMP
 
-* Supplies and the ramp at the path's start
+* Supplies and the ramp at each path's start
 vpwr vpwr 0 VDD
 SOURCE
 
-* The path's cells, side inputs at their levels
+* The paths' cells, side inputs at their levels
 STAGES
 
-* Every other pin on the path's nets, and the endpoint's load
+* Every other pin on the paths' nets, and each endpoint's load
 LOADS
 
 .control
@@ -23,6 +23,7 @@ set num_threads=1
 save SAVES
 tran TSTEP TSTOP 0 TMAX
 CROSSINGS
+echo "vacap: deck/paths = PATHS" >> vacap.log
 quit
 .endc
 .end

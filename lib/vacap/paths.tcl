@@ -17,6 +17,9 @@ namespace eval vacap::paths {
 
   # A node starts within this share of vdd of its rail.
   variable rail_share 0.1
+
+  # GNU time writes the deck's CPU seconds and memory
+  variable time_command /usr/bin/time
 }
 
 ################################################################
@@ -344,27 +347,27 @@ proc vacap::paths::call { name cell ports nodes state outputs } {
   return [join $words]
 }
 
-# The deck's parts for one path. netlists maps a cell to its netlist file.
-proc vacap::paths::deck_parts { path netlist cells runs netlists corner facts load } {
+# The deck's parts for path number of the library's deck. netlists maps a
+# cell to its netlist file.
+proc vacap::paths::deck_parts { number path netlist cells runs netlists corner facts load } {
   variable td
   variable tmax
   variable stop_factor
   variable stop_extra
   set vdd [dict get $corner vdd]
   set used [dict create]
+  lassign [path_nodes $number $path] nodes edges
 
   # Ramp the start
   set edge [dict get $path start_edge]
   set ramp [expr {[dict get $path input_slew] * 1e-9 * [vacap::deck::ramp_per_index $facts $edge]}]
   lassign [vacap::deck::levels $vdd $edge] v0 v1
-  set source [format "vstart p0 0 pwl(0 %s %s %s %s %s)" $v0 [vacap::deck::num $td] $v0 \
+  set source [format "vstart%d %s 0 pwl(0 %s %s %s %s %s)" $number [lindex $nodes 0] $v0 [vacap::deck::num $td] $v0 \
                 [vacap::deck::num [expr {$td + $ramp}]] $v1]
 
   # Place the stages
   set stages {}
   set loads {}
-  set nodes [list p0]
-  set edges [list $edge]
   set k 0
   foreach stage [dict get $path stages] {
     incr k
@@ -373,10 +376,9 @@ proc vacap::paths::deck_parts { path netlist cells runs netlists corner facts lo
     dict set used $cell 1
     set state [stage_state $cells $runs $stage]
     lappend stages "* [dict get $stage instance] ($cell) [dict get $stage in_pin] to [dict get $stage out_pin], side state $state"
-    lappend stages [call xs$k $cell $ports [dict create [dict get $stage in_pin] p[expr {$k - 1}] [dict get $stage out_pin] p$k] $state \
-                        [dict get $cells $cell outputs]]
-    lappend nodes p$k
-    lappend edges [dict get $stage out_edge]
+    lappend stages [call xs${number}_$k $cell $ports \
+                        [dict create [dict get $stage in_pin] [lindex $nodes $k-1] [dict get $stage out_pin] [lindex $nodes $k]] \
+                        $state [dict get $cells $cell outputs]]
   }
 
   # Load every other pin on the path's nets
@@ -406,7 +408,7 @@ proc vacap::paths::deck_parts { path netlist cells runs netlists corner facts lo
       dict set used $cell 1
       set state [load_state $cells $runs $cell $pin $out_edge]
       lappend loads "* $instance/$pin ($cell), side state $state"
-      lappend loads [call xl${k}_$j $cell [port_list $netlists $cell] [dict create $pin p$k] $state \
+      lappend loads [call xl${number}_${k}_$j $cell [port_list $netlists $cell] [dict create $pin [lindex $nodes $k]] $state \
                        [dict get $cells $cell outputs]]
     }
   }
@@ -415,13 +417,13 @@ proc vacap::paths::deck_parts { path netlist cells runs netlists corner facts lo
                                        [dict get [lindex [dict get $path stages] end] out_pin]] } {
     error "the last stage does not drive the endpoint $end"
   }
-  lappend loads "* the endpoint $end" "cl_end p$k 0 [vacap::deck::num [expr {$load * 1e-12}]]"
+  lappend loads "* the endpoint $end" "cl${number}_end [lindex $nodes end] 0 [vacap::deck::num [expr {$load * 1e-12}]]"
 
   # Measure every node's start level and crossing
   set crossings {}
   foreach node $nodes edge $edges {
-    set start [lindex [vacap::deck::levels $vdd $edge] 0]
-    set threshold [expr {$vdd * [vacap::deck::fraction $facts [expr {$node eq "p0" ? "input" : "output"}] $edge]}]
+    set side [expr {$node eq [lindex $nodes 0] ? "input" : "output"}]
+    set threshold [expr {$vdd * [vacap::deck::fraction $facts $side $edge]}]
     lappend crossings {*}[measure_lines $node "when v($node)=[vacap::deck::num $threshold] [string toupper $edge]=1" cross]
     lappend crossings {*}[measure_lines $node "find v($node) at=[vacap::deck::num $td]" initial]
   }
@@ -432,9 +434,60 @@ proc vacap::paths::deck_parts { path netlist cells runs netlists corner facts lo
   }
   return [dict create NETLISTS [join $includes \n] SOURCE $source VDD [vacap::deck::num $vdd] \
             STAGES [join $stages \n] LOADS [join $loads \n] SAVES [join [lmap node $nodes {string cat v( $node )}]] \
-            TSTEP [vacap::deck::num $tmax] TSTOP [vacap::deck::num $stop] TMAX [vacap::deck::num $tmax] \
+            TSTEP [vacap::deck::num $tmax] TSTOP $stop TMAX [vacap::deck::num $tmax] \
             CROSSINGS [join $crossings \n] MODELS [vacap::config::kit_file models] \
             SECTION [dict get $corner section] TEMP [dict get $corner temp]]
+}
+
+# The text of one deck that runs every path of parts (number -> the
+# path's deck parts) in one transient: the models are read once, every
+# start ramps at the same time, and the run stops at the latest stop.
+proc vacap::paths::deck_text { title parts } {
+  if { [dict size $parts] == 0 } {
+    error "no path to run"
+  }
+
+  # Take the settings every path shares
+  set first [dict get $parts [lindex [dict keys $parts] 0]]
+  set mapping [dict create TITLE $title PATHS [dict size $parts]]
+  foreach key {MODELS SECTION TEMP VDD TSTEP TMAX} {
+    dict for {number entry} $parts {
+      if { [dict get $entry $key] ne [dict get $first $key] } {
+        error "path $number has $key [dict get $entry $key], another path [dict get $first $key]"
+      }
+    }
+    dict set mapping $key [dict get $first $key]
+  }
+
+  # Join the paths
+  set includes {}
+  set sources {}
+  set stages {}
+  set loads {}
+  set saves {}
+  set crossings {}
+  set stop 0
+  dict for {number entry} $parts {
+    foreach line [split [dict get $entry NETLISTS] \n] {
+      if { $line ni $includes } {
+        lappend includes $line
+      }
+    }
+    lappend sources [dict get $entry SOURCE]
+    lappend stages "* Path $number\n[dict get $entry STAGES]"
+    lappend loads "* Path $number\n[dict get $entry LOADS]"
+    lappend saves [dict get $entry SAVES]
+    lappend crossings "* Path $number" [dict get $entry CROSSINGS]
+    set stop [expr {max($stop, [dict get $entry TSTOP])}]
+  }
+  dict set mapping NETLISTS [join $includes \n]
+  dict set mapping SOURCE [join $sources \n]
+  dict set mapping STAGES [join $stages \n\n]
+  dict set mapping LOADS [join $loads \n\n]
+  dict set mapping SAVES [join $saves]
+  dict set mapping CROSSINGS [join $crossings \n]
+  dict set mapping TSTOP [vacap::deck::num $stop]
+  return [vacap::deck::fill [vacap::deck::template path.cir] $mapping]
 }
 
 # A figure of one node, or NOT_MEASURED where the measure fails.
@@ -477,7 +530,7 @@ proc vacap::paths::arrival { log nodes edges vdd } {
       error "node $node starts at $initial V, not within [expr {100 * $rail_share}] % of vdd of $rail V"
     }
   }
-  return [expr {[vacap::ngspice_log::value $log cross/[lindex $nodes end]] - [vacap::ngspice_log::value $log cross/p0]}]
+  return [expr {[vacap::ngspice_log::value $log cross/[lindex $nodes end]] - [vacap::ngspice_log::value $log cross/[lindex $nodes 0]]}]
 }
 
 # OpenSTA's arrival against ngspice's, both in seconds: {verdict
@@ -491,22 +544,74 @@ proc vacap::paths::compare { sta spice bound_pct } {
   return [list [expr {abs($diff) <= $bound_pct ? "PASS" : "FAIL"}] $diff]
 }
 
-# Run one path's deck in its folder; returns ngspice's arrival in seconds.
-proc vacap::paths::run_path { dir parts title nodes edges vdd ngspice } {
+# GNU time, which writes the deck's CPU seconds and memory to cpu.txt.
+proc vacap::paths::gnu_time {} {
+  variable time_command
+  if { ![file executable $time_command] } {
+    error "GNU time ($time_command) is missing, so the deck's CPU cannot be written"
+  }
+  return $time_command
+}
+
+# Run the library's one deck in dir: paths is the list of every path,
+# parts maps the number of each path that was built to its deck parts.
+# Returns a dict number -> {arrival SECONDS} or {error MESSAGE}. A run
+# that fails, or a log that is missing, garbled or cut short, fails here.
+proc vacap::paths::run_deck { dir title paths parts vdd ngspice } {
+  set time [gnu_time]
   file mkdir $dir
-  foreach file {path.cir ngspice.log vacap.log} {
+  foreach file {paths.cir ngspice.log vacap.log cpu.txt} {
     file delete -force [file join $dir $file]
   }
-  dict set parts TITLE $title
-  vacap::write_text [file join $dir path.cir] [vacap::deck::fill [vacap::deck::template path.cir] $parts]
+  set deck [file join $dir paths.cir]
+  vacap::write_text $deck [deck_text $title $parts]
+
+  # Run ngspice under GNU time
   set here [pwd]
   cd $dir
-  set status [catch {exec {*}$ngspice -b path.cir > ngspice.log 2>@1} message]
+  set status [catch {exec $time -f {%U %S %M} -o cpu.txt {*}$ngspice -b paths.cir > ngspice.log 2>@1} message]
   cd $here
   if { $status } {
-    error "ngspice failed in $dir: $message"
+    error "ngspice failed on $deck: $message (see [file join $dir ngspice.log])"
   }
-  return [arrival [vacap::ngspice_log::read [file join $dir vacap.log]] $nodes $edges $vdd]
+  set log_path [file join $dir vacap.log]
+  if { ![file exists $log_path] } {
+    error "ngspice wrote no vacap.log for $deck (see [file join $dir ngspice.log])"
+  }
+  set log [vacap::ngspice_log::read $log_path]
+  if { [vacap::ngspice_log::value $log deck/paths] ne [dict size $parts] } {
+    error "$log_path does not end with deck/paths = [dict size $parts], so $deck did not finish"
+  }
+
+  # Read each path's arrival
+  set outcomes [dict create]
+  dict for {number entry} $parts {
+    lassign [path_nodes $number [lindex $paths $number-1]] nodes edges
+    if { [catch {arrival $log $nodes $edges $vdd} result] } {
+      dict set outcomes $number [list error $result]
+    } else {
+      dict set outcomes $number [list arrival $result]
+    }
+  }
+  return $outcomes
+}
+
+# The report line of path number and whether it passed; outcome is
+# {arrival SECONDS} or {error MESSAGE}.
+proc vacap::paths::path_line { number path outcome bound } {
+  set text [path_text $path]
+  lassign $outcome kind value
+  if { $kind ne "arrival" } {
+    return [list [format "  path %d FAIL %s: %s" $number $text $value] 0]
+  }
+  set sta [expr {[dict get $path arrival] * 1e-9}]
+  if { [catch {compare $sta $value $bound} result] } {
+    return [list [format "  path %d FAIL %s: %s" $number $text $result] 0]
+  }
+  lassign $result verdict diff
+  set line [format "  path %d %s %s: OpenSTA %.2f ps, ngspice %.2f ps, %+.2f %% (bound %s %%)" \
+              $number $verdict $text [expr {$sta * 1e12}] [expr {$value * 1e12}] $diff $bound]
+  return [list $line [expr {$verdict eq "PASS"}]]
 }
 
 ################################################################
@@ -548,6 +653,7 @@ proc vacap::paths::gate { lib keys } {
   set count [vacap::config::sta path_count]
   set bound [vacap::config::sta path_bound_pct]
   set load [vacap::config::sta output_load]
+  gnu_time
   file mkdir $out
 
   # Map the design with the library alone
@@ -563,40 +669,58 @@ proc vacap::paths::gate { lib keys } {
     error "OpenSTA reported [llength $paths] paths, fewer than $count"
   }
 
-  # Run each path whole
+  # Run the paths
   set netlists [dict create]
   dict for {cell entry} $cells {
     dict set netlists $cell [file normalize [file join $netlist_dir $cell.spice]]
   }
+  lassign [run_paths $out $name $paths $netlist $cells $runs $netlists $corner $facts $load $bound $ngspice] lines passed
+  set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+  set head [format "paths %s %s (%s): %d paths, %s netlists, %.1f s wall" \
+              [expr {$passed ? "PASS" : "FAIL"}] $name $lib [llength $paths] $kind $seconds]
+  return [list [join [list $head {*}$lines] \n] $passed]
+}
+
+# Build every path's part of one deck, run it in out/deck and compare
+# each path. Returns {lines passed}. A path that cannot be built fails
+# alone, and the others still run.
+proc vacap::paths::run_paths { out name paths netlist cells runs netlists corner facts load bound ngspice } {
+  # Build each path's part of the deck
+  set parts [dict create]
+  set outcomes [dict create]
+  set k 0
+  foreach path $paths {
+    incr k
+    if { [catch {
+      check_cells $path $cells
+      dict set parts $k [deck_parts $k $path $netlist $cells $runs $netlists $corner $facts $load]
+    } message] } {
+      dict set outcomes $k [list error $message]
+    }
+  }
+
+  # Run every built path in one deck
+  foreach old [list [file join $out deck] {*}[glob -nocomplain -directory $out -type d path_*]] {
+    file delete -force $old
+  }
+  if { [dict size $parts] > 0 } {
+    set title "$name, paths [join [dict keys $parts] {, }] of [llength $paths]"
+    set outcomes [dict merge $outcomes [run_deck [file join $out deck] $title $paths $parts [dict get $corner vdd] $ngspice]]
+  }
+
+  # Compare each path
   set lines {}
   set passed 1
   set k 0
   foreach path $paths {
     incr k
-    set text [path_text $path]
-    if { [catch {
-      check_cells $path $cells
-      set parts [deck_parts $path $netlist $cells $runs $netlists $corner $facts $load]
-      lassign [path_nodes $path] nodes edges
-      set spice [run_path [file join $out path_$k] $parts "$name path $k, $text" $nodes $edges \
-                   [dict get $corner vdd] $ngspice]
-    } message] } {
-      lappend lines [format "  path %d FAIL %s: %s" $k $text $message]
-      set passed 0
-      continue
-    }
-    set sta [expr {[dict get $path arrival] * 1e-9}]
-    lassign [compare $sta $spice $bound] verdict diff
-    if { $verdict ne "PASS" } {
+    lassign [path_line $k $path [dict get $outcomes $k] $bound] line good
+    lappend lines $line
+    if { !$good } {
       set passed 0
     }
-    lappend lines [format "  path %d %s %s: OpenSTA %.2f ps, ngspice %.2f ps, %+.2f %% (bound %s %%)" \
-                     $k $verdict $text [expr {$sta * 1e12}] [expr {$spice * 1e12}] $diff $bound]
   }
-  set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-  set head [format "paths %s %s (%s): %d paths, %s netlists, %.1f s wall" \
-              [expr {$passed ? "PASS" : "FAIL"}] $name $lib [llength $paths] $kind $seconds]
-  return [list [join [list $head {*}$lines] \n] $passed]
+  return [list $lines $passed]
 }
 
 # Each cell of the path in the library.
@@ -608,12 +732,14 @@ proc vacap::paths::check_cells { path cells } {
   }
 }
 
-proc vacap::paths::path_nodes { path } {
-  set nodes [list p0]
+# The nodes of path number, its start then each stage's output, and their
+# edges.
+proc vacap::paths::path_nodes { number path } {
+  set nodes [list p${number}_0]
   set edges [list [dict get $path start_edge]]
   set k 0
   foreach stage [dict get $path stages] {
-    lappend nodes p[incr k]
+    lappend nodes p${number}_[incr k]
     lappend edges [dict get $stage out_edge]
   }
   return [list $nodes $edges]
