@@ -251,7 +251,7 @@ has its own row here.
        inv_1 at ss_100C_1v60: N = 81, 3,321 loads).
      - medium
      - OpenSTA grows one net for each driver and load pin, a load at a
-       time, with the kit's loads and with vacap's. sta/study.v holds rungs
+       time, with the kit's loads and with vacap's. build/study/study.v holds rungs
        only at fanout 1 and at each side's last meeting and first failing
        fanout.
      - Tests ``study-search-at-limit``, ``study-search-past-limit``,
@@ -288,14 +288,14 @@ has its own row here.
        each instance's library would prove the wrong binding.
      - high
      - No run reads two libraries that define one cell name. The study's
-       loads come from sta/study_loads.lib, whose cells carry the prefix
+       loads come from build/study/study_loads.lib, whose cells carry the prefix
        ``vacap_``. ``vacap study`` checks the libraries' cell names before
        every OpenSTA run and proves each load pin's capacitance from
        ``report_net`` equal to its intended library's value.
      - Tests ``study-stripped-copy-fails``, ``study-copy-binds``,
        ``study-driver-not-kit``. Run Q1 of reports/run-sta.md (1,821 and
        1,745 load pins proved in the two searches, 5,969 in each run on
-       sta/study.v).
+       build/study/study.v).
      - built
 
 Found in the review after the fourth landing
@@ -373,7 +373,7 @@ Found in the review after the fourth landing
        ss_100C_1v60, where the cell is left out of the library, so TE_B
        would be skipped or fail every build.
      - medium
-     - sta/study_loads.lib is written from the meas.tcl of every built cell
+     - build/study/study_loads.lib is written from the meas.tcl of every built cell
        at the study's kind and corner, left-out cells included and named
        with their reason. A first-set pin with no measurement fails by name.
      - Tests ``study-loads-no-pin``, ``study-loads-no-meas``,

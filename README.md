@@ -67,7 +67,7 @@ HOME.
 | `build/sample/KIND/lib/CORNER.lib` | the CI sample's own library of the same name: the cells of `ci_sample` alone, so that a cell added to the main job never enters CI by itself |
 | `build/maxcap_check/KIND/CORNER/CELL/` | the direct runs at each written max_capacitance, as soon as the cell group is written: `pin_PIN/` for each ramped input pin of a cell of more than 16 instances (xnor3_1, o2bb2ai_4, fa_1, mux4_2), `all/` for the one deck of a smaller cell, each with its `check.cir`, `vacap.log` and `cpu.txt`. `make maxcap-check-all` judges every cell group over its runs, and `make maxcap-check` each CI sample library over the same runs of its cells (`sample/KIND/CORNER/check.done`). A cell left out has nothing written to check, and the check says so |
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
-| `build/paths/KIND/CORNER/`, `build/paths/sample/KIND/CORNER/` | `vacap paths`: the map of sta/map_small.v with that library alone (`map/`), OpenSTA's script and report (`sta.tcl`, `sta.log`), and one folder a path (`path_N/`) with its deck `path.cir`, `ngspice.log` and `vacap.log`; the result lines are in `CORNER.txt` beside the folder (`make paths` for every library, `make sample-paths` in `make test` for the CI sample's) |
+| `build/paths/KIND/CORNER/`, `build/paths/sample/KIND/CORNER/` | `vacap paths`: the map of sta/map_small.v with that library alone (`map/`), OpenSTA's script and report (`sta.tcl`, `sta.log`), and the one deck of the library's paths (`deck/`) with `paths.cir`, `ngspice.log`, `vacap.log` and `cpu.txt`; the result lines are in `CORNER.txt` beside the folder (`make paths` for every library, `make sample-paths` in `make test` for the CI sample's) |
 | `build/study/` | `vacap study`: the STA study's prefixed load copy `study_loads.lib`, its design of rungs `study.v`, and the OpenSTA and Yosys scripts and logs, one folder a run (the two searches, the Yosys check of the design, the two check runs) |
 | `reports/sta-study.md` | the STA study's report, written by `make study` and committed; it says that it is generated and names its run |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
@@ -163,8 +163,12 @@ with ngspice. `vacap paths LIB` maps sta/map_small.v with that library alone,
 as `vacap map` does, and OpenSTA reports the longest path to each of the
 latest endpoints (sta/paths.tcl). Every input ramps with `input_transition`
 and every output carries `output_load` (config/sta.tcl). Each path is then
-built as one transistor-level netlist on the library's netlist kind and run
-in ngspice, and the arrival at the endpoint is compared with OpenSTA's.
+built as a transistor-level circuit on the library's netlist kind, and the
+arrival at the endpoint is compared with OpenSTA's. Every path of a
+library lies in one ngspice deck, which loads the models once: each
+path's nodes and cells carry its number, every start ramps at the same
+time, and one transient runs to the latest path's stop. A path that fails
+fails its own line, and the other paths of the deck are still judged.
 
 | setting (config/sta.tcl) | value |
 |---|---|
@@ -173,7 +177,7 @@ in ngspice, and the arrival at the endpoint is compared with OpenSTA's.
 | `input_transition` (ns, 20 to 80 %) | 0.1 |
 | `output_load` (pF) | 0.005 |
 
-A path's netlist (templates/path.cir) holds:
+A path's circuit (templates/path.cir) holds:
 
 - an ideal ramp at the start, with the transition that OpenSTA used;
 - each cell of the path, its side inputs tied to the first side state of
