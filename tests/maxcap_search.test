@@ -27,7 +27,8 @@ proc search_on { circuit name args } {
     CLOAD cload OUTNODE out OUTEDGE rise VT1 0.5 VT2 1.5 \
     TARGET [vacap::deck::num $::target] TOL [vacap::deck::num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
     LOAD_START 5e-14 GROW [vacap::deck::num $vacap::deck::grow] GROW_STEPS $vacap::deck::grow_steps \
-    BRACKET_STEPS $vacap::deck::bracket_steps TSTEP 2.5e-11 TSTOP 1e-8 KEY maxcap/$name]
+    BRACKET_STEPS $vacap::deck::bracket_steps STOP_FACTOR [vacap::deck::num $vacap::deck::stop_factor] \
+    TSTEP 2.5e-11 TSTOP 1e-8 KEY maxcap/$name]
   set mapping [dict merge $mapping [dict create {*}$args]]
   set block [vacap::deck::fill [vacap::deck::template maxcap.cir] $mapping]
   set dir [test_dir maxcap-search-$name]
@@ -115,6 +116,25 @@ test maxcap-search-grow-count-reached {a search that needs exactly GROW_STEPS ru
 test maxcap-search-grow-count-past {one run fewer than that search needs prints NOT_MEASURED} -body {
   result [search grow_count_past LOAD_START 1e-16 GROW_STEPS 5] grow_count_past
 } -result {NOT_MEASURED 5}
+
+# Every run after the first stops at twice its last crossing of VT2 after
+# TD, scaled by the load. With a factor of 1000 every run lasts TSTOP.
+test maxcap-search-stop-sized {sized stops give the load and runs of stops at TSTOP} -body {
+  set start [vacap::deck::num [expr {0.9905 * $::cstar / 8}]]
+  lassign [result [search stop_sized LOAD_START $start] stop_sized] sized sized_runs
+  lassign [result [search stop_full LOAD_START $start STOP_FACTOR 1000] stop_full] full full_runs
+  list [expr {abs($sized / $full - 1) < 1e-6}] $sized_runs $full_runs
+} -result {1 3 3}
+
+# With TSTOP 4 ns and a factor of 0.5, the third run (99.5 fF, crossing VT2
+# near 1.5 ns) stops at TSTOP / 4 = 1 ns, before its output crosses, and
+# runs again to TSTOP: one transient more, the same load.
+test maxcap-search-stop-short {a stop sized before the output crosses runs again to TSTOP} -body {
+  set start [vacap::deck::num [expr {0.9905 * $::cstar / 8}]]
+  lassign [result [search stop_short LOAD_START $start TSTOP 4e-9 STOP_FACTOR 0.5] stop_short] short short_runs
+  lassign [result [search stop_long LOAD_START $start TSTOP 4e-9] stop_long] long long_runs
+  list [expr {abs($short / $long - 1) < 1e-6}] $short_runs $long_runs
+} -result {1 4 3}
 
 # A run with no transition: at 98.95 fF the node is near 0.1 V at 0.1 ns,
 # short of VT2, so the first run's measurement fails.

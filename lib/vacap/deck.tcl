@@ -23,11 +23,14 @@ namespace eval vacap::deck {
   variable cap_steps 200
 
   # max_capacitance search: its first load, the largest factor of one
-  # step before a bracket, and the runs before and inside a bracket
+  # step before a bracket, and the runs before and inside a bracket. A
+  # run after the first stops at this factor times the last run's crossing
+  # of the upper slew threshold after TD.
   variable load_start 5e-14
   variable grow 4
   variable grow_steps 8
   variable bracket_steps 24
+  variable stop_factor 2
 
   # An enabled three-state output is let go half of TD before the edge.
   variable release [expr {20e-12 / 2}]
@@ -589,6 +592,7 @@ proc vacap::deck::maxcap_blocks { run } {
   variable grow
   variable grow_steps
   variable bracket_steps
+  variable stop_factor
   variable load_start
   set facts [dict get $run facts]
   set vdd [dict get $run vdd]
@@ -617,7 +621,7 @@ proc vacap::deck::maxcap_blocks { run } {
           CLOAD [load_name $out] OUTNODE [node $out] OUTEDGE $oedge \
           VT1 [num $vt1] VT2 [num $vt2] TARGET [num $target] \
           LOAD_START [num $load_start] GROW [num $grow] GROW_STEPS $grow_steps \
-          BRACKET_STEPS $bracket_steps TOL [num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
+          BRACKET_STEPS $bracket_steps STOP_FACTOR [num $stop_factor] TOL [num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
           TSTEP [num [expr {$tstop / 400}]] TSTOP [num $tstop] \
           KEY "maxcap/[vacap::grid::table_id $group $edge]/$state"]]
       }
