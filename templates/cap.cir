@@ -4,14 +4,15 @@
 * switches an output goes on until that output lies within 10 % of the
 * supply of its final rail: tstop doubles, at most RETRIES runs, by count.
 * A run that switches none lasts at least as long as the slowest run of
-* the pin that does (FOLLOW is 1). The charge window is the same in every
-* run.
+* the pin that does (FOLLOW is 1), and one that switches starts at that
+* stop and doubles from there, because most of a pin's switching runs end
+* at the same stop. The charge window is the same in every run.
 SIDES
 HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
 alter CLOAD = LOAD
 let const.vc_tstop = TSTOP
-if FOLLOW * vc_pin_tstop > vc_tstop
+if vc_pin_tstop > vc_tstop
   let const.vc_tstop = vc_pin_tstop
 end
 let const.vc_try = 0

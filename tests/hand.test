@@ -76,6 +76,46 @@ test hand-maxcap-direct {inv_1's max_capacitance: a direct run at that load give
   list $failures [expr {$cmax > 0.05 && $cmax < 0.5}]
 } -result {0 1}
 
+# A switching capacitance run starts at the longest stop of its pin's
+# switching runs so far. The copy in the second folder starts each one at
+# its own TSTOP again, as before that rule; the charge before the window
+# closes is the same in both, so every figure must be too.
+test hand-cap-switching-start {xnor3_1's capacitance runs starting at the pin's longest stop give every figure of runs that double from TSTOP, in fewer transients} -body {
+  set dir [test_dir hand-cap-start]
+  vacap::cmd_netlist xnor3_1 -out [file join $dir xnor3_1.spice]
+  vacap::cmd_arcs xnor3_1 -out [file join $dir xnor3_1.tcl]
+  set run [vacap::deck::run_facts sky130_fd_sc_hd__xnor3_1 tt_025C_1v80 plain \
+             [file join $dir xnor3_1.spice] [file join $dir xnor3_1.tcl]]
+  set logs {}
+  foreach rule {pin own} {
+    set sub [file join $dir $rule]
+    file mkdir $sub
+    vacap::deck::write $sub $run capacitance
+    if { $rule eq "own" } {
+      set text [vacap::read_text [file join $sub char.cir]]
+      set blocks [lmap block [split [string map [list "\ndestroy all\n" "\ndestroy all\n\x01"] $text] \x01] {
+        expr {[string match "*\nif 0 < 0.5\n*" $block] ?
+              [string map [list "\nif vc_pin_tstop > vc_tstop\n" "\nif 0 * vc_pin_tstop > vc_tstop\n"] $block] : $block}
+      }]
+      write_case $sub char.cir [join $blocks ""]
+    }
+    puts "hand.test: ngspice on xnor3_1's capacitance runs, $rule start"
+    lappend logs [run_ngspice $sub char.cir]
+  }
+  lassign $logs pin own
+  set differ {}
+  dict for {key value} $own {
+    if { [string match cap/* $key] || [string match tstop/* $key] } {
+      if { ![dict exists $pin $key] || [dict get $pin $key] ne $value } {
+        lappend differ $key
+      }
+    }
+  }
+  set saved [expr {[dict get $own transients/capacitance] - [dict get $pin transients/capacitance]}]
+  puts "hand.test: transients [dict get $own transients/capacitance] own start, [dict get $pin transients/capacitance] pin start"
+  list [llength [dict keys $own cap/*]] $differ [expr {$saved > 0}]
+} -result {48 {} 1}
+
 # The Miller part by hand on tests/cases/miller_hand.spice: 2 fF to
 # ground and 1 fF to an output Y that an ideal source of gain -1 drives
 # through 1 kohm, Y loaded by the smallest load index (0.5 fF). Y = !A has
