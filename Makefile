@@ -254,28 +254,27 @@ sample-readback: $(SAMPLE_LIBRARIES)
 	st=0; for lib in $^; do $(VACAP) readback $$lib || st=1; done; exit $$st
 
 # The findings table and its histograms, from every run of every built
-# cell; `make reports` copies the short reports into reports/.
+# cell; `make reports` copies the short reports into reports/. REPORTS_RUN
+# names the run in the text of the four reports.
+REPORTS_RUN ?= make on this machine
 RUNS := $(foreach k,$(KINDS),$(foreach c,$(CORNERS),$(foreach x,$(CELLS),build/run/$(k)/$(c)/$(x))))
 SAMPLE_RUNS := $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(SAMPLE_CELLS),build/run/$(k)/$(c)/$(x))))
 
 findings: build/reports/findings.csv build/reports/histograms.md
 build/reports/findings.csv: $(LIBRARIES)
-	$(VACAP) findings -out $@ $(addsuffix /meas.tcl,$(RUNS))
+	$(VACAP) findings -out $@ -run "$(REPORTS_RUN)" $(addsuffix /meas.tcl,$(RUNS))
 build/reports/histograms.md: build/reports/findings.csv
-	$(VACAP) histogram $< -md $@ -png build/reports/histograms
+	$(VACAP) histogram $< -md $@ -png build/reports/histograms -run "$(REPORTS_RUN)"
 
 sample-findings: $(SAMPLE_LIBRARIES)
 	$(VACAP) findings -out build/reports/sample/findings.csv $(addsuffix /meas.tcl,$(SAMPLE_RUNS))
 	$(VACAP) histogram build/reports/sample/findings.csv -md build/reports/sample/histograms.md \
 	  -png build/reports/sample/histograms
 
-# The Miller report and its proof,
-# from every run of every built cell; MILLER_RUN names the run in the
-# report's text.
-MILLER_RUN ?= make miller on this machine
+# The Miller report and its proof, from every run of every built cell
 miller: build/reports/miller.csv
 build/reports/miller.csv: $(LIBRARIES)
-	$(VACAP) miller -out $@ -md build/reports/miller.md -run "$(MILLER_RUN)" $(RUNS)
+	$(VACAP) miller -out $@ -md build/reports/miller.md -run "$(REPORTS_RUN)" $(RUNS)
 
 sample-miller: $(SAMPLE_LIBRARIES)
 	$(VACAP) miller -out build/reports/sample/miller.csv -md build/reports/sample/miller.md \
@@ -285,7 +284,7 @@ sample-miller: $(SAMPLE_LIBRARIES)
 # every run, with each run's cost.
 method2: build/reports/method2.md
 build/reports/method2.md: $(LIBRARIES)
-	$(VACAP) method2 -md $@ -run "make method2" $(RUNS)
+	$(VACAP) method2 -md $@ -run "$(REPORTS_RUN)" $(RUNS)
 
 sample-method2: $(SAMPLE_LIBRARIES)
 	$(VACAP) method2 -md build/reports/sample/method2.md -run "make sample-method2" $(SAMPLE_RUNS)

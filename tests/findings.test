@@ -249,6 +249,15 @@ test findings-kit {inv_1 A at tt_025C_1v80 against the kit's own file, read by v
      sky130_fd_sc_hd__inv_1,A,tt_025C_1v80,plain,fall_capacitance,1.900,shipped,2.214,16.53,25\ %,WITHIN,build/tests/findings-kit/char.cir,PASS \
      sky130_fd_sc_hd__inv_1,A,tt_025C_1v80,plain,rise_capacitance,2.100,shipped,2.390,13.81,25\ %,WITHIN,build/tests/findings-kit/char.cir,PASS]]
 
+test findings-run-named {the comment line names the run given by -run, and a -run with a comma fails} -body {
+  set path [run_folder runnamed sky130_fd_sc_hd__inv_1 tt_025C_1v80 plain [dict create A [pin_entry 0.0021 0.0019]]]
+  set csv [file join [file dirname $path] findings.csv]
+  vacap::cmd_findings -out $csv -run "run M1 of a record" $path
+  set first [lindex [split [vacap::read_text $csv] \n] 0]
+  list [string match "# written by vacap findings (lib/vacap/findings.tcl) in run M1 of a record from meas.tcl *" $first] \
+    [catch {vacap::cmd_findings -out $csv -run "run M1, again" $path} message] $message
+} -output "*WITHIN 3*" -match glob -result {1 1 {findings: -run holds a comma, quote or newline: run M1, again}}
+
 test findings-method2-disagree {one disagreeing method2 record: METHODS_DISAGREE on the three rows of its pin only} -body {
   set path [run_folder disagree made_up_ext tt_025C_1v80 extracted $all_1f PASS \
     [list [record A fall 0.001 0.0012 METHODS_DISAGREE B:1 0]]]

@@ -102,4 +102,11 @@ test histogram-methods-disagree {a row whose two methods disagree is counted apa
   list [filled $hist] [dict get $hist disagree] [lindex [figures $hist] 0]
 } -result {{{{< -50} 1} {{[-50, -45)} 1} {{>= 50} 2}} 1 {Rows binned: 4; 2 not measured, 1 with a failed corner proof (FAIL), 1 whose two capacitance methods disagree (METHODS_DISAGREE).}}
 
+
+test histogram-run-named {the report names the run given by -run} -body {
+  set dir [test_dir histogram-run-named]
+  vacap::cmd_histogram [case_file histogram_rows.csv] -md [file join $dir h.md] -run "run M1 of a record"
+  lindex [split [vacap::read_text [file join $dir h.md]] \n] 2
+} -output "*" -match glob -result "Written by vacap histogram (lib/vacap/histogram.tcl) from * in run M1 of a record."
+
 cleanupTests

@@ -423,13 +423,14 @@ proc vacap::findings::rows { runs refs } {
 }
 
 # Write the CSV text: a comment line naming the sources, the header, rows
-proc vacap::findings::csv_text { rows runs files } {
+proc vacap::findings::csv_text { rows runs files {run_text ""} } {
   variable columns
   set kit {}
   dict for {corner path} $files {
     lappend kit [file tail $path]
   }
-  set lines [list "# written by vacap findings (lib/vacap/findings.tcl) from meas.tcl and corner_proof.tcl of [llength $runs] runs (each row's deck is in its run's folder) and the kit's Liberty ([expr {[llength $kit] ? [join $kit {; }] : "none"}])" \
+  set made [expr {$run_text eq "" ? "" : " in $run_text"}]
+  set lines [list "# written by vacap findings (lib/vacap/findings.tcl)$made from meas.tcl and corner_proof.tcl of [llength $runs] runs (each row's deck is in its run's folder) and the kit's Liberty ([expr {[llength $kit] ? [join $kit {; }] : "none"}])" \
     [join $columns ,]]
   foreach row $rows {
     foreach field $row {
@@ -456,14 +457,14 @@ proc vacap::findings::summary { rows } {
 }
 
 ################################################################
-# vacap findings -out FILE.csv MEAS.tcl ...
+# vacap findings -out FILE.csv [-run TEXT] MEAS.tcl ...
 
-vacap::define_cmd_args "findings" {-out findings.csv meas.tcl ...}
+vacap::define_cmd_args "findings" {-out findings.csv [-run text] meas.tcl ...}
 
 # The table is written before a corner proof FAIL makes the command exit
 # non-zero, so that the failing rows can be read.
 proc vacap::cmd_findings { args } {
-  parse_key_args "findings" args keys {-out}
+  parse_key_args "findings" args keys {-out -run}
   check_argc "findings" $args 1 -1
   if { ![dict exists $keys -out] } {
     error [cmd_usage findings]
@@ -477,7 +478,11 @@ proc vacap::cmd_findings { args } {
   set files [findings::shipped_files $runs]
   set rows [findings::rows $runs [findings::references $runs $files]]
   set out [dict get $keys -out]
-  write_text $out [findings::csv_text $rows $runs $files]
+  set run_text [expr {[dict exists $keys -run] ? [dict get $keys -run] : ""}]
+  if { [regexp {[,"\n]} $run_text] } {
+    error "findings: -run holds a comma, quote or newline: $run_text"
+  }
+  write_text $out [findings::csv_text $rows $runs $files $run_text]
   puts "vacap findings: [llength $rows] rows of [llength $runs] runs to $out: [findings::summary $rows]"
 
   # Fail on a corner proof FAIL

@@ -238,7 +238,7 @@ proc vacap::histogram::hist_text { hist } {
   return $lines
 }
 
-proc vacap::histogram::markdown { hists rows csv_path } {
+proc vacap::histogram::markdown { hists rows csv_path {run_text ""} } {
   variable bin_low
   variable bin_high
   variable bin_width
@@ -253,7 +253,7 @@ proc vacap::histogram::markdown { hists rows csv_path } {
     }
   }
   set lines [list "# Error histograms of the findings table" "" \
-    "Written by vacap histogram (lib/vacap/histogram.tcl) from $csv_path." "" \
+    "Written by vacap histogram (lib/vacap/histogram.tcl) from $csv_path[expr {$run_text eq "" ? "" : " in $run_text"}]." "" \
     "error_pct = 100 (shipped - measured) / measured: how far the shipped value lies" \
     "from vacap's, positive where the shipped value is larger. One histogram a" \
     "quantity and netlist kind at each corner the kit ships a Liberty for" \
@@ -337,12 +337,12 @@ proc vacap::histogram::is_png { path } {
 }
 
 ################################################################
-# vacap histogram FINDINGS.csv -md FILE.md [-png FOLDER]
+# vacap histogram FINDINGS.csv -md FILE.md [-png FOLDER] [-run TEXT]
 
-vacap::define_cmd_args "histogram" {findings.csv -md histograms.md [-png folder]}
+vacap::define_cmd_args "histogram" {findings.csv -md histograms.md [-png folder] [-run text]}
 
 proc vacap::cmd_histogram { args } {
-  parse_key_args "histogram" args keys {-md -png}
+  parse_key_args "histogram" args keys {-md -png -run}
   check_argc "histogram" $args 1 1
   if { ![dict exists $keys -md] } {
     error [cmd_usage histogram]
@@ -351,7 +351,7 @@ proc vacap::cmd_histogram { args } {
   set rows [histogram::read_findings $csv]
   set hists [histogram::all $rows]
   set md [dict get $keys -md]
-  write_text $md "[histogram::markdown $hists $rows $csv]\n"
+  write_text $md "[histogram::markdown $hists $rows $csv [expr {[dict exists $keys -run] ? [dict get $keys -run] : ""}]]\n"
   set counts [dict create binned 0 not_measured 0 failed 0 disagree 0]
   foreach hist $hists {
     dict incr counts binned [llength [dict get $hist binned]]
