@@ -146,11 +146,12 @@ sample: $(SAMPLE_LIBRARIES)
 
 # Everything the CI sample builds, removed so that `make sample` builds it
 # afresh: netlists, extraction, arcs, the sample cells' runs and cell
-# groups, the sample's libraries, and its checks and findings.
+# groups, the sample's libraries, its maxcap-check runs and its other
+# checks and findings.
 clean-sample:
 	rm -rf build/netlists build/extract build/arcs build/sample build/maxcap_check/sample build/paths/sample build/reports/sample \
 	  $(foreach k,$(KINDS),$(foreach c,$(SAMPLE_$(k)),$(foreach x,$(SAMPLE_CELLS),\
-	    build/run/$(k)/$(c)/$(x) build/$(k)/$(c)/cells/$(x).*)))
+	    build/run/$(k)/$(c)/$(x) build/$(k)/$(c)/cells/$(x).* build/maxcap_check/$(k)/$(c)/$(x))))
 
 # The sample's libraries written again from the measurements already in
 # build/run, with no simulation: the build of a fault planted in the writer.

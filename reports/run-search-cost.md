@@ -1,0 +1,168 @@
+# The searches and the tail at a lower cost: run record
+
+After the tables, the largest phases of the main job were max_capacitance
+(13 % of its ngspice CPU in run P3 of the run record of all nine cells) and
+the second method (11 %), and the checks after the last library ran long:
+mux4_2's three extracted maxcap-check runs took 16 to 18 minutes each in
+P4. This record gives the levers taken on them, each with its saving and
+the figures it moved, then the main job from an empty build and `.ci/run`
+on a clean clone. It also says what its evidence does not establish.
+
+## The runs
+
+All ran on this machine on 2026-12-21. CPU seconds come from GNU time
+(`cpu.txt` of every run) and the phases from the CPU marks that every deck
+prints (`vacap profile`). Transients are exact. CPU seconds depend on the
+load of the machine, so a saving is read only between runs that met the
+same load.
+
+| run | what | wall |
+|---|---|---|
+| G1 | the 54 max_capacitance runs of the main job (nine cells, two kinds, three corners) at 3d11156 (grow and bisect) and at its successor with the secant search, from one queue that alternates the two codes run by run, three jobs, on the netlists and arcs of run M0 of the record of the tables at a lower cost | 28 min 26 s |
+| G2 | three of those runs (mux4_2 plain tt_025C_1v80, o2bb2ai_4 extracted ss_100C_1v60, xnor3_1 plain tt_025C_1v80) again with each run's stop sized from the run before | 1 min 10 s, three jobs |
+| H1 | the capacitance runs of the CI sample's seven cells at extracted ss_100C_1v60, with the second method, at 3d11156 (bisection) and at e033fd8 (the secant search), alternated, two jobs | 8 min 37 s |
+| H2 | test `hand-cap-switching-start`: xnor3_1's capacitance runs at plain tt_025C_1v80 with each switching run starting at its pin's longest stop so far, against a copy of the deck in which every switching run starts at its own stop | 30 s |
+| J1 | maxcap-check on M0's cell groups: the CI sample's seven cells at extracted ss_100C_1v60 and mux4_2 at extracted tt_025C_1v80, one deck a cell (3d11156) against one deck a ramped pin, two jobs pinned to two cores | not recorded as a whole |
+| L1 | the timed-path gate on M0's six libraries, one ngspice run a path (3d11156) against one deck a library, one job pinned to one core | 409.8 s (old) and 327.8 s (new), the sums of the six commands |
+| M1 | `make -j8 all` from an empty build/ in a clean clone of d6ebe07, alone on the machine's eight cores | MAIN_WALL |
+| C4 | `.ci/run` on a clean clone of CI_COMMIT, ../shared beside it, pinned to two cores, alone on the machine | CI_WALL |
+
+G1, G2, H1 and the old code's side of J1 and L1 ran from a checkout of
+ab2367c that holds M0's build/, so that every variant read the same
+netlists and arcs. The loops that ran them call `vacap deck`, ngspice and
+`vacap maxcap-record` in each run's folder as make does, and are not part
+of the project. The helpers' measurements J1 and L1 ran beside G1 and H1,
+so the machine carried four to six jobs throughout.
+
+## max_capacitance by secant steps and regula falsi
+
+The search used to double the load from 50 fF until the transition at the
+largest slew index passed default_max_transition, then bisect. It now
+takes secant steps through its last two loads, each at most four times the
+last load, until one load passes the target and one falls short, then
+regula falsi with the Illinois halving between them. It aims at 0.5 %
+below the target, the middle of its check's band, and stops on the same
+rule as before: the first load whose transition lies below the target and
+within 1 % of it. The counts are 8 runs before a bracket and 24 inside it.
+
+| G1 | searches | transients | runs a search, mean and most | CPU s |
+|---|---|---|---|---|
+| grow and bisect | 1,380 | 12,444 | 9.02, 13 | 3,457.0 |
+| secant and regula falsi | 1,380 | 4,747 | 3.44, 5 | 1,543.1 (44.6 %) |
+
+mux4_2's extracted runs went from 375 to 458 CPU s to 159 to 169 s. Every
+one of the 60 written max_capacitance values moved, because each search
+now stops at another load inside the same band: from -0.66 % to +0.70 %
+(nand4b_2 Y at extracted ss_125C_1v60, 0.096875 to 0.097557 pF), with a
+median of 0.28 % either way. Both values lie within the 1 % below
+default_max_transition that maxcap-check holds. max_capacitance sets the
+load axis of the cell's tables, so every figure of a table moves with it;
+M1 below gives those moves against M0.
+
+In G2 each run after the first also stops at twice its last crossing of
+the upper slew threshold after TD, scaled by the load where the load grows,
+and never before a quarter of the full stop, at the full stop's longest
+step. A run whose output has not crossed by then runs again to the full
+stop. The three runs gave max_capacitance records equal to G1's byte for
+byte and took 127.8 CPU s against 141.9 in G1 (mux4_2 plain 70.1 to 67.4,
+o2bb2ai_4 extracted 56.0 to 47.2, xnor3_1 plain 15.8 to 13.2), under
+other loads. The test `maxcap-search-stop-short` shows the run again to the
+full stop.
+
+Tests in maxcap_search.test: a first load 0.95 % short of the target stops
+after one run and one 1.05 % short goes on; a first load 0.05 % past it
+goes on; a step held to four times the load; a search that needs exactly
+its count of runs before a bracket, and the same count less one, which
+gives NOT_MEASURED; on a circuit whose transition bends with the load,
+searches from below and from above, each checked by a direct run at the
+load it prints, and each with one bracketed run fewer than it took, which
+gives NOT_MEASURED.
+
+## The second method's input ramp
+
+The ramp of the reference driver that gives the pin a 20 to 80 % time of
+100 ps within 1 % was found by geometric bisection between 10 ps and 10 ns
+(16 runs at most). It is now found by the same kind of search: secant
+steps through the last two ramps, each at most four times the last, then
+regula falsi with the Illinois halving. The search stops with NOT_MEASURED
+where 10 ps or 10 ns is reached short of the target.
+
+| H1, seven cells, extracted ss_100C_1v60 | second method, transients | its CPU s |
+|---|---|---|
+| bisection | 673 | 329.0 |
+| secant and regula falsi | 568 (84.4 %) | 282.9 (86.0 %) |
+
+Of the 176 C2 values of the seven cells, the largest move is 0.20 %
+(ebufn_8 Z falling with A and TE_B high, 20.717 to 20.758 fF), within the
+1 % to which both searches meet the pin's edge. Tests in
+method2_search.test: on a pin that follows the ramp, a first ramp whose
+edge is 0.95 % slow stops after one run and one 1.05 % slow goes on; a
+HIGH too short and a LOW too long each give NOT_MEASURED; on an RC that
+bends the edge, searches from below and from above, each checked by a
+direct run at the ramp they print, and with one run fewer than each took,
+NOT_MEASURED. `loadmatch-search-unreached` cuts a real deck's ramp and
+HIGH to 20 ps and gives NOT_MEASURED after one run.
+
+## The capacitance runs' first stop
+
+A capacitance run that switches an output runs again with its stop
+doubled until that output has settled. Most of a pin's switching runs end
+at the same stop, so each now starts at the longest stop of its pin's
+switching runs so far. The charge window closes at the pin's delay
+threshold, long before any of these stops, and the longest step is the
+ramp over 200 in both, so no figure can move. In H2 all 48 capacitance figures of
+xnor3_1 and every run's stop came out the same, and the phase took 51
+transients instead of 72. An estimate from the stops that M0's runs
+reached puts the capacitance phase's simulated time at 0.89 of what it
+was. A run still ends at the pin's slowest stop or before it, so the stop
+that a Miller-off run is held to does not change.
+
+## maxcap-check by pin of a large cell
+
+maxcap-check ran one deck a cell group in the main job and one a library
+in CI, every arc of every output in one transient. A cell of more than 16
+instances (xnor3_1, o2bb2ai_4 and fa_1 with 24 to 36, mux4_2 with 128) now
+runs one deck for each input pin that the check ramps, and a smaller cell
+one deck (`all/`). make runs them side by side as soon as the cell group is
+written, then judges each output over all of its cell's runs. The CI
+sample's libraries are judged over the same runs of their cells.
+
+| J1 | one deck a cell, CPU s | longest run, s | one deck a pin, CPU s | longest run, s |
+|---|---|---|---|---|
+| the CI sample, extracted ss_100C_1v60 | 173.1 | 113.7 (o2bb2ai_4) | 162.6 | 19.7 (o2bb2ai_4 A1_N) |
+| mux4_2, extracted tt_025C_1v80 | 351.3 | 352.4 | 260.7 (six runs) | 75.3 (S0) |
+
+Split by pin, a small cell costs more, because each run loads the models
+again: nand2_1 went from 5.7 to 13.5 CPU s and nand4b_2 (8 instances) from
+10.6 to 27.7 s, while o2bb2ai_4 (24) went from 113.4 to 74.6 s. That set
+the threshold of 16 instances. The verdicts and the slowest arc of every
+output were the same under both. The largest difference of any arc's
+transition was 0.013 % (xnor3_1 X), and of an output's error 0.0007
+points. mux4_2's old run took 5.9 minutes here alone on a core against 16
+to 18 in P4's eight busy cores.
+
+## One timed-path deck a library
+
+The timed-path gate ran one ngspice process a path, each loading the
+models. All the paths of a library now lie in one deck: each path's nodes
+and cells carry its number, every start ramps at the same time, and one
+transient runs to the latest path's stop.
+
+| L1 | ngspice CPU s, one run a path | one deck a library | largest arrival difference, ps |
+|---|---|---|---|
+| plain tt_025C_1v80 | 38.7 | 33.2 | -0.004 |
+| plain ss_100C_1v60 | 44.4 | 29.5 | +0.020 |
+| plain ss_125C_1v60 | 51.2 | 31.5 | -0.009 |
+| extracted tt_025C_1v80 | 73.8 | 58.2 | -0.007 |
+| extracted ss_100C_1v60 | 96.4 | 84.4 | -0.030 |
+| extracted ss_125C_1v60 | 96.0 | 82.5 | -0.030 |
+| all six | 400.5 | 319.2 (79.7 %) | |
+
+All 42 paths pass under both. The saving is a fifth, less than the six of
+seven model loads that one deck leaves out would give: the one transient runs every path
+to the latest stop at the longest step of 1 ps, and building the larger
+circuit takes 6.4 s against 1.1 s for one path. ngspice's peak memory
+rose from about 150 MB to 460 to 540 MB a library. The test
+`paths-one-deck-own-decks` gives two paths in one deck the arrivals of
+each path's own deck (127.948 ps both), and `paths-one-deck-never-crosses`
+fails only the path whose endpoint never crosses.
