@@ -1,11 +1,11 @@
 # Error histograms of the findings table
 
-Written by vacap histogram (lib/vacap/histogram.tcl) from build/reports/findings.csv.
+Written by vacap histogram (lib/vacap/histogram.tcl) from build/reports/findings.csv in run M1 of reports/run-search-cost.md (make reports).
 
 error_pct = 100 (shipped - measured) / measured: how far the shipped value lies
 from vacap's, positive where the shipped value is larger. One histogram a
 quantity and netlist kind at each corner the kit ships a Liberty for
-(tt_025C_1v80, ss_100C_1v60); rows at ss_125C_1v60 (84 rows) have no shipped
+(tt_025C_1v80, ss_100C_1v60); rows at ss_125C_1v60 (162 rows) have no shipped
 value and are not drawn here.
 
 Bins, fixed: 5 % wide from -50 % to +50 %, and an open bin
@@ -34,19 +34,19 @@ capacitance methods disagree (METHODS_DISAGREE), is counted apart.
        [5, 10) % |                                                    0
       [10, 15) % |                                                    0
       [15, 20) % | #                                                  1
-      [20, 25) % | ##                                                 2
-      [25, 30) % | #####                                              5
+      [20, 25) % | #####                                              5
+      [25, 30) % | ######                                             6
       [30, 35) % | ##                                                 2
       [35, 40) % | #                                                  1
       [40, 45) % |                                                    0
-      [45, 50) % | #                                                  1
-         >= 50 % | #                                                  1
+      [45, 50) % | ##                                                 2
+         >= 50 % | #########                                          9
 ```
 
-Rows binned: 14; 0 not measured.
-Median: 27.77 %.
-Least: -33.07 % (ebufn_8 Z).
-Greatest: 62.12 % (nand4b_2 A_N).
+Rows binned: 27; 0 not measured.
+Median: 30.92 %.
+Least: -33.09 % (ebufn_8 Z).
+Greatest: 91.67 % (mux4_2 S0).
 
 ## rise_capacitance, plain, tt_025C_1v80
 
@@ -65,20 +65,20 @@ Greatest: 62.12 % (nand4b_2 A_N).
         [0, 5) % | #                                                  1
        [5, 10) % |                                                    0
       [10, 15) % |                                                    0
-      [15, 20) % |                                                    0
-      [20, 25) % | #######                                            7
+      [15, 20) % | #                                                  1
+      [20, 25) % | ##########                                         10
       [25, 30) % | ##                                                 2
       [30, 35) % |                                                    0
       [35, 40) % | #                                                  1
-      [40, 45) % | #                                                  1
-      [45, 50) % |                                                    0
-         >= 50 % | #                                                  1
+      [40, 45) % | ##                                                 2
+      [45, 50) % | ##                                                 2
+         >= 50 % | #######                                            7
 ```
 
-Rows binned: 13; 1 not measured.
-Median: 22.88 %.
-Least: 2.13 % (ebufn_8 TE_B).
-Greatest: 64.78 % (nand4b_2 A_N).
+Rows binned: 26; 1 not measured.
+Median: 27.46 %.
+Least: 2.12 % (ebufn_8 TE_B).
+Greatest: 91.54 % (mux4_2 S0).
 
 ## fall_capacitance, plain, tt_025C_1v80
 
@@ -97,20 +97,20 @@ Greatest: 64.78 % (nand4b_2 A_N).
         [0, 5) % |                                                    0
        [5, 10) % |                                                    0
       [10, 15) % |                                                    0
-      [15, 20) % |                                                    0
-      [20, 25) % |                                                    0
-      [25, 30) % | ##                                                 2
-      [30, 35) % | #####                                              5
+      [15, 20) % | #                                                  1
+      [20, 25) % | #                                                  1
+      [25, 30) % | ###                                                3
+      [30, 35) % | ######                                             6
       [35, 40) % | ##                                                 2
       [40, 45) % | ##                                                 2
       [45, 50) % |                                                    0
-         >= 50 % | ##                                                 2
+         >= 50 % | ###########                                        11
 ```
 
-Rows binned: 13; 1 not measured.
-Median: 34.14 %.
-Least: 27.94 % (nand4b_2 D).
-Greatest: 59.35 % (nand4b_2 A_N).
+Rows binned: 26; 1 not measured.
+Median: 40.75 %.
+Least: 19.77 % (o2bb2ai_4 B2).
+Greatest: 91.75 % (mux4_2 S0).
 
 ## capacitance, extracted, tt_025C_1v80
 
@@ -120,14 +120,14 @@ Greatest: 59.35 % (nand4b_2 A_N).
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
-    [-30, -25) % |                                                    0
-    [-25, -20) % |                                                    0
-    [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
-     [-10, -5) % |                                                    0
-       [-5, 0) % | #####                                              5
-        [0, 5) % | ######                                             6
-       [5, 10) % |                                                    0
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | ##                                                 2
+     [-10, -5) % | ##                                                 2
+       [-5, 0) % | ######                                             6
+        [0, 5) % | #########                                          9
+       [5, 10) % | #                                                  1
       [10, 15) % | ##                                                 2
       [15, 20) % |                                                    0
       [20, 25) % |                                                    0
@@ -139,10 +139,10 @@ Greatest: 59.35 % (nand4b_2 A_N).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 13; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
-Median: 0.28 %.
-Least: -3.62 % (xnor3_1 B).
-Greatest: 12.53 % (xnor3_1 A).
+Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
+Median: -1.35 %.
+Least: -27.20 % (fa_1 CIN).
+Greatest: 12.48 % (xnor3_1 A).
 
 ## rise_capacitance, extracted, tt_025C_1v80
 
@@ -152,13 +152,13 @@ Greatest: 12.53 % (xnor3_1 A).
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
-    [-30, -25) % |                                                    0
+    [-30, -25) % | ##                                                 2
     [-25, -20) % |                                                    0
-    [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
-     [-10, -5) % | #                                                  1
-       [-5, 0) % | #########                                          9
-        [0, 5) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | ####                                               4
+     [-10, -5) % | ##                                                 2
+       [-5, 0) % | ##########                                         10
+        [0, 5) % | #####                                              5
        [5, 10) % | #                                                  1
       [10, 15) % | #                                                  1
       [15, 20) % |                                                    0
@@ -171,10 +171,10 @@ Greatest: 12.53 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 13; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
-Median: -2.16 %.
-Least: -8.87 % (ebufn_8 TE_B).
-Greatest: 11.83 % (xnor3_1 A).
+Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
+Median: -2.64 %.
+Least: -26.35 % (fa_1 CIN).
+Greatest: 11.77 % (xnor3_1 A).
 
 ## fall_capacitance, extracted, tt_025C_1v80
 
@@ -184,15 +184,15 @@ Greatest: 11.83 % (xnor3_1 A).
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
-    [-30, -25) % |                                                    0
-    [-25, -20) % |                                                    0
-    [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
-     [-10, -5) % | #                                                  1
-       [-5, 0) % | ###                                                3
-        [0, 5) % | ######                                             6
-       [5, 10) % |                                                    0
-      [10, 15) % | ###                                                3
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | ##                                                 2
+     [-10, -5) % | ###                                                3
+       [-5, 0) % | ####                                               4
+        [0, 5) % | ########                                           8
+       [5, 10) % | #                                                  1
+      [10, 15) % | ####                                               4
       [15, 20) % |                                                    0
       [20, 25) % |                                                    0
       [25, 30) % |                                                    0
@@ -203,10 +203,10 @@ Greatest: 11.83 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 13; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
-Median: 3.67 %.
-Least: -5.33 % (nand4b_2 A_N).
-Greatest: 14.20 % (ebufn_8 TE_B).
+Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
+Median: -0.40 %.
+Least: -28.75 % (fa_1 B).
+Greatest: 14.17 % (ebufn_8 TE_B).
 
 ## capacitance, plain, ss_100C_1v60
 
@@ -226,19 +226,19 @@ Greatest: 14.20 % (ebufn_8 TE_B).
        [5, 10) % |                                                    0
       [10, 15) % |                                                    0
       [15, 20) % |                                                    0
-      [20, 25) % |                                                    0
-      [25, 30) % | ###                                                3
-      [30, 35) % | ####                                               4
+      [20, 25) % | #                                                  1
+      [25, 30) % | #####                                              5
+      [30, 35) % | #####                                              5
       [35, 40) % | ###                                                3
       [40, 45) % | #                                                  1
       [45, 50) % |                                                    0
-         >= 50 % | ##                                                 2
+         >= 50 % | ###########                                        11
 ```
 
-Rows binned: 14; 0 not measured.
-Median: 32.30 %.
-Least: -33.91 % (ebufn_8 Z).
-Greatest: 63.04 % (nand4b_2 A_N).
+Rows binned: 27; 0 not measured.
+Median: 35.21 %.
+Least: -33.92 % (ebufn_8 Z).
+Greatest: 101.05 % (mux4_2 S0).
 
 ## rise_capacitance, plain, ss_100C_1v60
 
@@ -258,19 +258,19 @@ Greatest: 63.04 % (nand4b_2 A_N).
        [5, 10) % | #                                                  1
       [10, 15) % |                                                    0
       [15, 20) % |                                                    0
-      [20, 25) % |                                                    0
-      [25, 30) % | ######                                             6
+      [20, 25) % | #                                                  1
+      [25, 30) % | #########                                          9
       [30, 35) % | ###                                                3
       [35, 40) % |                                                    0
       [40, 45) % | #                                                  1
-      [45, 50) % | #                                                  1
-         >= 50 % | #                                                  1
+      [45, 50) % | ##                                                 2
+         >= 50 % | #########                                          9
 ```
 
-Rows binned: 13; 1 not measured.
-Median: 29.48 %.
-Least: 9.06 % (ebufn_8 TE_B).
-Greatest: 66.11 % (nand4b_2 A_N).
+Rows binned: 26; 1 not measured.
+Median: 33.27 %.
+Least: 9.05 % (ebufn_8 TE_B).
+Greatest: 101.72 % (mux4_2 S0).
 
 ## fall_capacitance, plain, ss_100C_1v60
 
@@ -290,19 +290,19 @@ Greatest: 66.11 % (nand4b_2 A_N).
        [5, 10) % |                                                    0
       [10, 15) % |                                                    0
       [15, 20) % |                                                    0
-      [20, 25) % |                                                    0
-      [25, 30) % |                                                    0
+      [20, 25) % | #                                                  1
+      [25, 30) % | ##                                                 2
       [30, 35) % | ##                                                 2
-      [35, 40) % | ######                                             6
+      [35, 40) % | #######                                            7
       [40, 45) % | #                                                  1
       [45, 50) % | #                                                  1
-         >= 50 % | ###                                                3
+         >= 50 % | ############                                       12
 ```
 
-Rows binned: 13; 1 not measured.
-Median: 37.02 %.
-Least: 31.03 % (nand4b_2 D).
-Greatest: 59.92 % (nand4b_2 A_N).
+Rows binned: 26; 1 not measured.
+Median: 46.61 %.
+Least: 23.49 % (o2bb2ai_4 B2).
+Greatest: 100.29 % (mux4_2 S0).
 
 ## capacitance, extracted, ss_100C_1v60
 
@@ -312,15 +312,15 @@ Greatest: 59.92 % (nand4b_2 A_N).
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
-    [-30, -25) % |                                                    0
-    [-25, -20) % |                                                    0
-    [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
-     [-10, -5) % |                                                    0
-       [-5, 0) % | ###                                                3
-        [0, 5) % | ######                                             6
-       [5, 10) % | ##                                                 2
-      [10, 15) % | #                                                  1
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | #                                                  1
+     [-10, -5) % | ###                                                3
+       [-5, 0) % | ####                                               4
+        [0, 5) % | #######                                            7
+       [5, 10) % | ####                                               4
+      [10, 15) % | ##                                                 2
       [15, 20) % | #                                                  1
       [20, 25) % |                                                    0
       [25, 30) % |                                                    0
@@ -331,10 +331,10 @@ Greatest: 59.92 % (nand4b_2 A_N).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 13; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
-Median: 2.83 %.
-Least: -4.51 % (nand4b_2 A_N).
-Greatest: 16.68 % (xnor3_1 A).
+Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
+Median: 1.06 %.
+Least: -28.09 % (fa_1 CIN).
+Greatest: 16.62 % (xnor3_1 A).
 
 ## rise_capacitance, extracted, ss_100C_1v60
 
@@ -344,14 +344,14 @@ Greatest: 16.68 % (xnor3_1 A).
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
-    [-30, -25) % |                                                    0
-    [-25, -20) % |                                                    0
-    [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
-     [-10, -5) % |                                                    0
-       [-5, 0) % | #####                                              5
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | #                                                  1
+     [-10, -5) % | ##                                                 2
+       [-5, 0) % | #######                                            7
         [0, 5) % | ######                                             6
-       [5, 10) % |                                                    0
+       [5, 10) % | ####                                               4
       [10, 15) % | #                                                  1
       [15, 20) % | #                                                  1
       [20, 25) % |                                                    0
@@ -363,10 +363,10 @@ Greatest: 16.68 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 13; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
-Median: 0.88 %.
-Least: -3.91 % (ebufn_8 TE_B).
-Greatest: 15.49 % (xnor3_1 A).
+Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
+Median: -0.59 %.
+Least: -27.35 % (fa_1 CIN).
+Greatest: 15.43 % (xnor3_1 A).
 
 ## fall_capacitance, extracted, ss_100C_1v60
 
@@ -376,16 +376,16 @@ Greatest: 15.49 % (xnor3_1 A).
     [-45, -40) % |                                                    0
     [-40, -35) % |                                                    0
     [-35, -30) % |                                                    0
-    [-30, -25) % |                                                    0
-    [-25, -20) % |                                                    0
-    [-20, -15) % |                                                    0
-    [-15, -10) % |                                                    0
-     [-10, -5) % | #                                                  1
-       [-5, 0) % |                                                    0
-        [0, 5) % | ######                                             6
-       [5, 10) % | ###                                                3
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | #                                                  1
+     [-10, -5) % | ####                                               4
+       [-5, 0) % | #                                                  1
+        [0, 5) % | #######                                            7
+       [5, 10) % | #####                                              5
       [10, 15) % | #                                                  1
-      [15, 20) % | ##                                                 2
+      [15, 20) % | ###                                                3
       [20, 25) % |                                                    0
       [25, 30) % |                                                    0
       [30, 35) % |                                                    0
@@ -395,8 +395,8 @@ Greatest: 15.49 % (xnor3_1 A).
          >= 50 % |                                                    0
 ```
 
-Rows binned: 13; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
-Median: 4.57 %.
-Least: -6.63 % (nand4b_2 A_N).
-Greatest: 19.97 % (ebufn_8 TE_B).
+Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHODS_DISAGREE).
+Median: 1.75 %.
+Least: -29.48 % (fa_1 B).
+Greatest: 19.94 % (ebufn_8 TE_B).
 
