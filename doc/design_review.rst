@@ -644,10 +644,11 @@ Review of the cost issues and the next release's drafts
      - medium
      - Two issues. The second closes only with the main job at most 220
        CPU-min of ngspice and CI within 40 minutes on 2 cores.
-     - Nothing yet. The first issue's figures are in
-       reports/run-table-cost.md, and pending ``vacap:build:budget_main_job``
-       holds the main job.
-     - open (the second cost issue)
+     - Run M1 of reports/run-search-cost.md, on every lever of both
+       issues: 285.1 CPU-min of ngspice in the runs and 46 min 51 s, so
+       the second issue's bar is not met (F21). Run C4 of the same record
+       gives CI. Pending ``vacap:build:budget_main_job`` holds the main job.
+     - open (F21)
    * - W3
      - An hdll CI sample of inv_1 and nand4b_2 cannot be mapped, because
        ABC needs a 2-input gate and ``vacap map`` the mapping base.
@@ -1049,4 +1050,36 @@ Found while making the tables cheaper
        replay-centres`` on a finished build fails when a miss would be
        skipped (run Y1 of reports/run-table-cost.md).
      - built
+   * - F21
+     - With every lever of the two cost issues built, the main job's runs
+       still take 285.1 CPU-min of ngspice against the bar of 220, and the
+       job 46 min 51 s against 30 minutes. The tables' first grid and
+       centres fell to 65.7 % of their CPU in the main job, not the 55.1 %
+       of the CI sample, because mux4_2 and fa_1 hold most of its tables
+       (run M1 of reports/run-search-cost.md).
+     - high
+     - None yet. The pending row ``vacap:build:budget_main_job`` holds the
+       figures, and no release is cut while it stands.
+     - Run M1 of reports/run-search-cost.md.
+     - open
+   * - F22
+     - maxcap-check split by pin costs a small cell more than one deck,
+       because each run loads the models again (nand4b_2, 8 instances:
+       10.6 to 27.7 CPU s), and saves on a large one (o2bb2ai_4, 24: 113.4
+       to 74.6 s).
+     - low
+     - A cell of more than 16 instances runs one deck a ramped pin, a
+       smaller one a single deck.
+     - Tests ``maxcap-parts-*``. Run J1 of reports/run-search-cost.md.
+     - built
+   * - F23
+     - One timed-path deck a library saves a fifth of the gate's ngspice
+       CPU, not the six model loads of seven that it leaves out. The one
+       transient runs every path to the latest stop at the longest step,
+       and the larger circuit takes longer to build.
+     - low
+     - None. Every arrival is within 0.03 ps of the decks a path.
+     - Run L1 of reports/run-search-cost.md, test
+       ``paths-one-deck-own-decks``.
+     - no change
 

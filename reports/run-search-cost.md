@@ -24,7 +24,7 @@ same load.
 | H2 | test `hand-cap-switching-start`: xnor3_1's capacitance runs at plain tt_025C_1v80 with each switching run starting at its pin's longest stop so far, against a copy of the deck in which every switching run starts at its own stop | 30 s |
 | J1 | maxcap-check on M0's cell groups: the CI sample's seven cells at extracted ss_100C_1v60 and mux4_2 at extracted tt_025C_1v80, one deck a cell (3d11156) against one deck a ramped pin, two jobs pinned to two cores | not recorded as a whole |
 | L1 | the timed-path gate on M0's six libraries, one ngspice run a path (3d11156) against one deck a library, one job pinned to one core | 409.8 s (old) and 327.8 s (new), the sums of the six commands |
-| M1 | `make -j8 all` from an empty build/ in a clean clone of d6ebe07, alone on the machine's eight cores | MAIN_WALL |
+| M1 | `make -j8 all` from an empty build/ in a clean clone of d6ebe07, alone on the machine's eight cores, with STUDY_RUN naming this run | 46 min 51 s |
 | C4 | `.ci/run` on a clean clone of CI_COMMIT, ../shared beside it, pinned to two cores, alone on the machine | CI_WALL |
 
 G1, G2, H1 and the old code's side of J1 and L1 ran from a checkout of
@@ -67,7 +67,9 @@ stop. The three runs gave max_capacitance records equal to G1's byte for
 byte and took 127.8 CPU s against 141.9 in G1 (mux4_2 plain 70.1 to 67.4,
 o2bb2ai_4 extracted 56.0 to 47.2, xnor3_1 plain 15.8 to 13.2), under
 other loads. The test `maxcap-search-stop-short` shows the run again to the
-full stop.
+full stop. In M1, which has the sized stops, all 54 max_capacitance records
+equal G1's byte for byte and took the same 4,747 transients, so no run
+there ran again to the full stop.
 
 Tests in maxcap_search.test: a first load 0.95 % short of the target stops
 after one run and one 1.05 % short goes on; a first load 0.05 % past it
@@ -166,3 +168,107 @@ rose from about 150 MB to 460 to 540 MB a library. The test
 `paths-one-deck-own-decks` gives two paths in one deck the arrivals of
 each path's own deck (127.948 ps both), and `paths-one-deck-never-crosses`
 fails only the path whose endpoint never crosses.
+
+## The main job
+
+M1 built every library, the readback, maxcap-check of every cell group,
+the map, the timed paths, the findings, the Miller report, both methods,
+the STA study and signoff's four configurations, and make ended green. It
+ran d6ebe07, which holds every lever above. P4 of the record of all nine
+cells is the main job before the tables' levers, and M0 of the record of
+the tables at a lower cost the libraries alone at ab2367c.
+
+| | P4 | M1 |
+|---|---|---|
+| wall | 66 min 37 s | 46 min 51 s |
+| libraries, wall | 59 min 40 s | 43 min 1 s (the first at 35 min 17 s) |
+| after the last library | 6 min 57 s | 3 min 50 s: the last maxcap-check verdicts, the timed paths and signoff |
+| ngspice CPU of the runs | 365.4 CPU-min | 285.1 CPU-min (78.0 %) |
+| ngspice CPU of maxcap-check's runs | not counted | 41.3 CPU-min (123 runs) |
+| ngspice CPU of the timed-path decks | not counted | 7.0 CPU-min (six decks) |
+| transients of the runs | 104,745 | 77,232 |
+| longest run | 897.9 CPU s (mux4_2's capacitance run, extracted ss_100C_1v60) | 867.9 CPU s (the same run) |
+| extracted to plain, CPU a transient | 2.65 | 2.80 (0.301 and 0.108 s) |
+
+By phase, over all 264 runs (transients / CPU s), against M0, which ran
+under a heavier load (two other jobs and the test suite beside it):
+
+| phase | M0 | M1 |
+|---|---|---|
+| model load | 1,480.2 | 1,564.2 |
+| capacitance (method 1, the Miller runs) | 6,029 / 3,174.4 | 4,109 / 2,789.6 |
+| second method | 8,062 / 2,714.7 | 7,032 / 2,465.8 |
+| max_capacitance | 12,444 / 3,331.8 | 4,747 / 1,107.5 |
+| screening | 6,590 / 1,208.2 | 6,590 / 1,279.3 |
+| first grid and its centres | 68,851 / 11,234.1 | 52,534 / 7,377.5 |
+| refinement rounds | 2,769 / 373.8 | 2,220 / 209.8 |
+| between the marks | 188.8 | 310.4 |
+| all runs | 104,745 / 23,706.0 | 77,232 / 17,104.3 |
+
+The main job misses both of its bars. Its runs took 285.1 CPU-min against
+220, and its wall time was 46 min 51 s against 30 minutes. The tables'
+first grid and centres took 65.7 % of M0's CPU here, where the CI sample
+alone gave 55.1 % in run E3 of the record of the tables at a lower cost,
+because mux4_2 and fa_1, which the CI sample lacks, hold most of the
+main job's tables. The pending row `vacap:build:budget_main_job` holds
+these figures.
+
+The runs of mux4_2 took 8,330 CPU s against 11,217 in M0, and its extracted
+capacitance run is still the longest run at 14.5 minutes. maxcap-check cost
+more in all than expected: one deck a pin of mux4_2's extracted cells is
+a transient of about 21 instances to the check's full stop.
+
+## Figures moved
+
+Against the CI sample's libraries of run C2 of the record of the tables
+at a lower cost (samples/ before this record), M1's sample libraries moved
+1,125 (plain tt_025C_1v80), 1,437 and 1,364 (extracted ss_100C_1v60 and
+ss_125C_1v60) figures past 0.1 % or 0.1 ps (`vacap compare`). Every one is a
+max_capacitance, a load index, or a delay or transition of a table whose
+load axis moved with max_capacitance: the largest is 0.67 % (nand4b_2 A_N
+to Y rising transition at the heaviest load, 0.7739 to 0.7791 ns, at a
+load 0.70 % heavier) and 9.57 ps (nand4b_2's falling transition there,
+1.4651 to 1.4747 ns). No input-pin capacitance moved past 0.1 %. Against M0's
+six libraries, the moves are those and the tables' levers of the record
+of the tables at a lower cost. No capacitance moved there either.
+
+signoff ran on M1's libraries: sample_plain SIGNOFF PASS with faults 5 of
+5, and sample_extracted, hd_plain and hd_extracted SIGNOFF OPEN on their
+pending liberty rows only. All 57 written outputs passed maxcap-check,
+every library's timed paths passed (42 of 42), and readback held every
+written capacitance to method 2.
+
+## The reports
+
+reports/findings.csv, histograms.md, miller.md and method2.md were written
+again from M1's runs with the commands of `make reports` and
+REPORTS_RUN naming M1, so each now holds all nine cells: the findings
+table has 486 rows of 54 runs (WITHIN 289, DEVIATES 184,
+METHODS_DISAGREE 9, NOT_MEASURED 4, FAIL 0), the Miller report 312 rows
+with every proof PASS or NOT_MEASURED, and both methods 3,501 records that
+agree and 3 that do not, all on ebufn_8's Z falling with A high. M1 wrote
+reports/sta-study.md itself, and the study's design of rungs and its load
+copy now stay in build/study/.
+
+## CI
+
+C4_TEXT
+
+## What this record does not establish
+
+- A main job within its bars. M1 misses 220 CPU-min and 30 minutes (finding
+  F21 of the review table); no lever that would close the remaining 65
+  CPU-min was found here.
+- The savings of G1, H1, J1 and L1 under equal load with the main job:
+  they ran beside one another on a machine carrying four to six jobs, and
+  G2 and H2 are three runs and one cell.
+- That the secant searches meet their targets at a corner or cell not run
+  here within their counts. A search that runs out of its count gives
+  NOT_MEASURED, which fails the cell; none did in M1.
+- That a stop sized from the run before is long enough at every load of a
+  new corner. A run whose output has not crossed runs again to the full
+  stop, at the cost of one transient.
+- That maxcap-check's threshold of 16 instances is the cheapest split for
+  cells not built yet: it rests on nand4b_2 and o2bb2ai_4.
+- Three-state enable arcs at max_capacitance: maxcap-check ramps only the
+  pins of combinational arcs, before and after this record.
