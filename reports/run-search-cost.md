@@ -25,7 +25,7 @@ same load.
 | J1 | maxcap-check on M0's cell groups: the CI sample's seven cells at extracted ss_100C_1v60 and mux4_2 at extracted tt_025C_1v80, one deck a cell (3d11156) against one deck a ramped pin, two jobs pinned to two cores | not recorded as a whole |
 | L1 | the timed-path gate on M0's six libraries, one ngspice run a path (3d11156) against one deck a library, one job pinned to one core | 409.8 s (old) and 327.8 s (new), the sums of the six commands |
 | M1 | `make -j8 all` from an empty build/ in a clean clone of d6ebe07, alone on the machine's eight cores, with STUDY_RUN naming this run | 46 min 51 s |
-| C4 | `.ci/run` on a clean clone of CI_COMMIT, ../shared beside it, pinned to two cores, alone on the machine | CI_WALL |
+| C4 | `.ci/run` on a clean clone of 836d7b7 (every lever, samples/ and the reports from M1) under `env -i` with PATH, PDK_ROOT and an empty HOME, ../shared beside it, pinned to two cores, alone on the machine | 38 min 49 s |
 
 G1, G2, H1 and the old code's side of J1 and L1 ran from a checkout of
 ab2367c that holds M0's build/, so that every variant read the same
@@ -252,7 +252,25 @@ copy now stay in build/study/.
 
 ## CI
 
-C4_TEXT
+C4 was green in 38 min 49 s (`make test` 2,327 s, 663 tests passed and the
+one listed miss grid-screen-interior-slower). sample_plain was SIGNOFF PASS
+with faults 5 of 5, and sample_extracted SIGNOFF OPEN on its pending rows.
+From the times of the files it wrote:
+
+| part | C2 of the record of the tables at a lower cost | C4 |
+|---|---|---|
+| set-up and the tcltest suite | 6 min 7 s (suite) | 8 min 10 s (set-up and suite) |
+| the CI sample built afresh | 26 min 23 s | 23 min 32 s |
+| max_capacitance's direct runs | 5 min 34 s | 2 min 26 s |
+| the map and the timed paths | 1 min 47 s with the other checks | 1 min 44 s |
+| readback, findings, Miller report, both methods | | 16 s |
+| signoff on both sample configurations | 3 min 21 s | 2 min 39 s |
+| `.ci/run` | 43 min 12 s | 38 min 49 s |
+
+The CI sample's runs took 2,726.7 CPU s of ngspice (14,109 transients),
+its maxcap-check 275.1 s and its timed paths 174.6 s. CI meets its 40
+minutes with 71 s to spare, so the next release's sample will not fit in
+it without further levers.
 
 ## What this record does not establish
 
