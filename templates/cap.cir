@@ -1,16 +1,15 @@
-* Capacitance of PIN, side state STATE, EDGE edge (method 1): the charge
-* from the ideal ramp between the ramp's start and the pin's crossing of
-* its delay threshold, over the voltage swept between them. A run that
-* switches an output goes on until that output lies within 10 % of the
-* supply of its final rail: tstop doubles, at most RETRIES runs, by count.
-* A run that switches none lasts at least as long as the slowest run of
-* the pin that does (FOLLOW is 1), and one that switches starts at that
-* stop and doubles from there, because most of a pin's switching runs end
-* at the same stop. The charge window is the same in every run.
+* Capacitance of PIN, side state STATE, EDGE edge (method 1)
 SIDES
 HOLDS
 alter @SRC[pulse] = [ V1 V2 TD RAMP RAMP 1 2 ]
 alter CLOAD = LOAD
+
+* Run until every switching output lies within 10 % of the supply of its
+* final rail, tstop doubling, at most RETRIES runs, by count. A run that
+* switches none lasts at least as long as the slowest run of the pin that
+* does (FOLLOW is 1), and one that switches starts at that stop, because
+* most of a pin's switching runs end at the same stop. The charge window
+* is the same in every run.
 let const.vc_tstop = TSTOP
 if vc_pin_tstop > vc_tstop
   let const.vc_tstop = vc_pin_tstop
@@ -31,6 +30,9 @@ SETTLE
     let const.vc_tstop = 2 * vc_tstop
   end
 end
+
+* Take the charge from the ramp's start to the pin's crossing of its delay
+* threshold, over the voltage swept between them
 let vc_t_close = -1e30
 let vc_q = 1e30
 meas tran vc_t_close when v(NODE)=VCLOSE EDGE=1

@@ -1,7 +1,4 @@
-* The input ramp of inv_SIZE that gives PIN, EDGE edge, side state STATE,
-* a lower-to-upper time of TARGET s within TOLERANCE s, between LOW and
-* HIGH s, at most STEPS runs, by count. The run that meets it gives the
-* delay from the driver input's delay threshold to the pin's.
+* Input ramp of inv_SIZE for PIN, EDGE edge, side state STATE
 let const.vc_r = FIRST
 let const.vc_nstep = 0
 let const.vc_found = 0
@@ -20,10 +17,13 @@ let const.vc_prev = 0
 let const.vc_f_prev = 0
 let const.vc_has_prev = 0
 let const.vc_last = 0
-* Step by the secant through the last two ramps until one ramp gives too
-* fast an edge and one too slow, each step at most GROW times the last
-* ramp and never past LOW or HIGH, then by regula falsi with the Illinois
-* halving inside that bracket
+* Search for the ramp that gives the pin a lower-to-upper time of TARGET s
+* within TOLERANCE s, at most STEPS runs, by count: secant steps through
+* the last two ramps until one ramp gives too fast an edge and one too
+* slow, each step at most GROW times the last ramp and never past LOW or
+* HIGH s, then regula falsi with the Illinois halving inside that bracket.
+* The run that meets it gives the delay from the driver input's delay
+* threshold to the pin's.
 while (vc_found < 0.5) & (vc_stuck < 0.5) & (vc_nstep < STEPS)
   let const.vc_nstep = vc_nstep + 1
   alter @vdrv[pulse] = [ DV1 DV2 TD $&vc_r $&vc_r 1 2 ]

@@ -329,7 +329,7 @@ test maxcap-no-time {a pin run without its timer fails before ngspice} -body {
 } -cleanup {
   set vacap::maxcap_check::time_command /usr/bin/time
   cd $::root
-} -returnCodes error -match glob -result {maxcap-check: no */maxcap-no-time/no_time to time ngspice with}
+} -returnCodes error -match glob -result {maxcap-check: GNU time (*/maxcap-no-time/no_time) is missing, so the run's CPU cannot be written}
 
 test maxcap-no-ngspice {a pin run whose ngspice command cannot start fails} -body {
   set dir [maxcap_nand2_dir maxcap-no-ngspice]

@@ -268,27 +268,15 @@ proc vacap::maxcap_check::left_out { kind corner path } {
 # time_command, which leaves cpu.txt. Returns {instances cpu_seconds}.
 proc vacap::maxcap_check::run_pin { dir kind corner cell entry pin ngspice } {
   variable time_command
-  if { ![file executable $time_command] } {
-    error "maxcap-check: no $time_command to time ngspice with"
-  }
   lassign [deck $kind $corner [dict create $cell $entry] $pin] text facts instances
   file delete -force $dir
   file mkdir $dir
   vacap::write_text [file join $dir check.cir] $text
   vacap::write_text [file join $dir .spiceinit] [vacap::read_text [vacap::config::kit_file spinit]]
-  set here [pwd]
-  cd $dir
-  set status [catch {exec $time_command -f {%U %S %M} -o cpu.txt {*}$ngspice -b check.cir > ngspice.log 2>@1} message]
-  cd $here
-  if { $status } {
-    error "maxcap-check: ngspice failed on [file join $dir check.cir]: $message"
+  if { [catch {vacap::timed_ngspice $dir check.cir $ngspice $time_command} cpu] } {
+    error "maxcap-check: $cpu"
   }
-  set cpu [file join $dir cpu.txt]
-  lassign [vacap::read_text $cpu] user system
-  if { ![string is double -strict $user] || ![string is double -strict $system] } {
-    error "maxcap-check: $cpu holds no CPU times"
-  }
-  return [list $instances [expr {$user + $system}]]
+  return [list $instances $cpu]
 }
 
 # The logs of every ramped pin of the cells, merged: each arc lies in its

@@ -565,15 +565,7 @@ proc vacap::paths::run_deck { dir title paths parts vdd ngspice } {
   }
   set deck [file join $dir paths.cir]
   vacap::write_text $deck [deck_text $title $parts]
-
-  # Run ngspice under GNU time
-  set here [pwd]
-  cd $dir
-  set status [catch {exec $time -f {%U %S %M} -o cpu.txt {*}$ngspice -b paths.cir > ngspice.log 2>@1} message]
-  cd $here
-  if { $status } {
-    error "ngspice failed on $deck: $message (see [file join $dir ngspice.log])"
-  }
+  vacap::timed_ngspice $dir paths.cir $ngspice $time
   set log_path [file join $dir vacap.log]
   if { ![file exists $log_path] } {
     error "ngspice wrote no vacap.log for $deck (see [file join $dir ngspice.log])"

@@ -86,6 +86,30 @@ proc vacap::write_text { path text } {
   file rename -force $tmp $path
 }
 
+# Run ngspice on deck in dir under GNU time (time_command), which writes
+# the run's CPU seconds and memory to cpu.txt there; ngspice's output goes
+# to ngspice.log. Returns the CPU seconds.
+proc vacap::timed_ngspice { dir deck ngspice time_command } {
+  if { ![file executable $time_command] } {
+    error "GNU time ($time_command) is missing, so the run's CPU cannot be written"
+  }
+  set here [pwd]
+  cd $dir
+  set status [catch {exec $time_command -f {%U %S %M} -o cpu.txt {*}$ngspice -b $deck > ngspice.log 2>@1} message]
+  cd $here
+  if { $status } {
+    error "ngspice failed on [file join $dir $deck]: $message"
+  }
+
+  # Read the CPU seconds back
+  set cpu [file join $dir cpu.txt]
+  lassign [read_text $cpu] user system
+  if { ![string is double -strict $user] || ![string is double -strict $system] } {
+    error "$cpu holds no CPU times"
+  }
+  return [expr {$user + $system}]
+}
+
 # Write a record: a title comment, then one key and value a line
 proc vacap::record_text { title record } {
   set lines {}
