@@ -1055,8 +1055,8 @@ Found while making the tables cheaper
        still take 285.1 CPU-min of ngspice against the bar of 220, and the
        job 46 min 51 s against 30 minutes. The tables' first grid and
        centres fell to 65.7 % of their CPU in the main job, not the 55.1 %
-       of the CI sample, because mux4_2 and fa_1 hold most of its tables
-       (run M1 of reports/run-search-cost.md).
+       of the CI sample: on mux4_2 and fa_1, which take 70.4 % of that
+       phase, they fell to 69.3 % (run M1 of reports/run-search-cost.md).
      - high
      - None yet. The pending row ``vacap:build:budget_main_job`` holds the
        figures, and no release is cut while it stands.

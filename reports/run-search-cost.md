@@ -26,10 +26,11 @@ same load.
 | L1 | the timed-path gate on M0's six libraries, one ngspice run a path (3d11156) against one deck a library, one job pinned to one core | 409.8 s (old) and 327.8 s (new), the sums of the six commands |
 | M1 | `make -j8 all` from an empty build/ in a clean clone of d6ebe07, alone on the machine's eight cores, with STUDY_RUN naming this run | 46 min 51 s |
 | C4 | `.ci/run` on a clean clone of 836d7b7 (every lever, samples/ and the reports from M1) under `env -i` with PATH, PDK_ROOT and an empty HOME, ../shared beside it, pinned to two cores, alone on the machine | 38 min 49 s |
+| C6 | the same on a clean clone of 8eb333b (C4's code with one shared proc for a timed ngspice run, the two templates' comments restyled, this record up to C4, and the review table's rows F21 to F23) | 35 min 52 s |
 
-G1, G2, H1 and the old code's side of J1 and L1 ran from a checkout of
-ab2367c that holds M0's build/, so that every variant read the same
-netlists and arcs. The loops that ran them call `vacap deck`, ngspice and
+G1, G2, H1, J1 and L1 ran from a checkout of ab2367c that holds M0's
+build/, with the code of the commits named, so that every variant read the
+same netlists and arcs. The loops that ran them call `vacap deck`, ngspice and
 `vacap maxcap-record` in each run's folder as make does, and are not part
 of the project. The helpers' measurements J1 and L1 ran beside G1 and H1,
 so the machine carried four to six jobs throughout.
@@ -56,8 +57,9 @@ now stops at another load inside the same band: from -0.66 % to +0.70 %
 (nand4b_2 Y at extracted ss_125C_1v60, 0.096875 to 0.097557 pF), with a
 median of 0.28 % either way. Both values lie within the 1 % below
 default_max_transition that maxcap-check holds. max_capacitance sets the
-load axis of the cell's tables, so every figure of a table moves with it;
-M1 below gives those moves against M0.
+load axis of the cell's tables, so their load indices and the figures at
+those loads move with it. The section on the figures moved gives their
+size.
 
 In G2 each run after the first also stops at twice its last crossing of
 the upper slew threshold after TD, scaled by the load where the load grows,
@@ -112,8 +114,8 @@ doubled until that output has settled. Most of a pin's switching runs end
 at the same stop, so each now starts at the longest stop of its pin's
 switching runs so far. The charge window closes at the pin's delay
 threshold, long before any of these stops, and the longest step is the
-ramp over 200 in both, so no figure can move. In H2 all 48 capacitance figures of
-xnor3_1 and every run's stop came out the same, and the phase took 51
+ramp over 200 in both, so no figure can move. In H2 all 48 `cap/` figures of
+xnor3_1's log and every run's stop came out the same, and the phase took 51
 transients instead of 72. An estimate from the stops that M0's runs
 reached puts the capacitance phase's simulated time at 0.89 of what it
 was. A run still ends at the pin's slowest stop or before it, so the stop
@@ -134,8 +136,8 @@ sample's libraries are judged over the same runs of their cells.
 | the CI sample, extracted ss_100C_1v60 | 173.1 | 113.7 (o2bb2ai_4) | 162.6 | 19.7 (o2bb2ai_4 A1_N) |
 | mux4_2, extracted tt_025C_1v80 | 351.3 | 352.4 | 260.7 (six runs) | 75.3 (S0) |
 
-Split by pin, a small cell costs more, because each run loads the models
-again: nand2_1 went from 5.7 to 13.5 CPU s and nand4b_2 (8 instances) from
+J1 split every cell by pin, the small ones too. Split by pin, a small
+cell costs more, because each run loads the models again: nand2_1 went from 5.7 to 13.5 CPU s and nand4b_2 (8 instances) from
 10.6 to 27.7 s, while o2bb2ai_4 (24) went from 113.4 to 74.6 s. That set
 the threshold of 16 instances. The verdicts and the slowest arc of every
 output were the same under both. The largest difference of any arc's
@@ -161,9 +163,9 @@ transient runs to the latest path's stop.
 | all six | 400.5 | 319.2 (79.7 %) | |
 
 All 42 paths pass under both. The saving is a fifth, less than the six of
-seven model loads that one deck leaves out would give: the one transient runs every path
-to the latest stop at the longest step of 1 ps, and building the larger
-circuit takes 6.4 s against 1.1 s for one path. ngspice's peak memory
+seven model loads that one deck leaves out would give. The one transient
+runs every path to the latest stop at the longest step of 1 ps, and
+building the larger circuit takes 6.4 s against 1.1 s for one path. ngspice's peak memory
 rose from about 150 MB to 460 to 540 MB a library. The test
 `paths-one-deck-own-decks` gives two paths in one deck the arrivals of
 each path's own deck (127.948 ps both), and `paths-one-deck-never-crosses`
@@ -208,9 +210,11 @@ under a heavier load (two other jobs and the test suite beside it):
 The main job misses both of its bars. Its runs took 285.1 CPU-min against
 220, and its wall time was 46 min 51 s against 30 minutes. The tables'
 first grid and centres took 65.7 % of M0's CPU here, where the CI sample
-alone gave 55.1 % in run E3 of the record of the tables at a lower cost,
-because mux4_2 and fa_1, which the CI sample lacks, hold most of the
-main job's tables. The pending row `vacap:build:budget_main_job` holds
+alone gave 55.1 % in run E3 of the record of the tables at a lower cost.
+The levers save less on mux4_2 and fa_1, which the CI sample lacks: their
+first grid and centres went from 7,495.5 to 5,191.2 CPU s (69.3 %), and
+those of the other seven cells from 3,739.0 to 2,185.8 (58.5 %). The two
+cells take 70.4 % of the phase in M1. The pending row `vacap:build:budget_main_job` holds
 these figures.
 
 The runs of mux4_2 took 8,330 CPU s against 11,217 in M0, and its extracted
@@ -252,25 +256,33 @@ copy now stay in build/study/.
 
 ## CI
 
-C4 was green in 38 min 49 s (`make test` 2,327 s, 663 tests passed and the
-one listed miss grid-screen-interior-slower). sample_plain was SIGNOFF PASS
-with faults 5 of 5, and sample_extracted SIGNOFF OPEN on its pending rows.
+C4 was green in 38 min 49 s (`make test` 2,327 s: 651 tests and 12 steps
+passed, with the one listed miss grid-screen-interior-slower). sample_plain
+was SIGNOFF PASS with faults 5 of 5, and sample_extracted SIGNOFF OPEN on its pending rows.
 From the times of the files it wrote:
 
-| part | C2 of the record of the tables at a lower cost | C4 |
-|---|---|---|
-| set-up and the tcltest suite | 6 min 7 s (suite) | 8 min 10 s (set-up and suite) |
-| the CI sample built afresh | 26 min 23 s | 23 min 32 s |
-| max_capacitance's direct runs | 5 min 34 s | 2 min 26 s |
-| the map and the timed paths | 1 min 47 s with the other checks | 1 min 44 s |
-| readback, findings, Miller report, both methods | | 16 s |
-| signoff on both sample configurations | 3 min 21 s | 2 min 39 s |
-| `.ci/run` | 43 min 12 s | 38 min 49 s |
+| part | C2 of the record of the tables at a lower cost | C4 | C6 |
+|---|---|---|---|
+| set-up and the tcltest suite | 6 min 7 s (suite) | 8 min 10 s (set-up and suite) | 7 min 2 s |
+| the CI sample built afresh | 26 min 23 s | 23 min 32 s | 22 min 3 s |
+| max_capacitance's direct runs | 5 min 34 s | 2 min 26 s | 2 min 12 s |
+| the map and the timed paths | 1 min 47 s with the other checks | 1 min 44 s | 1 min 41 s |
+| readback, findings, Miller report, both methods | | 16 s | 14 s |
+| signoff on both sample configurations | 3 min 21 s | 2 min 39 s | 2 min 40 s |
+| `.ci/run` | 43 min 12 s | 38 min 49 s | 35 min 52 s |
 
-The CI sample's runs took 2,726.7 CPU s of ngspice (14,109 transients),
-its maxcap-check 275.1 s and its timed paths 174.6 s. CI meets its 40
-minutes with 71 s to spare, so the next release's sample will not fit in
-it without further levers.
+C6 ran 8eb333b; the commit after it changes only this record and the text
+of the review table's row F21. It was
+green in 35 min 52 s (`make test` 2,150 s, the same 651 tests and 12
+steps, and the listed miss), sample_plain SIGNOFF PASS with faults 5 of 5
+and sample_extracted SIGNOFF OPEN on its pending rows, and its three
+libraries are byte for byte samples/.
+
+In C4 the CI sample's runs took 2,726.7 CPU s of ngspice (14,109
+transients), its maxcap-check 275.1 s and its timed paths 174.6 s. The two
+runs of the same code took 38 min 49 s and 35 min 52 s alone on two cores,
+so CI meets its 40 minutes by one to four minutes, and the next release's
+sample will not fit in it without further levers.
 
 ## What this record does not establish
 
