@@ -271,7 +271,7 @@ From the times of the files it wrote:
 | signoff on both sample configurations | 3 min 21 s | 2 min 39 s | 2 min 40 s |
 | `.ci/run` | 43 min 12 s | 38 min 49 s | 35 min 52 s |
 
-C6 ran 8eb333b; the commit after it changes only this record and the text
+C6 ran 8eb333b; the commits after it change only this record and the text
 of the review table's row F21. It was
 green in 35 min 52 s (`make test` 2,150 s, the same 651 tests and 12
 steps, and the listed miss), sample_plain SIGNOFF PASS with faults 5 of 5
@@ -279,8 +279,9 @@ and sample_extracted SIGNOFF OPEN on its pending rows, and its three
 libraries are byte for byte samples/.
 
 In C4 the CI sample's runs took 2,726.7 CPU s of ngspice (14,109
-transients), its maxcap-check 275.1 s and its timed paths 174.6 s. The two
-runs of the same code took 38 min 49 s and 35 min 52 s alone on two cores,
+transients), its maxcap-check 275.1 s and its timed paths 174.6 s. C4 and C6,
+whose code differs only by the shared timed run and comments, took 38 min
+49 s and 35 min 52 s alone on two cores,
 so CI meets its 40 minutes by one to four minutes, and the next release's
 sample will not fit in it without further levers.
 
