@@ -58,6 +58,7 @@ let vc_prev = 0
 let vc_f_prev = 0
 let vc_has_prev = 0
 let vc_last = 0
+let vc_aim = 0
 let vc_dl = 0
 let vc_nd = -1e30
 let vc_nt = -1e30

@@ -25,7 +25,6 @@ let vc_has_prev = 0
 let vc_last = 0
 let vc_free = 0
 let vc_bracketed = 0
-let vc_in_bracket = 0
 * Search towards the middle of the tolerance band: secant steps through
 * the last two loads until a load passes TARGET and one falls short, each
 * step at most GROW times the last load (at most GROW_STEPS runs), then
@@ -77,7 +76,7 @@ while vc_phase > 0
 
   * Count the run against its phase's limit
   if vc_phase > 0
-    if vc_in_bracket > 0.5
+    if (vc_has_lo > 0.5) & (vc_has_hi > 0.5)
       let vc_bracketed = vc_bracketed + 1
       if vc_bracketed >= BRACKET_STEPS
         let vc_phase = -3
@@ -90,52 +89,8 @@ while vc_phase > 0
     end
   end
 
-  * Move the end on this run's side, halving the other end's residual
-  * where the same end moves twice running
   if vc_phase > 0
-    let vc_f = vc_tr - vc_aim
-    if vc_tr < TARGET
-      if (vc_last < -0.5) & (vc_has_hi > 0.5)
-        let vc_f_hi = vc_f_hi / 2
-      end
-      let vc_lo = vc_load
-      let vc_f_lo = vc_f
-      let vc_has_lo = 1
-      let vc_last = -1
-    else
-      if (vc_last > 0.5) & (vc_has_lo > 0.5)
-        let vc_f_lo = vc_f_lo / 2
-      end
-      let vc_hi = vc_load
-      let vc_f_hi = vc_f
-      let vc_has_hi = 1
-      let vc_last = 1
-    end
-
-    * Take the next load
-    if (vc_has_lo > 0.5) & (vc_has_hi > 0.5)
-      let vc_in_bracket = 1
-      let vc_next = vc_lo - vc_f_lo * (vc_hi - vc_lo) / (vc_f_hi - vc_f_lo)
-      if (vc_next <= vc_lo) | (vc_next >= vc_hi)
-        let vc_next = (vc_lo + vc_hi) / 2
-      end
-    else
-      let vc_next = vc_load * vc_aim / vc_tr
-      if vc_has_prev > 0.5
-        if (vc_f - vc_f_prev) / (vc_load - vc_prev) > 0
-          let vc_next = vc_load - vc_f * (vc_load - vc_prev) / (vc_f - vc_f_prev)
-        end
-      end
-      if vc_next > GROW * vc_load
-        let vc_next = GROW * vc_load
-      end
-      if vc_next < vc_load / GROW
-        let vc_next = vc_load / GROW
-      end
-    end
-    let vc_prev = vc_load
-    let vc_f_prev = vc_f
-    let vc_has_prev = 1
+SECANT_STEP
 
     * Size the next run's stop
     let vc_scale = 1

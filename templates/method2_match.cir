@@ -1,5 +1,6 @@
 * Input ramp of inv_SIZE for PIN, EDGE edge, side state STATE
 let const.vc_r = FIRST
+let const.vc_aim = TARGET
 let const.vc_nstep = 0
 let const.vc_found = 0
 let const.vc_stuck = 0
@@ -54,47 +55,11 @@ while (vc_found < 0.5) & (vc_stuck < 0.5) & (vc_nstep < STEPS)
     end
   end
 
-  * Move the end on this run's side, halving the other end's residual
-  * where the same end moves twice running
   if (vc_found < 0.5) & (vc_nstep <= STEPS)
-    let vc_f = vc_sl - TARGET
-    if vc_f < 0
-      if (vc_last < -0.5) & (vc_has_hi > 0.5)
-        let vc_f_hi = vc_f_hi / 2
-      end
-      let vc_lo = vc_r
-      let vc_f_lo = vc_f
-      let vc_has_lo = 1
-      let vc_last = -1
-    else
-      if (vc_last > 0.5) & (vc_has_lo > 0.5)
-        let vc_f_lo = vc_f_lo / 2
-      end
-      let vc_hi = vc_r
-      let vc_f_hi = vc_f
-      let vc_has_hi = 1
-      let vc_last = 1
-    end
+SECANT_STEP
 
-    * Take the next ramp, and give up where a bound is reached short of it
-    if (vc_has_lo > 0.5) & (vc_has_hi > 0.5)
-      let vc_next = vc_lo - vc_f_lo * (vc_hi - vc_lo) / (vc_f_hi - vc_f_lo)
-      if (vc_next <= vc_lo) | (vc_next >= vc_hi)
-        let vc_next = sqrt(vc_lo * vc_hi)
-      end
-    else
-      let vc_next = vc_r * TARGET / vc_sl
-      if vc_has_prev > 0.5
-        if (vc_f - vc_f_prev) / (vc_r - vc_prev) > 0
-          let vc_next = vc_r - vc_f * (vc_r - vc_prev) / (vc_f - vc_f_prev)
-        end
-      end
-      if vc_next > GROW * vc_r
-        let vc_next = GROW * vc_r
-      end
-      if vc_next < vc_r / GROW
-        let vc_next = vc_r / GROW
-      end
+    * Give up where a secant step reaches LOW or HIGH short of the target
+    if (vc_has_lo < 0.5) | (vc_has_hi < 0.5)
       if vc_next > HIGH
         let vc_next = HIGH
       end
@@ -105,9 +70,6 @@ while (vc_found < 0.5) & (vc_stuck < 0.5) & (vc_nstep < STEPS)
         let vc_stuck = 1
       end
     end
-    let vc_prev = vc_r
-    let vc_f_prev = vc_f
-    let vc_has_prev = 1
     let vc_r = vc_next
   end
 end

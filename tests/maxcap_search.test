@@ -27,6 +27,7 @@ proc search_on { circuit name args } {
     CLOAD cload OUTNODE out OUTEDGE rise VT1 0.5 VT2 1.5 \
     TARGET [vacap::deck::num $::target] TOL [vacap::deck::num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
     LOAD_START 5e-14 GROW [vacap::deck::num $vacap::deck::grow] GROW_STEPS $vacap::deck::grow_steps \
+    SECANT_STEP [vacap::deck::secant_step vc_load vc_tr {(vc_lo + vc_hi) / 2} [vacap::deck::num $vacap::deck::grow]] \
     BRACKET_STEPS $vacap::deck::bracket_steps STOP_FACTOR [vacap::deck::num $vacap::deck::stop_factor] \
     TSTEP 2.5e-11 TSTOP 1e-8 KEY maxcap/$name]
   set mapping [dict merge $mapping [dict create {*}$args]]

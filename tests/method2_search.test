@@ -19,6 +19,7 @@ proc search_on { circuit name args } {
     LOW [vacap::deck::num $vacap::loadmatch::fast_ramp] HIGH [vacap::deck::num $vacap::loadmatch::slow_ramp] \
     FIRST [vacap::deck::num [expr {sqrt($vacap::loadmatch::fast_ramp * $vacap::loadmatch::slow_ramp)}]] \
     STEPS $vacap::loadmatch::search_steps GROW [vacap::deck::num $vacap::loadmatch::search_grow] \
+    SECANT_STEP [vacap::deck::secant_step vc_r vc_sl {sqrt(vc_lo * vc_hi)} [vacap::deck::num $vacap::loadmatch::search_grow]] \
     SETTLE 1e-9 POINTS $vacap::loadmatch::points]
   set mapping [dict merge $mapping [dict create {*}$args]]
   set block [vacap::deck::fill [vacap::deck::template method2_match.cir] $mapping]

@@ -46,6 +46,16 @@ proc vacap::deck::template { name } {
   return [vacap::read_text [file join $vacap::root templates $name]]
 }
 
+# One step of the searches for max_capacitance and the second method's
+# ramp: the end that the last run (point, figure) moves, and the next
+# point in vc_next. Filled here, because a placeholder in a value is never
+# filled again.
+proc vacap::deck::secant_step { point figure middle grow } {
+  set lines [split [string trimright [fill [template secant_step.cir] \
+    [dict create POINT $point FIGURE $figure MIDDLE $middle GROW $grow]] \n] \n]
+  return [join [lmap line $lines {expr {$line eq "" ? "" : "    $line"}}] \n]
+}
+
 # Replace placeholders, longest first
 proc vacap::deck::fill { text mapping } {
   set pairs {}
@@ -621,6 +631,7 @@ proc vacap::deck::maxcap_blocks { run } {
           CLOAD [load_name $out] OUTNODE [node $out] OUTEDGE $oedge \
           VT1 [num $vt1] VT2 [num $vt2] TARGET [num $target] \
           LOAD_START [num $load_start] GROW [num $grow] GROW_STEPS $grow_steps \
+          SECANT_STEP [secant_step vc_load vc_tr {(vc_lo + vc_hi) / 2} [num $grow]] \
           BRACKET_STEPS $bracket_steps STOP_FACTOR [num $stop_factor] TOL [num [expr {$vacap::maxcap_check::bound_pct / 100.0}]] \
           TSTEP [num [expr {$tstop / 400}]] TSTOP [num $tstop] \
           KEY "maxcap/[vacap::grid::table_id $group $edge]/$state"]]

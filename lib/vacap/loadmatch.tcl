@@ -326,7 +326,8 @@ proc vacap::loadmatch::match_script { run log sizes } {
       [set_switch [driver_switch $size] 1] \
       [vacap::deck::fill [vacap::deck::template method2_match.cir] [dict merge $written_mapping \
         [dict create LOW [vacap::deck::num $fast_ramp] HIGH [vacap::deck::num $slow_ramp] \
-           FIRST [vacap::deck::num $first] STEPS $search_steps GROW [vacap::deck::num $search_grow]]]]
+           FIRST [vacap::deck::num $first] STEPS $search_steps GROW [vacap::deck::num $search_grow] \
+           SECANT_STEP [vacap::deck::secant_step vc_r vc_sl {sqrt(vc_lo * vc_hi)} [vacap::deck::num $search_grow]]]]]
 
     # Run the other states at that ramp
     foreach cap_run $runs {

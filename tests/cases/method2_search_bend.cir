@@ -29,6 +29,7 @@ let vc_prev = 0
 let vc_f_prev = 0
 let vc_has_prev = 0
 let vc_last = 0
+let vc_aim = 0
 MATCH
 quit
 .endc
