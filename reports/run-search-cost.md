@@ -27,6 +27,7 @@ same load.
 | M1 | `make -j8 all` from an empty build/ in a clean clone of d6ebe07, alone on the machine's eight cores, with STUDY_RUN naming this run | 46 min 51 s |
 | C4 | `.ci/run` on a clean clone of 836d7b7 (every lever, samples/ and the reports from M1) under `env -i` with PATH, PDK_ROOT and an empty HOME, ../shared beside it, pinned to two cores, alone on the machine | 38 min 49 s |
 | C6 | the same on a clean clone of 8eb333b (C4's code with one shared proc for a timed ngspice run, the two templates' comments restyled, this record up to C4, and the review table's rows F21 to F23) | 35 min 52 s |
+| C7 | the same on a clean clone of 6cbac3e (C6's code with one secant and regula falsi step shared by the two searches) | 33 min 33 s |
 
 G1, G2, H1, J1 and L1 ran from a checkout of ab2367c that holds M0's
 build/, with the code of the commits named, so that every variant read the
@@ -271,18 +272,22 @@ From the times of the files it wrote:
 | signoff on both sample configurations | 3 min 21 s | 2 min 39 s | 2 min 40 s |
 | `.ci/run` | 43 min 12 s | 38 min 49 s | 35 min 52 s |
 
-C6 ran 8eb333b; the commits after it change only this record and the text
-of the review table's row F21. It was
+C6 ran 8eb333b. It was
 green in 35 min 52 s (`make test` 2,150 s, the same 651 tests and 12
 steps, and the listed miss), sample_plain SIGNOFF PASS with faults 5 of 5
 and sample_extracted SIGNOFF OPEN on its pending rows, and its three
-libraries are byte for byte samples/.
+libraries are byte for byte samples/. C7 ran 6cbac3e, in which both
+searches take their step from one template, and was green in 33 min 33 s
+with the same tests, steps, verdicts and libraries. Before it, xnor3_1's
+max_capacitance log at plain tt_025C_1v80 and every second-method figure
+of its extracted ss_100C_1v60 run came out the same as before the change.
+The commit after C7 changes only this record.
 
 In C4 the CI sample's runs took 2,726.7 CPU s of ngspice (14,109
-transients), its maxcap-check 275.1 s and its timed paths 174.6 s. C4 and C6,
-whose code differs only by the shared timed run and comments, took 38 min
-49 s and 35 min 52 s alone on two cores,
-so CI meets its 40 minutes by one to four minutes, and the next release's
+transients), its maxcap-check 275.1 s and its timed paths 174.6 s. C4, C6
+and C7, whose code differs only in how it is shared and commented, took 38
+min 49 s, 35 min 52 s and 33 min 33 s alone on two cores, so CI meets its
+40 minutes by one to six minutes, and the next release's
 sample will not fit in it without further levers.
 
 ## What this record does not establish
