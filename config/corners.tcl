@@ -30,6 +30,15 @@ corner ss_125C_1v60 {
   shipped ""
 }
 
+# The cold corner: the hot corners' ss models and supply at -40 C.
+corner ss_n40C_1v60 {
+  section ss
+  vdd 1.60
+  temp -40
+  header sky130_fd_sc_hd__ss_n40C_1v60.lib
+  shipped sky130_fd_sc_hd__ss_n40C_1v60.lib
+}
+
 # The process kit under $PDK_ROOT.
 set kit sky130A
 
