@@ -1,8 +1,9 @@
 # The corner proof
 #
-# Three ngspice runs of the made-up cell cap5f (tests/cases/cap5f.spice,
+# Five ngspice runs of the made-up cell cap5f (tests/cases/cap5f.spice,
 # the two capacitance transients only): a 125 C deck run at 100 C, the
-# ss_100C_1v60 deck with its section changed to tt, and the ss_100C_1v60
+# ss_100C_1v60 deck with its section changed to tt, the ss_100C_1v60 deck
+# as written, the cold corner's deck run at +40 C and the cold corner's
 # deck as written. Every other case is a copy of one of them with one
 # input edited.
 source [file join [file dirname [info script]] common.tcl]
@@ -81,6 +82,8 @@ proc proof { dir } {
 set ::hot_at_100 [ngspice_run hot-at-100 ss_125C_1v60 ".temp 125\n" ".temp 100\n"]
 set ::tt_at_ss [ngspice_run tt-at-ss ss_100C_1v60 ".spice\" ss\n" ".spice\" tt\n"]
 set ::match [ngspice_run match ss_100C_1v60]
+set ::cold_at_40 [ngspice_run cold-at-40 ss_n40C_1v60 ".temp -40\n" ".temp 40\n"]
+set ::cold [ngspice_run cold ss_n40C_1v60]
 set ::models [case_file corner_models.spice]
 set ::tt_models [vacap::config::kit_file models]
 
@@ -118,6 +121,38 @@ test corner-proof-match {the ss_100C_1v60 deck as written passes, every check of
   set record [vacap::corner_proof::prove $::match]
   list [dict get $record verdict] [llength [dict get $record checks]] [failed_names $record]
 } -result {PASS 25 {}}
+
+################################################################
+# The cold corner: a temperature below 0 C must keep its sign in the deck,
+# on ngspice's TEMP lines and in operating_conditions.
+
+test corner-proof-cold-deck-at-40C {a -40 C deck run at +40 C fails against the corner and the shipped operating_conditions at -40 C, on the deck and on ngspice's TEMP lines} -body {
+  set record [vacap::corner_proof::prove $::cold_at_40]
+  set conditions {}
+  foreach check [dict get $record checks] {
+    if { [dict get $check name] in {liberty/shipped/temperature liberty/vacap/temperature} } {
+      lappend conditions [dict get $check name] [dict get $check found] [dict get $check verdict]
+    }
+  }
+  list [proof $::cold_at_40] $conditions
+} -result {{FAIL {deck/temp ngspice/temp}} {liberty/shipped/temperature -40.000000000 PASS liberty/vacap/temperature -40 PASS}}
+
+test corner-proof-cold-temp-lost-sign {a TEMP line that lost its sign (40 for -40) fails} -body {
+  set dir [copy_run $::cold cold-lost-sign]
+  edit_regsub [file join $dir ngspice.log] {TEMP = -40.000000 } {TEMP = 40.000000 } -first
+  proof $dir
+} -result {FAIL ngspice/temp}
+
+test corner-proof-cold-match {the ss_n40C_1v60 deck as written passes, every check of it, with -40 read from the deck, the TEMP lines and both operating_conditions} -body {
+  set record [vacap::corner_proof::prove $::cold]
+  set temps {}
+  foreach check [dict get $record checks] {
+    if { [string match *temp* [dict get $check name]] } {
+      lappend temps [dict get $check name] [dict get $check found]
+    }
+  }
+  list [dict get $record verdict] [llength [dict get $record checks]] [failed_names $record] $temps
+} -result {PASS 25 {} {claim/temp -40 deck/temp -40 ngspice/temp {-40.000000 on 2} liberty/shipped/temperature -40.000000000 liberty/vacap/temperature -40}}
 
 ################################################################
 # ngspice's TEMP lines.
