@@ -64,8 +64,8 @@ test histogram-png {Markdown and one PNG a histogram, drawn by gnuplot} -body {
   list [llength $pngs] [vacap::histogram::is_png [file join $dir png tt_025C_1v80_plain_capacitance.png]] \
     [lindex $md 0] [string match "Written by vacap histogram (lib/vacap/histogram.tcl) from */tests/cases/histogram_rows.csv." [lindex $md 2]] \
     [llength [lsearch -all $md "## *"]]
-} -output "*12 histograms of 12 rows*7 binned, 3 not measured, 1 FAIL, 0 METHODS_DISAGREE, 1 at corners with no shipped Liberty*12 PNG*" -match glob \
-  -result {12 1 {# Error histograms of the findings table} 1 12}
+} -output "*18 histograms of 12 rows*7 binned, 3 not measured, 1 FAIL, 0 METHODS_DISAGREE, 1 at corners with no shipped Liberty*18 PNG*" -match glob \
+  -result {18 1 {# Error histograms of the findings table} 1 18}
 
 test histogram-png-signature {is_png: a file that does not start with the PNG signature is no PNG} -body {
   set dir [test_dir histogram-signature]
@@ -83,7 +83,7 @@ test histogram-no-gnuplot {no gnuplot on PATH fails, never a silent skip} -setup
 } -cleanup {
   set ::env(PATH) $path
   array unset ::auto_execs
-} -output "*12 histograms*" -returnCodes error -match glob -result {histogram: no gnuplot on PATH*no PNG written}
+} -output "*18 histograms*" -returnCodes error -match glob -result {histogram: no gnuplot on PATH*no PNG written}
 
 test histogram-gnuplot-error {a gnuplot error fails the command} -setup {
   set terminal $vacap::histogram::terminal
@@ -93,7 +93,7 @@ test histogram-gnuplot-error {a gnuplot error fails the command} -setup {
   vacap::cmd_histogram [case_file histogram_rows.csv] -md [file join $dir h.md] -png [file join $dir png]
 } -cleanup {
   set vacap::histogram::terminal $terminal
-} -output "*12 histograms*" -returnCodes error -match glob -result {histogram: gnuplot failed on *.gp: *}
+} -output "*18 histograms*" -returnCodes error -match glob -result {histogram: gnuplot failed on *.gp: *}
 
 test histogram-methods-disagree {a row whose two methods disagree is counted apart, never binned} -body {
   set path [garbled_csv disagree 3 [string map {,WITHIN, ,METHODS_DISAGREE,} \
@@ -108,5 +108,42 @@ test histogram-run-named {the report names the run given by -run} -body {
   vacap::cmd_histogram [case_file histogram_rows.csv] -md [file join $dir h.md] -run "run M1 of a record"
   lindex [split [vacap::read_text [file join $dir h.md]] \n] 2
 } -output "*" -match glob -result "Written by vacap histogram (lib/vacap/histogram.tcl) from * in run M1 of a record."
+
+################################################################
+# How each pin's capacitance moves between two corners.
+
+set move_rows [vacap::histogram::read_findings [case_file corner_moves_rows.csv]]
+
+test corner-moves-hand {inv_1 A from -40 C to 125 C: plain 2.000 to 2.100 fF is +5.0 %, extracted 4.000 to 3.700 fF is -7.5 % (by hand); rise_capacitance rows are not read} -body {
+  vacap::histogram::corner_moves $move_rows ss_n40C_1v60 ss_125C_1v60 inv_1
+} -result {{inv_1 A plain 2.000 2.100 +5.0} {inv_1 A extracted 4.000 3.700 -7.5}}
+
+test corner-moves-not-measured {a NOT_MEASURED value and a missing row each give NOT_MEASURED, never a change} -body {
+  vacap::histogram::corner_moves $move_rows ss_n40C_1v60 ss_125C_1v60 nand2_1
+} -result {{nand2_1 A plain NOT_MEASURED 2.000 NOT_MEASURED} {nand2_1 A extracted NOT_MEASURED NOT_MEASURED NOT_MEASURED} {nand2_1 B plain NOT_MEASURED NOT_MEASURED NOT_MEASURED} {nand2_1 B extracted 3.000 NOT_MEASURED NOT_MEASURED}}
+
+test corner-moves-largest-both-orders {the largest change by magnitude, the moves in either order; none measured gives nothing} -body {
+  set moves [vacap::histogram::corner_moves $move_rows ss_n40C_1v60 ss_125C_1v60 {inv_1 nand2_1}]
+  list [vacap::histogram::largest_move $moves] [vacap::histogram::largest_move [lreverse $moves]] \
+    [vacap::histogram::largest_move [lrange $moves 2 end]]
+} -result {{inv_1 A extracted 4.000 3.700 -7.5} {inv_1 A extracted 4.000 3.700 -7.5} {}}
+
+test corner-moves-markdown {a row a pin with both kinds, then each kind's median and largest change} -body {
+  set moves [vacap::histogram::corner_moves $move_rows ss_n40C_1v60 ss_125C_1v60 {inv_1 nand2_1}]
+  lrange [split [vacap::histogram::moves_markdown $moves ss_n40C_1v60 ss_125C_1v60] \n] 2 end
+} -result {{| inv_1 | A | 2.000 | 2.100 | +5.0 | 4.000 | 3.700 | -7.5 |} {| nand2_1 | A | NOT_MEASURED | 2.000 | NOT_MEASURED | NOT_MEASURED | NOT_MEASURED | NOT_MEASURED |} {| nand2_1 | B | NOT_MEASURED | NOT_MEASURED | NOT_MEASURED | 3.000 | NOT_MEASURED | NOT_MEASURED |} {} {- plain: median change +5.0 % over 1 pin; largest +5.0 % on inv_1 A.} {- extracted: median change -7.5 % over 1 pin; largest -7.5 % on inv_1 A.}}
+
+test corner-moves-faults {a cell with no row, a corner that config does not name, a garbled measured value and a missing table each fail} -body {
+  set messages {}
+  lappend messages [catch {vacap::histogram::corner_moves $move_rows ss_n40C_1v60 ss_125C_1v60 buf_1} message] $message
+  lappend messages [catch {vacap::histogram::corner_moves $move_rows ss_n41C_1v60 ss_125C_1v60 inv_1} message] \
+    [string match "*ss_n41C_1v60*" $message]
+  set lines [split [vacap::read_text [case_file corner_moves_rows.csv]] \n]
+  set path [write_case [test_dir corner-moves-garbled] findings.csv \
+    [join [lreplace $lines 2 2 [string map {,2.000,shipped, ,2.0x,shipped,} [lindex $lines 2]]] \n]]
+  lappend messages [catch {vacap::histogram::corner_moves [vacap::histogram::read_findings $path] ss_n40C_1v60 ss_125C_1v60 inv_1} message] $message
+  lappend messages [catch {vacap::cmd_corner_moves [file join [test_dir corner-moves-none] findings.csv] \
+    -from ss_n40C_1v60 -to ss_125C_1v60 -cells inv_1}]
+} -result {1 {corner-moves: buf_1 has no row in the findings table} 1 1 1 {corner-moves: sky130_fd_sc_hd__inv_1 A at ss_n40C_1v60: measured_fF is neither a number nor NOT_MEASURED: 2.0x} 1}
 
 cleanupTests

@@ -411,14 +411,14 @@ test miller-median {the median of an odd and of an even count, in any order} -bo
   list [vacap::miller::median {3 1 2}] [vacap::miller::median {4 1 3 2}] [vacap::miller::median {}]
 } -result {2 2.5 NOT_MEASURED}
 
-test miller-movement {the hot corners against tt: median difference and ratio, computed from the rows} -body {
+test miller-movement {the hot and cold corners against tt: median difference and ratio, computed from the rows} -body {
   set rows {}
-  foreach {pin tt hot} {A 1.0 1.5 B 2.0 2.0 C -0.5 -0.25} {
-    foreach {corner m} [list tt_025C_1v80 $tt ss_125C_1v60 $hot] {
+  foreach {pin tt hot cold} {A 1.0 1.5 0.5 B 2.0 2.0 1.0 C -0.5 -0.25 -1.0} {
+    foreach {corner m} [list tt_025C_1v80 $tt ss_125C_1v60 $hot ss_n40C_1v60 $cold] {
       lappend rows [list c $pin rise $corner plain 4 - - 3 - $m 10.00 PASS PASS deck]
     }
   }
-  lrange [vacap::miller::movement_lines $rows] 2 3
-} -result {{- plain, ss_125C_1v60 against tt_025C_1v80: median difference +0.25 fF over 3 rows; median ratio 1.250 over the 2 rows with a positive part at tt_025C_1v80.} {- plain, ss_100C_1v60 against tt_025C_1v80: NOT_MEASURED (no row of plain measured at both corners).}}
+  lrange [vacap::miller::movement_lines $rows] 2 4
+} -result {{- plain, ss_125C_1v60 against tt_025C_1v80: median difference +0.25 fF over 3 rows; median ratio 1.250 over the 2 rows with a positive part at tt_025C_1v80.} {- plain, ss_100C_1v60 against tt_025C_1v80: NOT_MEASURED (no row of plain measured at both corners).} {- plain, ss_n40C_1v60 against tt_025C_1v80: median difference -0.5 fF over 3 rows; median ratio 0.500 over the 2 rows with a positive part at tt_025C_1v80.}}
 
 cleanupTests

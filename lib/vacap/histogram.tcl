@@ -370,3 +370,140 @@ proc vacap::cmd_histogram { args } {
     puts "vacap histogram: [llength $pngs] PNG to [dict get $keys -png]"
   }
 }
+
+################################################################
+# How each pin's capacitance moves between two corners.
+
+# The measured capacitance of each pin of cells, by kind, at two corners:
+# a list of {cell pin kind from_fF to_fF change_pct}, change_pct being
+# 100 (to - from) / from. A value missing at either corner, or
+# NOT_MEASURED there, gives NOT_MEASURED. A corner that config/corners.tcl
+# does not name, a cell with no row in the table, or a measured_fF that
+# is neither a number nor NOT_MEASURED is an error.
+proc vacap::histogram::corner_moves { rows from to cells } {
+  variable kinds
+  foreach corner [list $from $to] {
+    vacap::config::corner $corner
+  }
+
+  # Index the capacitance rows
+  set values [dict create]
+  foreach row $rows {
+    set value [dict get $row measured_fF]
+    if { $value ne "NOT_MEASURED" && ![regexp {^\d+(\.\d+)?$} $value] } {
+      error "corner-moves: [dict get $row cell] [dict get $row pin] at [dict get $row corner]: measured_fF is neither a number nor NOT_MEASURED: $value"
+    }
+    if { [dict get $row quantity] eq "capacitance" } {
+      dict set values [list [dict get $row cell] [dict get $row pin] [dict get $row netlist] \
+                         [dict get $row corner]] [dict get $row measured_fF]
+    }
+  }
+
+  # Take each pin in the table's order
+  set moves {}
+  foreach short $cells {
+    set cell [vacap::config::full_name $short]
+    set pins {}
+    foreach row $rows {
+      if { [dict get $row cell] eq $cell && [dict get $row pin] ni $pins } {
+        lappend pins [dict get $row pin]
+      }
+    }
+    if { [llength $pins] == 0 } {
+      error "corner-moves: $short has no row in the findings table"
+    }
+    foreach pin $pins {
+      foreach kind $kinds {
+        set ends {}
+        foreach corner [list $from $to] {
+          set key [list $cell $pin $kind $corner]
+          if { [dict exists $values $key] } {
+            lappend ends [dict get $values $key]
+          } else {
+            lappend ends NOT_MEASURED
+          }
+        }
+        lassign $ends a b
+        set change NOT_MEASURED
+        if { [string is double -strict $a] && [string is double -strict $b] && $a > 0 } {
+          set change [format %+.1f [expr {100.0 * ($b - $a) / $a}]]
+        }
+        lappend moves [list $short $pin $kind $a $b $change]
+      }
+    }
+  }
+  return $moves
+}
+
+# The move of the largest magnitude, the first of equals; "" when none
+# was measured.
+proc vacap::histogram::largest_move { moves } {
+  set best ""
+  foreach move $moves {
+    set change [lindex $move 5]
+    if { $change eq "NOT_MEASURED" } {
+      continue
+    }
+    if { $best eq "" || abs($change) > abs([lindex $best 5]) } {
+      set best $move
+    }
+  }
+  return $best
+}
+
+# The moves as a Markdown table, a row a pin with both kinds side by side,
+# then the median and the largest change of each kind.
+proc vacap::histogram::moves_markdown { moves from to } {
+  variable kinds
+  set lines [list "| cell | pin | plain $from fF | plain $to fF | plain change % | extracted $from fF | extracted $to fF | extracted change % |" \
+               "|---|---|---|---|---|---|---|---|"]
+  set by_pin [dict create]
+  foreach move $moves {
+    dict set by_pin [lrange $move 0 1] [lindex $move 2] [lrange $move 3 5]
+  }
+  dict for {pin by_kind} $by_pin {
+    set cells $pin
+    foreach kind $kinds {
+      lappend cells {*}[expr {[dict exists $by_kind $kind] ? [dict get $by_kind $kind] : {NOT_MEASURED NOT_MEASURED NOT_MEASURED}}]
+    }
+    lappend lines "| [join $cells { | }] |"
+  }
+
+  # Add the median and the largest change of each kind
+  lappend lines ""
+  foreach kind $kinds {
+    set of_kind [lsearch -all -inline -index 2 -exact $moves $kind]
+    set changes [lsearch -all -inline -not -exact [lmap move $of_kind {lindex $move 5}] NOT_MEASURED]
+    if { [llength $changes] == 0 } {
+      lappend lines "- $kind: NOT_MEASURED (no pin measured at both corners)."
+      continue
+    }
+    lassign [largest_move $of_kind] cell pin - - - change
+    set count "[llength $changes] [expr {[llength $changes] == 1 ? "pin" : "pins"}]"
+    lappend lines "- $kind: median change [format %+.1f [median $changes]] % over $count;\
+      largest $change % on $cell $pin."
+  }
+  return [join $lines \n]
+}
+
+################################################################
+# vacap corner-moves FINDINGS.csv -from CORNER -to CORNER -cells LIST
+
+vacap::define_cmd_args "corner-moves" {findings.csv -from corner -to corner -cells {cell ...}}
+
+proc vacap::cmd_corner_moves { args } {
+  parse_key_args "corner-moves" args keys {-from -to -cells}
+  check_argc "corner-moves" $args 1 1
+  foreach key {-from -to -cells} {
+    if { ![dict exists $keys $key] } {
+      error [cmd_usage corner-moves]
+    }
+  }
+  set csv [lindex $args 0]
+  set from [dict get $keys -from]
+  set to [dict get $keys -to]
+  set moves [histogram::corner_moves [histogram::read_findings $csv] $from $to [dict get $keys -cells]]
+  puts "Capacitance from $from to $to, from [file tail $csv] (vacap corner-moves):"
+  puts ""
+  puts [histogram::moves_markdown $moves $from $to]
+}

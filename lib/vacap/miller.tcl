@@ -49,10 +49,10 @@ namespace eval vacap::miller {
   # the clamp), and at most 20 pA at the start, where the driver agrees
   # with it. 1 uA lies 60 times below the first.
   variable clamp_bound 1e-6
-  # The corners of the report's generated lines: the hot corners against
-  # the base.
+  # The corners of the report's generated lines, each against the base:
+  # the hot corners first, then the cold one.
   variable base_corner tt_025C_1v80
-  variable hot_corners {ss_125C_1v60 ss_100C_1v60}
+  variable compared_corners {ss_125C_1v60 ss_100C_1v60 ss_n40C_1v60}
   variable kinds {plain extracted}
   variable columns {cell pin edge corner netlist C_switch_fF switch_state
     switch_out_window_V C_held_fF held_state miller_fF miller_pct
@@ -841,11 +841,11 @@ proc vacap::miller::measured_parts { rows } {
 }
 
 # The generated lines: where the Miller part is largest, in fF and as a
-# share, and how it moves from the base corner to each hot corner, per
-# netlist kind (median over rows measured at both corners).
+# share, and how it moves from the base corner to each compared corner,
+# per netlist kind (median over rows measured at both corners).
 proc vacap::miller::movement_lines { rows } {
   variable base_corner
-  variable hot_corners
+  variable compared_corners
   variable kinds
   set lines {}
   set best_fF ""
@@ -870,29 +870,29 @@ proc vacap::miller::movement_lines { rows } {
   }
   set parts [measured_parts $rows]
   foreach kind $kinds {
-    foreach hot $hot_corners {
+    foreach other_corner $compared_corners {
       set diffs {}
       set ratios {}
       dict for {key by_corner} $parts {
-        if { [lindex $key 3] ne $kind || ![dict exists $by_corner $base_corner] || ![dict exists $by_corner $hot] } {
+        if { [lindex $key 3] ne $kind || ![dict exists $by_corner $base_corner] || ![dict exists $by_corner $other_corner] } {
           continue
         }
         set base [lindex [dict get $by_corner $base_corner] 0]
-        set other [lindex [dict get $by_corner $hot] 0]
-        lappend diffs [expr {$other - $base}]
+        set part [lindex [dict get $by_corner $other_corner] 0]
+        lappend diffs [expr {$part - $base}]
         if { $base > 0 } {
-          lappend ratios [expr {double($other) / $base}]
+          lappend ratios [expr {double($part) / $base}]
         }
       }
       if { [llength $diffs] == 0 } {
-        lappend lines "- $kind, $hot against $base_corner: NOT_MEASURED (no row of $kind measured at both corners)."
+        lappend lines "- $kind, $other_corner against $base_corner: NOT_MEASURED (no row of $kind measured at both corners)."
         continue
       }
       set ratio_text "ratio NOT_MEASURED (no row with a positive part at $base_corner)"
       if { [llength $ratios] > 0 } {
         set ratio_text "median ratio [format %.3f [median $ratios]] over the [llength $ratios] rows with a positive part at $base_corner"
       }
-      lappend lines "- $kind, $hot against $base_corner: median difference [format %+.4g [median $diffs]] fF over [llength $diffs] rows; $ratio_text."
+      lappend lines "- $kind, $other_corner against $base_corner: median difference [format %+.4g [median $diffs]] fF over [llength $diffs] rows; $ratio_text."
     }
   }
   return $lines
