@@ -21,7 +21,26 @@ project's table of that review, with the project's own findings).
                     # checks and findings, signoff on it
 
 The main job builds the nine cells of config/cells.tcl (the first set and
-the mapping base) at three corners in both netlist kinds.
+the mapping base) at four corners in both netlist kinds.
+
+## Corners
+
+config/corners.tcl names the corners. Each loads one section of the kit's
+libs.tech/combined/sky130.lib.spice at its supply and temperature. The
+three ss corners share their models and supply, so only the temperature
+moves between them.
+
+| corner | models | supply | temperature | findings compare with | header read from |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C | sky130_fd_sc_hd__tt_025C_1v80.lib | the same file |
+| ss_100C_1v60 | ss | 1.60 V | 100 C | sky130_fd_sc_hd__ss_100C_1v60.lib | the same file |
+| ss_125C_1v60 | ss | 1.60 V | 125 C | method 2 only, because the kit ships no 125 C Liberty | sky130_fd_sc_hd__ss_100C_1v60.lib, said so in the written Liberty |
+| ss_n40C_1v60 | ss | 1.60 V | -40 C | sky130_fd_sc_hd__ss_n40C_1v60.lib | the same file |
+
+The CI sample builds tt_025C_1v80 plain and the two hot corners extracted.
+The main job builds every corner in both kinds. A corner's library signs
+in hd_plain or hd_extracted only where its kit median meets the bar, and
+signoff/pending lists every other one with its measured median.
 
 `make -j$(nproc)` runs one ngspice a job, on jemalloc (Debian's
 libjemalloc2; `make JEMALLOC=` runs it on the C library's allocator). Each ngspice run can be sent
