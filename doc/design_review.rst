@@ -36,7 +36,7 @@ fix or its part is not built), or no change (the finding needed none, and
 what keeps watch on it is named).
 
 The sections follow the review's rounds. The project's own findings come
-last: S1 to S3 from a second review of the plan, and F1 to F20 found while
+last: S1 to S3 from a second review of the plan, and F1 to F26 found while
 building. The design review has no S or F ids, so these ids name only the
 project's findings.
 
@@ -500,7 +500,10 @@ Review of the next release's plan, and of the split runs
        lock (hd's ss_n40C_1v60 and hdll's three limits files) and listed
        ``hd_plain:liberty:ss_n40C_1v60/present`` and
        ``hd_extracted:liberty:ss_n40C_1v60/present`` as not built.
-       signoff's lock check holds the copies equal.
+       signoff's lock check holds the copies equal. The cold corner's issue
+       replaced both rows: the extracted library signs in hd_extracted, and
+       the plain one stands on signoff/pending with its kit median (run N1
+       of reports/run-cold-corner.md).
      - built
    * - V7
      - The next release's main job cannot meet 60 minutes on 8 cores by the
@@ -550,7 +553,8 @@ Review of the next release's plan, and of the split runs
        tests/fixtures/design_review_ids.txt, made by
        tests/fixtures/design_review_ids.sh, has its row here). Nothing
        checks that the copy is renewed when the review grows. The copy was
-       made again with W1 to W5.
+       made again with W1 to W5, and again by the cold corner's issue,
+       which found the same 43 ids.
      - built
    * - V11
      - A run for each cell, corner, kind and input pin would leave ebufn_8's
@@ -1083,3 +1087,46 @@ Found while making the tables cheaper
        ``paths-one-deck-own-decks``.
      - no change
 
+Found while building the cold corner
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F24
+     - At extracted ss_n40C_1v60, ebufn_8's table TE_B to Z
+       three_state_disable, Z falling, transition, still missed one centre
+       after its two refinement rounds: at a slew of 61.80 ps the direct
+       run gives 59.8 ps and the table 54.7 ps (8.6 %, 5.1 ps), so the cell
+       is left out of that library (run N1 of reports/run-cold-corner.md).
+     - medium
+     - None yet. The rounds stay as they are, and the cell stands on
+       signoff/pending with the measured error.
+     - Pending ``hd_extracted:liberty:sky130_fd_sc_hd__ebufn_8/ss_n40C_1v60/present``;
+       the merge fails while that row is missing.
+     - open
+   * - F25
+     - The test ``design-review-id-in-text-only`` named V6 in a row's text
+       by editing a phrase that the table no longer held, so the edit
+       changed nothing. The test still passed, because it had taken V6 out
+       of the id column, and it no longer tested what its name says.
+     - low
+     - The test edits a phrase of V6's own row and fails when the edit
+       changes nothing.
+     - Test ``design-review-id-in-text-only``.
+     - built
+   * - F26
+     - The Miller report's summary set only the two hot corners against
+       tt_025C_1v80, so a cold corner's rows would reach its tables but not
+       its summary.
+     - low
+     - The summary sets each hot corner and the cold one against tt.
+     - Test ``miller-movement`` (a made-up cold corner's median difference
+       and ratio, by hand).
+     - built

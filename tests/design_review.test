@@ -43,7 +43,7 @@ test design-review-docutils {the review table parses in docutils with no warning
 
 test design-review-ids {every id of the committed copy of the review's ids has its row} -body {
   review_check $table $ids_file
-} -output "*69 rows, every id of *design_review_ids.txt among them*" -match glob -result {}
+} -output "*72 rows, every id of *design_review_ids.txt among them*" -match glob -result {}
 
 test design-review-ids-made-by {the committed copy says which command made it and from what} -body {
   list [lindex [split [vacap::read_text $ids_file] \n] 0] \
@@ -79,8 +79,12 @@ test design-review-row-removed {the review table without M2's row and with V8's 
 
 test design-review-id-in-text-only {an id named only in a cell's text, not in the id column, is missing} -body {
   set path [edited_table text-only "   * - V6\n" "   * - V99\n"]
-  set text [string map [list "pending ``vacap:corner:ss_n40C_1v60``" "pending ``vacap:corner:ss_n40C_1v60`` (V6)"] [vacap::read_text $path]]
-  write_case [file dirname $path] design_review.rst $text
+  set text [vacap::read_text $path]
+  set named [string map [list "The next release's locks stay out" "The next release's locks (V6) stay out"] $text]
+  if { $named eq $text } {
+    error "design-review-id-in-text-only: no text in the table to name V6 in"
+  }
+  write_case [file dirname $path] design_review.rst $named
   review_check $path $ids_file
 } -returnCodes error -match glob -result "review-check: *has no row for V6 (ids of *"
 
