@@ -514,7 +514,11 @@ Review of the next release's plan, and of the split runs
        480.
      - Runs S0 and S5 of reports/run-split.md (the main job of six cells
        from 72.1 to 65.4 CPU-min, and its libraries from 11 min 29 s to 8
-       min 52 s on 8 cores).
+       min 52 s on 8 cores). The cold corner took 87.1 CPU-min of ngspice
+       built on its own (run N1 of reports/run-cold-corner.md). hd with it
+       took 355.1 CPU-min in its runs and 60 min 47 s on 8 cores (run M2),
+       and with its checks 422.6 CPU-min, which leaves 57.4 of the 480 for
+       hdll. Pending ``vacap:build:budget_next_release`` holds it.
      - open. Each next-release issue records its CPU-min.
    * - V8
      - hdll ships ebufn_8 TE_B ``capacitance`` 9.581 fF against a mean of

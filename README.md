@@ -98,7 +98,7 @@ HOME.
 | `build/screen_interior/KIND/CORNER/CELL/PIN/OUTPUT/SENSE/EDGE/` | `vacap screen-interior`: the deck `interior.cir` that runs every side state of one table at every centre of its index, its point scripts, `vacap.log` and `cpu.txt` |
 | `build/reports/screen_interior/KIND_CORNER_CELL_PIN_OUTPUT_SENSE_EDGE.md` | its report, which names the run folder and the deck |
 | `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
-| `reports/findings.csv`, `histograms.md`, `miller.md`, `method2.md` | the findings table, its histograms, the Miller report and both capacitance methods side by side, copied from build/reports/ by `make reports` after a main job; each names its run (REPORTS_RUN). The committed ones come from run M1 of reports/run-search-cost.md, all nine cells, both kinds and three corners |
+| `reports/findings.csv`, `histograms.md`, `miller.md`, `method2.md` | the findings table, its histograms, the Miller report and both capacitance methods side by side, copied from build/reports/ by `make reports` after a main job; each names its run (REPORTS_RUN). The committed ones come from run M2 of reports/run-cold-corner.md, all nine cells, both kinds and four corners |
 | `reports/run-*.md` | the run records: each lever, check and measurement with the runs that made its figures |
 
 A cell is written only when all its runs are in and each passed its corner

@@ -1,11 +1,11 @@
 # Error histograms of the findings table
 
-Written by vacap histogram (lib/vacap/histogram.tcl) from build/reports/findings.csv in run M1 of reports/run-search-cost.md (make reports).
+Written by vacap histogram (lib/vacap/histogram.tcl) from build/reports/findings.csv in run M2 of reports/run-cold-corner.md.
 
 error_pct = 100 (shipped - measured) / measured: how far the shipped value lies
 from vacap's, positive where the shipped value is larger. One histogram a
 quantity and netlist kind at each corner the kit ships a Liberty for
-(tt_025C_1v80, ss_100C_1v60); rows at ss_125C_1v60 (162 rows) have no shipped
+(tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60); rows at ss_125C_1v60 (162 rows) have no shipped
 value and are not drawn here.
 
 Bins, fixed: 5 % wide from -50 % to +50 %, and an open bin
@@ -399,4 +399,196 @@ Rows binned: 26; 0 not measured, 1 whose two capacitance methods disagree (METHO
 Median: 1.75 %.
 Least: -29.48 % (fa_1 B).
 Greatest: 19.94 % (ebufn_8 TE_B).
+
+## capacitance, plain, ss_n40C_1v60
+
+```
+         < -50 % |                                                    0
+    [-50, -45) % |                                                    0
+    [-45, -40) % |                                                    0
+    [-40, -35) % |                                                    0
+    [-35, -30) % |                                                    0
+    [-30, -25) % | #                                                  1
+    [-25, -20) % |                                                    0
+    [-20, -15) % |                                                    0
+    [-15, -10) % |                                                    0
+     [-10, -5) % |                                                    0
+       [-5, 0) % |                                                    0
+        [0, 5) % |                                                    0
+       [5, 10) % |                                                    0
+      [10, 15) % |                                                    0
+      [15, 20) % |                                                    0
+      [20, 25) % | ##                                                 2
+      [25, 30) % | #######                                            7
+      [30, 35) % | ###                                                3
+      [35, 40) % | ##                                                 2
+      [40, 45) % | #                                                  1
+      [45, 50) % |                                                    0
+         >= 50 % | ###########                                        11
+```
+
+Rows binned: 27; 0 not measured.
+Median: 35.64 %.
+Least: -25.78 % (ebufn_8 Z).
+Greatest: 103.37 % (mux4_2 S0).
+
+## rise_capacitance, plain, ss_n40C_1v60
+
+```
+         < -50 % |                                                    0
+    [-50, -45) % |                                                    0
+    [-45, -40) % |                                                    0
+    [-40, -35) % |                                                    0
+    [-35, -30) % |                                                    0
+    [-30, -25) % |                                                    0
+    [-25, -20) % |                                                    0
+    [-20, -15) % |                                                    0
+    [-15, -10) % |                                                    0
+     [-10, -5) % |                                                    0
+       [-5, 0) % |                                                    0
+        [0, 5) % |                                                    0
+       [5, 10) % | #                                                  1
+      [10, 15) % |                                                    0
+      [15, 20) % |                                                    0
+      [20, 25) % | ###                                                3
+      [25, 30) % | #####                                              5
+      [30, 35) % | ###                                                3
+      [35, 40) % | ##                                                 2
+      [40, 45) % | #                                                  1
+      [45, 50) % |                                                    0
+         >= 50 % | ###########                                        11
+```
+
+Rows binned: 26; 1 not measured.
+Median: 36.38 %.
+Least: 9.69 % (ebufn_8 TE_B).
+Greatest: 110.47 % (mux4_2 S0).
+
+## fall_capacitance, plain, ss_n40C_1v60
+
+```
+         < -50 % |                                                    0
+    [-50, -45) % |                                                    0
+    [-45, -40) % |                                                    0
+    [-40, -35) % |                                                    0
+    [-35, -30) % |                                                    0
+    [-30, -25) % |                                                    0
+    [-25, -20) % |                                                    0
+    [-20, -15) % |                                                    0
+    [-15, -10) % |                                                    0
+     [-10, -5) % |                                                    0
+       [-5, 0) % |                                                    0
+        [0, 5) % |                                                    0
+       [5, 10) % |                                                    0
+      [10, 15) % |                                                    0
+      [15, 20) % |                                                    0
+      [20, 25) % | ##                                                 2
+      [25, 30) % | ####                                               4
+      [30, 35) % | #####                                              5
+      [35, 40) % | ##                                                 2
+      [40, 45) % | #                                                  1
+      [45, 50) % |                                                    0
+         >= 50 % | ############                                       12
+```
+
+Rows binned: 26; 1 not measured.
+Median: 40.45 %.
+Least: 22.54 % (o2bb2ai_4 B2).
+Greatest: 95.90 % (mux4_2 S0).
+
+## capacitance, extracted, ss_n40C_1v60
+
+```
+         < -50 % |                                                    0
+    [-50, -45) % |                                                    0
+    [-45, -40) % | #                                                  1
+    [-40, -35) % |                                                    0
+    [-35, -30) % |                                                    0
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | ###                                                3
+     [-10, -5) % | ###                                                3
+       [-5, 0) % | ####                                               4
+        [0, 5) % | #########                                          9
+       [5, 10) % | ##                                                 2
+      [10, 15) % | #                                                  1
+      [15, 20) % |                                                    0
+      [20, 25) % |                                                    0
+      [25, 30) % |                                                    0
+      [30, 35) % |                                                    0
+      [35, 40) % |                                                    0
+      [40, 45) % |                                                    0
+      [45, 50) % |                                                    0
+         >= 50 % |                                                    0
+```
+
+Rows binned: 27; 0 not measured.
+Median: -1.48 %.
+Least: -42.54 % (ebufn_8 Z).
+Greatest: 13.10 % (xnor3_1 A).
+
+## rise_capacitance, extracted, ss_n40C_1v60
+
+```
+         < -50 % |                                                    0
+    [-50, -45) % |                                                    0
+    [-45, -40) % |                                                    0
+    [-40, -35) % |                                                    0
+    [-35, -30) % |                                                    0
+    [-30, -25) % | ##                                                 2
+    [-25, -20) % | #                                                  1
+    [-20, -15) % | #                                                  1
+    [-15, -10) % | ###                                                3
+     [-10, -5) % | ###                                                3
+       [-5, 0) % | ######                                             6
+        [0, 5) % | ######                                             6
+       [5, 10) % | ###                                                3
+      [10, 15) % |                                                    0
+      [15, 20) % | #                                                  1
+      [20, 25) % |                                                    0
+      [25, 30) % |                                                    0
+      [30, 35) % |                                                    0
+      [35, 40) % |                                                    0
+      [40, 45) % |                                                    0
+      [45, 50) % |                                                    0
+         >= 50 % |                                                    0
+```
+
+Rows binned: 26; 1 not measured.
+Median: -1.68 %.
+Least: -27.98 % (fa_1 CIN).
+Greatest: 15.05 % (xnor3_1 A).
+
+## fall_capacitance, extracted, ss_n40C_1v60
+
+```
+         < -50 % |                                                    0
+    [-50, -45) % |                                                    0
+    [-45, -40) % |                                                    0
+    [-40, -35) % |                                                    0
+    [-35, -30) % | ##                                                 2
+    [-30, -25) % | #                                                  1
+    [-25, -20) % | #                                                  1
+    [-20, -15) % |                                                    0
+    [-15, -10) % | #####                                              5
+     [-10, -5) % | #                                                  1
+       [-5, 0) % | ####                                               4
+        [0, 5) % | ########                                           8
+       [5, 10) % | ##                                                 2
+      [10, 15) % | #                                                  1
+      [15, 20) % | #                                                  1
+      [20, 25) % |                                                    0
+      [25, 30) % |                                                    0
+      [30, 35) % |                                                    0
+      [35, 40) % |                                                    0
+      [40, 45) % |                                                    0
+      [45, 50) % |                                                    0
+         >= 50 % |                                                    0
+```
+
+Rows binned: 26; 1 not measured.
+Median: -1.35 %.
+Least: -31.67 % (fa_1 B).
+Greatest: 15.00 % (ebufn_8 TE_B).
 
