@@ -1,7 +1,9 @@
-# The corners (vacap: architecture, section 2). Each names its model section
-# in libs.tech/combined/sky130.lib.spice, its supply and temperature, the
-# shipped Liberty whose header vacap reads, and the shipped Liberty that
-# findings compare with ("" where the kit ships none).
+# The corners
+
+# Each names its model section in libs.tech/combined/sky130.lib.spice, its
+# supply and temperature, the shipped Liberty whose header vacap reads, and
+# the shipped Liberty that findings compare with ("" where the kit ships
+# none).
 
 corner tt_025C_1v80 {
   section tt

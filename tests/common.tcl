@@ -1,5 +1,6 @@
-# Shared set-up of the tcltest files: the vacap package, and a folder under
-# build/tests for each test that writes files.
+# Shared set-up of the tcltest files
+
+# Load vacap; each test that writes files gets a folder under build/tests
 package require tcltest 2
 namespace import ::tcltest::*
 configure {*}$argv

@@ -1,11 +1,4 @@
 # The corner proof
-#
-# Five ngspice runs of the made-up cell cap5f (tests/cases/cap5f.spice,
-# the two capacitance transients only): a 125 C deck run at 100 C, the
-# ss_100C_1v60 deck with its section changed to tt, the ss_100C_1v60 deck
-# as written, the cold corner's deck run at +40 C and the cold corner's
-# deck as written. Every other case is a copy of one of them with one
-# input edited.
 source [file join [file dirname [info script]] common.tcl]
 set ::env(OMP_NUM_THREADS) 1
 
@@ -79,6 +72,11 @@ proc proof { dir } {
   return [list [dict get $record verdict] [failed_names $record]]
 }
 
+# Run the made-up cell cap5f (tests/cases/cap5f.spice, the two capacitance
+# transients only) five times: a 125 C deck at 100 C, the ss_100C_1v60 deck
+# with its section changed to tt, the ss_100C_1v60 deck as written, the
+# cold corner's deck at +40 C and the cold corner's deck as written. Every
+# other case is a copy of one of them with one input edited.
 set ::hot_at_100 [ngspice_run hot-at-100 ss_125C_1v60 ".temp 125\n" ".temp 100\n"]
 set ::tt_at_ss [ngspice_run tt-at-ss ss_100C_1v60 ".spice\" ss\n" ".spice\" tt\n"]
 set ::match [ngspice_run match ss_100C_1v60]

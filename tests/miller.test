@@ -1,10 +1,8 @@
-# The Miller report (lib/vacap/miller.tcl): the proofs just past each limit,
-# the largest capacitance in both orders, NOT_MEASURED for an empty
-# maximum, the Boolean difference re-derived from the shipped Liberty, and
-# `vacap miller` on made-up run folders. No ngspice run: the logs are
-# written here, as the deck prints them.
+# The Miller report
 source [file join [file dirname [info script]] common.tcl]
 
+# Read the shipped functions. No ngspice runs here: each log is written
+# below as the deck prints it.
 set prefix sky130_fd_sc_hd__
 set shipped [vacap::miller::shipped_cells [list ${prefix}nand4b_2 ${prefix}xnor3_1 ${prefix}ebufn_8]]
 set nand4b [dict get $shipped ${prefix}nand4b_2]

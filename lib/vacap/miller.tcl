@@ -1,44 +1,8 @@
-# The Miller part of an input pin's capacitance (vacap: architecture,
-# section 6, "Miller part"; design review of the plan, rows O2, L4, M2).
-#
-# Each capacitance run of a pin is classified from the functions of the
-# shipped tt_025C_1v80 Liberty, never from the run's own arcs: with the
-# pin's side state as env, an output switches when its Boolean difference
-# in the pin is 1 and, where it is three-state, it is on at both levels of
-# the pin. A run is
-#   enable   the pin turns a three-state output on and off: no Miller row;
-#   clamped  an output is held at its starting rail by an ideal source for
-#            the whole run ("output clamped");
-#   held     a three-state output is off and held at a rail ("driver off,
-#            OUT held");
-#   on       some output switches (Miller on);
-#   off      no output switches and every output is free (Miller off).
-# For each cell, pin, edge, corner and netlist kind, C_switch is the
-# largest over the Miller-on runs; C_held the largest over the Miller-off
-# runs, else over the clamped runs, else over the driver-off runs. The
-# Miller part is C_switch - C_held, in fF and as a share of C_switch. An
-# empty maximum is NOT_MEASURED, never 0.
-#
-# Each run carries a proof read from its log figures (`vacap: KEY = VALUE`):
-#   on       each switching output crossed its 50 % level in the direction
-#            the function gives from the pin's start level to its end level;
-#   off      each output stayed within rail_share of the supply of its rail
-#            (min and max), and the run lasted at least as long as the pin's
-#            slowest Miller-on run, so that it saw as much time;
-#   clamped  each clamp source carried more than clamp_bound at the start or
-#            the end, at the output's starting rail; any free output held;
-#   held     the held output is off in that state, and the run folder's
-#            driver-off proof (driver_off.tcl) reads PASS.
-# A missing, NOT_MEASURED or garbled figure fails the proof, never passes
-# or skips it. `vacap miller` exits non-zero when any proof fails, when a
-# side state of a pin has no run on an edge, or when a pin whose Boolean
-# difference is non-zero for an enabled output lacks, on either edge, a
-# Miller-on run that passed its proof; it writes the CSV first.
+# The Miller part of an input pin's capacitance
 
 namespace eval vacap::miller {
   # An output holds its rail when its lowest and highest voltage stay
-  # within this share of the supply of the rail (vacap: architecture,
-  # section 6).
+  # within this share of the supply of the rail.
   variable rail_share 0.1
   # The clamped-run proof: the current of the source that clamps an output
   # must exceed this bound, at the start or at the end of the run. An open
@@ -161,6 +125,40 @@ proc vacap::miller::sensitising { cell_fn pin } {
 
 ################################################################
 # A capacitance run: its key, its class and its proof.
+#
+# Each capacitance run of a pin is classified from the functions of the
+# shipped tt_025C_1v80 Liberty, never from the run's own arcs: with the
+# pin's side state as env, an output switches when its Boolean difference
+# in the pin is 1 and, where it is three-state, it is on at both levels of
+# the pin. A run is
+#   enable   the pin turns a three-state output on and off: no Miller row;
+#   clamped  an output is held at its starting rail by an ideal source for
+#            the whole run ("output clamped");
+#   held     a three-state output is off and held at a rail ("driver off,
+#            OUT held");
+#   on       some output switches (Miller on);
+#   off      no output switches and every output is free (Miller off).
+# For each cell, pin, edge, corner and netlist kind, C_switch is the
+# largest over the Miller-on runs; C_held the largest over the Miller-off
+# runs, else over the clamped runs, else over the driver-off runs. The
+# Miller part is C_switch - C_held, in fF and as a share of C_switch. An
+# empty maximum is NOT_MEASURED, never 0.
+#
+# Each run carries a proof read from its log figures (`vacap: KEY = VALUE`):
+#   on       each switching output crossed its 50 % level in the direction
+#            the function gives from the pin's start level to its end level;
+#   off      each output stayed within rail_share of the supply of its rail
+#            (min and max), and the run lasted at least as long as the pin's
+#            slowest Miller-on run, so that it saw as much time;
+#   clamped  each clamp source carried more than clamp_bound at the start or
+#            the end, at the output's starting rail; any free output held;
+#   held     the held output is off in that state, and the run folder's
+#            driver-off proof (driver_off.tcl) reads PASS.
+# A missing, NOT_MEASURED or garbled figure fails the proof, never passes
+# or skips it. `vacap miller` exits non-zero when any proof fails, when a
+# side state of a pin has no run on an edge, or when a pin whose Boolean
+# difference is non-zero for an enabled output lacks, on either edge, a
+# Miller-on run that passed its proof; it writes the CSV first.
 
 # The holds of a run as {kind out level} triples: held, start or clamp.
 proc vacap::miller::holds { hold } {
