@@ -127,6 +127,10 @@ measured saving and the figures it moved. `vacap kit-medians CSV ...` reads
 the reference CSVs that signoff writes (build/signoff/NAME/models/) and
 gives, for each cell and for the whole library, the kit median that
 signoff judges (the median of |vacap - kit| / |kit|) and the signed median.
+`vacap corner-moves FINDINGS.csv -from CORNER -to CORNER -cells 'CELL ...'`
+tabulates each pin's capacitance at two corners from the findings table,
+with its change in % for each netlist kind, and gives NOT_MEASURED where
+either corner lacks the value.
 
 Two commands serve the levers on the tables. `vacap replay-centres DIR ...`
 replays the refinement of every table of finished tables runs and, for
