@@ -19,11 +19,12 @@ prints (`vacap profile`). Transients are exact.
 | N1 | the cold corner alone from an empty build/ in a clean clone of ddbc18f (config/corners.tcl with the corner): `make -j8 -k` of both kinds' libraries, then maxcap-check of every cell group and the timed paths of both libraries, then `vacap readback` and `vacap map` of each library | 18 min 23 s |
 | N1s | `signoff run` in N1's tree on two scratch configurations, not committed: hd_plain's and hd_extracted's, each with the cold corner's library alone | about 2 minutes each, side by side |
 | M2 | `make -j8 all` from an empty build/ in a clean clone of 8cb58b6, four corners, with REPORTS_RUN and STUDY_RUN naming this run, alone on the machine's eight cores but for a few seconds of tcltest at its start | 60 min 47 s |
-| C8 | `.ci/run` on a clean clone of the commit that adds this record, under `env -i` with PATH, PDK_ROOT and an empty HOME, ../shared beside it, pinned to two cores, alone on the machine | not run yet |
+| C8 | `.ci/run` on a clean clone of ef281e8 (the code, tests and documents of this issue, and this record without C8) under `env -i` with PATH, PDK_ROOT and an empty HOME, ../shared beside it, pinned to two cores, alone on the machine | 25 min 34 s |
 
-ddbc18f differs from the commits after it only in the reports, the tests,
-the signoff configurations and signoff/pending, so N1's runs are the ones
-that those commits would make. In N1's first six minutes two tcltest files
+The commits after ddbc18f change the code of the reports (the Miller
+summary and the histograms), the tests, the documents, comments, the
+signoff configurations and signoff/pending, and no deck or run. N1's two
+libraries and M2's libraries of the cold corner are equal byte for byte. In N1's first six minutes two tcltest files
 ran beside it (corner_proof.test and cold_corner.test, about 250 CPU s in
 all), and N1's make carried the ebufn_8 row of signoff/pending that the
 later commit holds, so that the extracted library could be merged.
@@ -118,9 +119,9 @@ and 2 NOT_MEASURED. The NOT_MEASURED rows are ebufn_8 Z's
 rise_capacitance and fall_capacitance, for which the kit ships
 `capacitance` alone. The shipped capacitance of every plain input pin lies
 23 to 103 % above vacap's, as at the other corners, and ebufn_8 Z's 25.8 %
-below it. In the extracted kind the
-largest departures are fa_1 (-23.7 to -29.6 %), mux4_2 S0 (-19.4 %) and
-xnor3_1 A (+13.1 %).
+below it. In the extracted kind the largest departures are ebufn_8 Z
+(-42.5 %, the kit's 9.599 fF against vacap's driver-off 16.71 fF), fa_1
+(-23.7 to -29.6 %), mux4_2 S0 (-19.4 %) and xnor3_1 A (+13.1 %).
 
 ## Capacitance from -40 C to 125 C
 
@@ -162,9 +163,9 @@ plain pins by a median of +7.4 % (+2.4 to +11.8 %, the most on ebufn_8
 Z), the extracted ones by +4.3 % (+1.3 to +7.5 %). In fF the two kinds
 move by similar amounts (mux4_2 S0 +0.174 and +0.142 fF). The extracted
 netlist adds Magic's capacitors, whose values do not depend on
-temperature, so its relative move is smaller. A timing run at 125 C that takes its pin capacitance from a
--40 C library therefore sees too little load, by about 7 % on the plain
-netlists.
+temperature, so its relative move is smaller. A timing run at 125 C
+that took its pin capacitance from a -40 C library would see too little
+load, by about 7 % at the median on the plain netlists.
 
 ## The Miller part
 
@@ -172,8 +173,8 @@ The Miller report (reports/miller.md, from M2) sets the cold corner
 against tt_025C_1v80 as it does the hot ones. Over the rows with a
 positive Miller part at tt_025C_1v80, its median ratio is 0.672 (22 plain
 rows) and 0.971 (19 extracted rows), against 0.913 and 0.838 at
-ss_100C_1v60. The largest share of the pin's capacitance is at the cold
-corner: nand2_1 A falling, plain, 0.4747 fF of 1.499 fF (31.66 %).
+ss_100C_1v60. The largest Miller part as a share of C_switch is at the
+cold corner: nand2_1 A falling, plain, 0.4747 fF of 1.499 fF (31.66 %).
 Every proof of the corner's rows passed or is NOT_MEASURED, as at the
 other corners.
 
@@ -235,8 +236,21 @@ its row `vacap:build:budget_main_job`.
 
 ## CI
 
-C8 has not run yet in the commit that adds this record. The commit after
-it gives C8's result.
+C8 was green in 25 min 34 s (`make test` 1,533 s): 662 tests and 12
+steps passed, with the one listed miss grid-screen-interior-slower. From
+the times of the files it wrote, the CI sample's libraries were in at 20
+min 49 s, maxcap-check took 1 min 44 s, the map and the timed paths 1 min
+3 s, readback, findings, the Miller report and both methods 10 s, and
+signoff on both sample configurations 1 min 48 s. sample_plain was SIGNOFF
+PASS with faults 5 of 5, and sample_extracted SIGNOFF OPEN on its pending
+rows. The CI sample holds no cold corner, because the locked sample limits
+name none, so the cold corner enters CI through its tests alone:
+corner-proof-cold-* and cold-inv1-*.
+
+C7 of reports/run-search-cost.md took 33 min 33 s on code that runs the
+same sample. No lever of this issue touches the sample, so the
+difference is not a saving, and this record does not explain it. The
+commit after C8 changes only this record.
 
 ## What this record does not establish
 
@@ -246,3 +260,4 @@ it gives C8's result.
   hd_plain leaves the corner out, so its median comes from N1s alone.
 - Why ebufn_8's extracted disable transition bends at a slew near 62 ps.
   The table's points show the bend; no run looked at the waveforms.
+- Why C8 ran 8 minutes faster than C7 on the same sample.
