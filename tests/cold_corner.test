@@ -37,11 +37,11 @@ proc cold_inv1_library { dir } {
 # rise_capacitance and fall_capacitance of pin of cell in a written
 # Liberty, in fF.
 proc written_capacitance { lib cell pin } {
-  set group [lindex [vacap::liberty::parse [vacap::read_text $lib] $lib] 0]
-  if { [vacap::liberty::name $group] ne $cell } {
-    error "$lib: no cell $cell"
+  set groups [vacap::maxcap_check::cell_groups $lib]
+  if { [llength $groups] != 1 || [vacap::liberty::name [lindex $groups 0]] ne $cell } {
+    error "$lib: not the cell group of $cell alone"
   }
-  set group [vacap::liberty::group $group pin $pin]
+  set group [vacap::liberty::group [lindex $groups 0] pin $pin]
   set result [dict create]
   foreach edge {rise fall} {
     dict set result $edge [expr {[vacap::liberty::number $group ${edge}_capacitance] * 1e3}]
@@ -79,7 +79,7 @@ quit
 }
 
 # The second deck's capacitance of A on each edge, in fF.
-proc inv1_second { dir lib } {
+proc inv1_second { dir } {
   set corner [vacap::config::corner $::cold_corner]
   set facts [vacap::liberty::header_facts [vacap::liberty::read_header \
     [vacap::config::kit_file lib [dict get $corner header]]]]
@@ -135,7 +135,7 @@ proc inv1_once {} {
     set lib [cold_inv1_library $dir]
     file mkdir [file join $dir second]
     set written [written_capacitance $lib sky130_fd_sc_hd__inv_1 A]
-    set second [inv1_second $dir $lib]
+    set second [inv1_second $dir]
     puts "cold_corner.test: inv_1 A written $written, second deck $second (fF)"
     set ::inv1_result [list $written $second]
   }

@@ -464,7 +464,7 @@ proc vacap::histogram::moves_markdown { moves from to } {
   dict for {pin by_kind} $by_pin {
     set cells $pin
     foreach kind $kinds {
-      lappend cells {*}[expr {[dict exists $by_kind $kind] ? [dict get $by_kind $kind] : {NOT_MEASURED NOT_MEASURED NOT_MEASURED}}]
+      lappend cells {*}[dict get $by_kind $kind]
     }
     lappend lines "| [join $cells { | }] |"
   }
