@@ -223,3 +223,160 @@ proc vacap::netlist::device_difference { want got } {
   }
   return "[lindex $got 0] is extra"
 }
+
+################################################################
+# Capacitance of an extracted netlist against Magic's capacitance-only
+# extraction of the same layout, the .ext that `extract all` writes.
+
+namespace eval vacap::netlist {
+  variable capacitance_tolerance 0.01
+}
+
+# The net a node belongs to: extresist names the pieces of net N "N.tK" and
+# "N.nK", and ext2spice writes Magic's "a_76_199#" as "a_76_199".
+proc vacap::netlist::net_of { node } {
+  return [string map {# {}} [regsub {\.[tn][0-9]+$} $node {}]]
+}
+
+# Read the capacitance of a .ext file in aF: {substrate S nodes {NET C ...}
+# couplings {{NET NET C} ...}}, nets named as net_of names them.
+proc vacap::netlist::ext_capacitance { path } {
+  set substrate ""
+  set cscale ""
+  set nodes [dict create]
+  set couplings {}
+  set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+  set n 0
+  foreach line [split [vacap::read_text $path] \n] {
+    incr n
+
+    # Read the units, the substrate, each node and each coupling
+    if { [regexp {^scale\s} $line] } {
+      if { ![regexp "^scale\\s+($number)\\s+($number)\\s+($number)\\s*$" $line -> - cscale -] } {
+        error "netlist: $path:$n: garbled scale line: $line"
+      }
+    } elseif { [regexp {^substrate\s} $line] } {
+      if { ![regexp {^substrate\s+"([^"]+)"} $line -> name] } {
+        error "netlist: $path:$n: garbled substrate line: $line"
+      }
+      set substrate [net_of $name]
+    } elseif { [regexp {^node\s} $line] } {
+      if { ![regexp "^node\\s+\"(\[^\"\]+)\"\\s+$number\\s+($number)\\s" $line -> name cap] } {
+        error "netlist: $path:$n: garbled node line: $line"
+      }
+      set net [net_of $name]
+      if { [dict exists $nodes $net] } {
+        error "netlist: $path:$n: node $net is named twice"
+      }
+      dict set nodes $net $cap
+    } elseif { [regexp {^cap\s} $line] } {
+      if { ![regexp "^cap\\s+\"(\[^\"\]+)\"\\s+\"(\[^\"\]+)\"\\s+($number)\\s*$" $line -> a b cap] } {
+        error "netlist: $path:$n: garbled cap line: $line"
+      }
+      lappend couplings [list [net_of $a] [net_of $b] $cap]
+    }
+  }
+
+  # Scale to aF, and refuse what is missing
+  if { $cscale eq "" } {
+    error "netlist: $path has no scale line"
+  }
+  if { $substrate eq "" } {
+    error "netlist: $path has no substrate line"
+  }
+  if { [dict size $nodes] == 0 } {
+    error "netlist: $path has no node"
+  }
+  dict for {net cap} $nodes {
+    dict set nodes $net [expr {$cap * $cscale}]
+  }
+  set scaled {}
+  foreach coupling $couplings {
+    lassign $coupling a b cap
+    foreach net [list $a $b] {
+      if { $net ne $substrate && ![dict exists $nodes $net] } {
+        error "netlist: $path: a coupling names $net, which is no node"
+      }
+    }
+    lappend scaled [list $a $b [expr {$cap * $cscale}]]
+  }
+  return [dict create substrate $substrate nodes $nodes couplings $scaled]
+}
+
+# The capacitors of a subcircuit's text: {NODE NODE aF} each, continuation
+# lines joined.
+proc vacap::netlist::capacitors { text } {
+  set capacitors {}
+  foreach line [split [regsub -all {\n\+} $text { }] \n] {
+    if { ![regexp -nocase {^c} $line] } {
+      continue
+    }
+    set words [regexp -all -inline {\S+} [regsub {\$.*$} $line {}]]
+    if { [llength $words] != 4 } {
+      error "netlist: a capacitor that is not NAME NODE NODE VALUE: $line"
+    }
+    lassign $words - a b value
+    lappend capacitors [list $a $b [expr {[spice_number $value] * 1e18}]]
+  }
+  return $capacitors
+}
+
+# Each net's total capacitance in aF, every capacitor that touches it once.
+proc vacap::netlist::net_totals { capacitors } {
+  set totals [dict create]
+  foreach capacitor $capacitors {
+    lassign $capacitor a b cap
+    set a [net_of $a]
+    set b [net_of $b]
+    if { $a eq $b } {
+      error "netlist: a capacitor between two pieces of net $a"
+    }
+    foreach net [list $a $b] {
+      dict set totals $net [expr {([dict exists $totals $net] ? [dict get $totals $net] : 0.0) + $cap}]
+    }
+  }
+  return $totals
+}
+
+# Each net's total in the capacitance-only extraction: its capacitance to
+# the substrate and every coupling that touches it.
+proc vacap::netlist::layout_totals { capacitance } {
+  set substrate [dict get $capacitance substrate]
+  set capacitors {}
+  dict for {net cap} [dict get $capacitance nodes] {
+    if { $net ne $substrate } {
+      lappend capacitors [list $net $substrate $cap]
+    }
+  }
+  return [net_totals [concat $capacitors [dict get $capacitance couplings]]]
+}
+
+# Compare every net but the substrate with the layout, within the
+# tolerance; fail on the worst net. The substrate carries each coupling
+# twice once extresist grounds it, so it is left out.
+proc vacap::netlist::check_capacitance { cell text capacitance } {
+  variable capacitance_tolerance
+  set substrate [dict get $capacitance substrate]
+  set got [net_totals [capacitors $text]]
+  set want [layout_totals $capacitance]
+  set worst ""
+  set worst_error -1.0
+  foreach net [lsort -unique [concat [dict keys $got] [dict keys $want]]] {
+    if { $net eq $substrate } {
+      continue
+    }
+    set g [expr {[dict exists $got $net] ? [dict get $got $net] : 0.0}]
+    set w [expr {[dict exists $want $net] ? [dict get $want $net] : 0.0}]
+    set error [expr {$w > 0.0 ? abs($g - $w) / $w : ($g == 0.0 ? 0.0 : Inf)}]
+    if { $error > $worst_error } {
+      set worst_error $error
+      set worst [list $net $g $w]
+    }
+  }
+  if { $worst_error > $capacitance_tolerance } {
+    lassign $worst net g w
+    error [format "extract: %s: net %s carries %.2f aF against the layout's %.2f aF, more than %g %% apart" \
+             $cell $net $g $w [expr {$capacitance_tolerance * 100.0}]]
+  }
+  return $worst_error
+}
