@@ -1,36 +1,32 @@
-# extract/extract.tcl: Magic 8.3 extraction of one kit cell, resistance and
-# capacitance, flat, into one SPICE subcircuit in the kit's port order
-# (vacap: architecture, section 2, "extracted netlists").
+# Magic R and C extraction of one cell
 #
-# Sourced by the driver that `vacap extract` writes (lib/vacap/netlist.tcl),
-# in a folder of the cell's own, under the kit's sky130A.magicrc. The driver
-# sets:
-#   cell      the cell's full name, e.g. sky130_fd_sc_hd__nand2_1
-#   mag       the kit's .mag view of the cell (libs.ref/sky130_fd_sc_hd/mag)
-#   out       the netlist Magic writes, in this folder
-#
-# Ports keep the order of the .mag's `port` indices, which is the kit's
-# SPICE order; vacap extract compares them with the kit's subcircuit.
+# Sourced by the driver that `vacap extract` writes, in a folder of the
+# cell's own, under the kit's sky130A.magicrc, with cell, mag and out set.
+# Ports keep the order of the .mag's port indices, which is the kit's SPICE
+# order. extresist spreads each coupling over the pieces of both its nets
+# as capacitance to the substrate, and ext2spice still writes the coupling
+# between the nets, so vacap extract drops that second copy afterwards. A
+# net that extresist kills loses its own capacitance to the substrate with
+# its node, and vacap extract puts that back on the net's pieces.
 
-# Fixed seed: the kit's magicrc seeds Magic at random.
+# Seed Magic, because the kit's magicrc seeds it at random
 random seed 1
 
 load $mag
 select top cell
 
-# Devices and their parasitic capacitance, every capacitor kept (no
-# threshold), into .ext files in this folder.
+# Extract devices and every parasitic capacitor, with no threshold
 extract path .
 extract do local
 extract all
 
-# Resistance: extresist on the extracted nodes, written back as .res.ext.
+# Extract resistance into .res.ext
 ext2sim labels on
 ext2sim
 extresist tolerance 10
 extresist all
 
-# One flat subcircuit for ngspice, with the resistors and every capacitor.
+# Write one flat subcircuit with the resistors and capacitors
 ext2spice lvs
 ext2spice format ngspice
 ext2spice hierarchy off

@@ -1,6 +1,4 @@
-# Netlists and the kit's LEF: the plain netlist is the cell's subcircuit
-# copied from the kit's SPICE; ports are read from a .subckt line; area is
-# the LEF SIZE, width times height.
+# Cell netlists and area
 
 namespace eval vacap::netlist {}
 
@@ -82,9 +80,11 @@ proc vacap::netlist::lef_area { path cell } {
 ################################################################
 # vacap extract CELL: build/netlists/extracted/CELL.spice, Magic's
 # resistance and capacitance extraction of the kit's .mag view
-# (extract/extract.tcl), one Magic run in a folder of the cell's own. A
-# Magic failure, a Magic that is not 8.3, or a netlist whose ports or
-# devices differ from the kit's subcircuit fails with the cell's name.
+# (extract/extract.tcl), one Magic run in a folder of the cell's own, with
+# each capacitor of the layout once. A Magic failure, a Magic that is not
+# 8.3, a netlist whose ports or devices differ from the kit's subcircuit,
+# or a net whose capacitance is more than 1 % from the layout's fails with
+# the cell's name.
 
 namespace eval vacap::netlist {
   variable magic_version 8.3
@@ -102,7 +102,18 @@ proc vacap::cmd_extract { args } {
   set raw [netlist::magic_extract $cell $dir]
   set kit [config::kit_file spice]
   netlist::compare $cell $kit $raw
-  write_text $out "* $cell, extracted: Magic's resistance and capacitance (extresist) of the\n* kit's .mag view, flat, written by vacap extract (lib/vacap/netlist.tcl,\n* extract/extract.tcl); ports and devices compared with the kit's subcircuit.\n[netlist::subckt_text $raw $cell]\n"
+
+  # Put each capacitor in once and check every net against the layout
+  set base [file rootname $raw]
+  if { [catch {
+    set capacitance [netlist::ext_capacitance $base.ext]
+    set resistance [netlist::res_ext_pieces $base.res.ext]
+    set text [netlist::capacitors_once [netlist::subckt_text $raw $cell] $capacitance $resistance]
+  } message] } {
+    error "extract: $cell: $message"
+  }
+  netlist::check_capacitance $cell $text $capacitance
+  write_text $out "* $cell, extracted: Magic's resistance and capacitance (extresist) of the\n* kit's .mag view, flat, written by vacap extract (lib/vacap/netlist.tcl,\n* extract/extract.tcl). Each capacitor of the layout is in once, every\n* coupling grounded on both its nets; ports and devices compared with the\n* kit's subcircuit, each net's capacitance with the layout's .ext.\n$text\n"
 }
 
 # Run Magic on the cell in dir; the path of the netlist it wrote.
@@ -379,4 +390,122 @@ proc vacap::netlist::check_capacitance { cell text capacitance } {
              $cell $net $g $w [expr {$capacitance_tolerance * 100.0}]]
   }
   return $worst_error
+}
+
+# Read the pieces of a .res.ext file: {killed {NET ...} pieces {PIECE aF ...}}.
+# extresist removes a killed net's own node and leaves only its pieces.
+proc vacap::netlist::res_ext_pieces { path } {
+  set cscale ""
+  set killed {}
+  set pieces [dict create]
+  set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+  set n 0
+  foreach line [split [vacap::read_text $path] \n] {
+    incr n
+    if { [regexp {^scale\s} $line] } {
+      if { ![regexp "^scale\\s+($number)\\s+($number)\\s+($number)\\s*$" $line -> - cscale -] } {
+        error "netlist: $path:$n: garbled scale line: $line"
+      }
+    } elseif { [regexp {^killnode\s} $line] } {
+      if { ![regexp {^killnode\s+"([^"]+)"\s*$} $line -> name] } {
+        error "netlist: $path:$n: garbled killnode line: $line"
+      }
+      lappend killed [net_of $name]
+    } elseif { [regexp {^rnode\s} $line] } {
+      if { ![regexp "^rnode\\s+\"(\[^\"\]+)\"\\s+$number\\s+($number)\\s" $line -> name cap] } {
+        error "netlist: $path:$n: garbled rnode line: $line"
+      }
+      dict set pieces $name [expr {([dict exists $pieces $name] ? [dict get $pieces $name] : 0.0) + $cap}]
+    }
+  }
+  if { $cscale eq "" } {
+    error "netlist: $path has no scale line"
+  }
+  dict for {name cap} $pieces {
+    dict set pieces $name [expr {$cap * $cscale}]
+  }
+  return [dict create killed $killed pieces $pieces]
+}
+
+# Put each capacitor of the layout in the netlist once. extresist has
+# already spread every coupling over the pieces of both its nets, to the
+# substrate, so the couplings that ext2spice writes again between two nets
+# are dropped. A killed net loses its own capacitance to the substrate with
+# its node, so it goes back on the net's pieces in proportion to their
+# capacitance.
+proc vacap::netlist::capacitors_once { text capacitance resistance } {
+  set substrate [dict get $capacitance substrate]
+  set nodes [dict get $capacitance nodes]
+
+  # Index the layout's couplings by their pair of nets
+  set pairs [dict create]
+  foreach coupling [dict get $capacitance couplings] {
+    lassign $coupling a b
+    dict set pairs [lsort [list $a $b]] 1
+  }
+
+  # Drop each capacitor between two nets, which must be a coupling
+  set kept {}
+  set last -1
+  set lines [split [string trimright $text \n] \n]
+  foreach line $lines {
+    if { [regexp {^\+} $line] && [regexp -nocase {^c} [lindex $kept end]] } {
+      error "netlist: a capacitor continued on a second line: [lindex $kept end]"
+    }
+    if { [regexp -nocase {^\.ends\M} $line] } {
+      set ends $line
+      continue
+    }
+    if { [regexp -nocase {^c(\d*)\s} $line -> index] } {
+      if { $index ne "" && $index > $last } {
+        set last $index
+      }
+      lassign [lindex [capacitors $line] 0] a b
+      set a [net_of $a]
+      set b [net_of $b]
+      if { $a ne $substrate && $b ne $substrate } {
+        if { ![dict exists $pairs [lsort [list $a $b]]] } {
+          error "netlist: a capacitor between $a and $b, which the layout does not couple: $line"
+        }
+        continue
+      }
+    }
+    lappend kept $line
+  }
+  if { ![info exists ends] } {
+    error "netlist: a subcircuit with no .ends"
+  }
+
+  # Put each killed net's own capacitance back on its pieces
+  set pieces [dict get $resistance pieces]
+  foreach net [dict get $resistance killed] {
+    if { ![dict exists $nodes $net] } {
+      error "netlist: extresist killed $net, which the layout has no node for"
+    }
+    set cap [dict get $nodes $net]
+    if { $cap == 0.0 } {
+      continue
+    }
+    set names {}
+    set weights {}
+    dict for {name piece} $pieces {
+      if { [net_of $name] eq $net } {
+        if { ![regexp "\\s[regsub -all {\W} $name {\\&}](\\s|$)" $text] } {
+          error "netlist: piece $name of killed net $net is not in the netlist"
+        }
+        lappend names $name
+        lappend weights [expr {max($piece, 0.0)}]
+      }
+    }
+    if { [llength $names] == 0 } {
+      error "netlist: killed net $net has no pieces"
+    }
+    set sum [tcl::mathop::+ {*}$weights]
+    foreach name $names weight $weights {
+      set share [expr {$sum > 0.0 ? $cap * $weight / $sum : $cap / [llength $names]}]
+      lappend kept [format "C%d %s %s %.6gf" [incr last] $name $substrate [expr {$share / 1000.0}]]
+    }
+  }
+  lappend kept $ends
+  return [join $kept \n]
 }
