@@ -23,5 +23,6 @@ set built {inv_1 nand2_1 buf_1 nand4b_2 xnor3_1 ebufn_8 o2bb2ai_4 fa_1 mux4_2}
 # signing configuration); the merge fails where it does not.
 set left_out {
   {extracted ss_100C_1v60 ebufn_8 "signoff arcs (run T4, the corner added back): TE_B to Z three_state_enable between points, Z falling at slew 16.53 ps and load 2.816 fF: table 203.4 ps, ngspice 191 ps (+6.5 %, allowed 9.55 ps); Z rising at slew 87.8 ps and 2.816 fF: table 139.3 ps, ngspice 129.7 ps (+7.4 %, allowed 6.48 ps); the start of Z (doc/design_review.rst F7)"}
+  {extracted ss_n40C_1v60 ebufn_8 "signoff arcs (run M3 of reports/run-extraction-once.md): TE_B to Z three_state_enable, Z rising, at slew 23.05 ps and load 3.77 fF: table 138 ps, signoff's ngspice 127.1 ps (+8.6 %, allowed 6.36 ps); the start of Z as at the hot corners (doc/design_review.rst F7)"}
   {extracted ss_125C_1v60 ebufn_8 "signoff arcs (run T1): TE_B to Z three_state_enable, Z rising, between points (slew 16.53 ps, load 8.292 fF): table 125.3 ps, signoff's ngspice 117.7 ps (+6.4 %, allowed 5.89 ps); vacap starts Z held at 0 V from the DC solution, signoff pulls it there for about 1.5 ns (doc/design_review.rst F7)"}
 }
