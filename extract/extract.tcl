@@ -1,13 +1,4 @@
 # Magic R and C extraction of one cell
-#
-# Sourced by the driver that `vacap extract` writes, in a folder of the
-# cell's own, under the kit's sky130A.magicrc, with cell, mag and out set.
-# Ports keep the order of the .mag's port indices, which is the kit's SPICE
-# order. extresist spreads each coupling over the pieces of both its nets
-# as capacitance to the substrate, and ext2spice still writes the coupling
-# between the nets, so vacap extract drops that second copy afterwards. A
-# net that extresist kills loses its own capacitance to the substrate with
-# its node, and vacap extract puts that back on the net's pieces.
 
 # Seed Magic, because the kit's magicrc seeds it at random
 random seed 1
@@ -27,6 +18,9 @@ extresist tolerance 10
 extresist all
 
 # Write one flat subcircuit with the resistors and capacitors
+# extresist has already spread each coupling over the pieces of both its
+# nets, and ext2spice writes it between the nets too, so vacap extract drops
+# that second copy and puts back the capacitance of each net extresist kills.
 ext2spice lvs
 ext2spice format ngspice
 ext2spice hierarchy off
