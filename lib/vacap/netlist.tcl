@@ -249,6 +249,21 @@ proc vacap::netlist::net_of { node } {
   return [string map {# {}} [regsub {\.[tn][0-9]+$} $node {}]]
 }
 
+namespace eval vacap::netlist {
+  variable magic_number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+}
+
+# The capacitance scale of a Magic "scale RSCALE CSCALE LSCALE" line, line n
+# of path.
+proc vacap::netlist::magic_cscale { path n line } {
+  variable magic_number
+  set number $magic_number
+  if { ![regexp "^scale\\s+($number)\\s+($number)\\s+($number)\\s*$" $line -> - cscale -] } {
+    error "netlist: $path:$n: garbled scale line: $line"
+  }
+  return $cscale
+}
+
 # Read the capacitance of a .ext file in aF: {substrate S nodes {NET C ...}
 # couplings {{NET NET C} ...}}, nets named as net_of names them.
 proc vacap::netlist::ext_capacitance { path } {
@@ -256,16 +271,15 @@ proc vacap::netlist::ext_capacitance { path } {
   set cscale ""
   set nodes [dict create]
   set couplings {}
-  set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+  variable magic_number
+  set number $magic_number
   set n 0
   foreach line [split [vacap::read_text $path] \n] {
     incr n
 
     # Read the units, the substrate, each node and each coupling
     if { [regexp {^scale\s} $line] } {
-      if { ![regexp "^scale\\s+($number)\\s+($number)\\s+($number)\\s*$" $line -> - cscale -] } {
-        error "netlist: $path:$n: garbled scale line: $line"
-      }
+      set cscale [magic_cscale $path $n $line]
     } elseif { [regexp {^substrate\s} $line] } {
       if { ![regexp {^substrate\s+"([^"]+)"} $line -> name] } {
         error "netlist: $path:$n: garbled substrate line: $line"
@@ -398,14 +412,13 @@ proc vacap::netlist::res_ext_pieces { path } {
   set cscale ""
   set killed {}
   set pieces [dict create]
-  set number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+  variable magic_number
+  set number $magic_number
   set n 0
   foreach line [split [vacap::read_text $path] \n] {
     incr n
     if { [regexp {^scale\s} $line] } {
-      if { ![regexp "^scale\\s+($number)\\s+($number)\\s+($number)\\s*$" $line -> - cscale -] } {
-        error "netlist: $path:$n: garbled scale line: $line"
-      }
+      set cscale [magic_cscale $path $n $line]
     } elseif { [regexp {^killnode\s} $line] } {
       if { ![regexp {^killnode\s+"([^"]+)"\s*$} $line -> name] } {
         error "netlist: $path:$n: garbled killnode line: $line"
