@@ -111,4 +111,57 @@ test extract-inv-1 {inv_1 from the kit's layout: the kit's ports, resistors and 
     [string equal $text [vacap::read_text [file join $dir inv_1.2.spice]]]
 } -result {{A VGND VNB VPB VPWR Y} 1 1 1}
 
+# Check one cell in two run folders: even under setarch -R, Magic's
+# extresist can write a value of fa_1 that differs in its sixth significant
+# digit from one folder to another. Hold the two netlists to the same
+# elements, each value within 1e-5 of the other.
+proc same_but_digits { a b } {
+  set la [split [string trim [vacap::read_text $a]] \n]
+  set lb [split [string trim [vacap::read_text $b]] \n]
+  if { [llength $la] != [llength $lb] } {
+    return "[llength $la] lines against [llength $lb]"
+  }
+  foreach x $la y $lb {
+    if { $x eq $y } {
+      continue
+    }
+    set wx [split $x]
+    set wy [split $y]
+    if { [lrange $wx 0 end-1] ne [lrange $wy 0 end-1] || ![string match C* $x] } {
+      return "line differs: $x / $y"
+    }
+    set vx [vacap::netlist::spice_number [string trimright [lindex $wx end] f]]
+    set vy [vacap::netlist::spice_number [string trimright [lindex $wy end] f]]
+    if { abs($vx - $vy) > 1e-5 * max(abs($vx), abs($vy)) } {
+      return "value differs: $x / $y"
+    }
+  }
+  return same
+}
+
+test extract-fa-1-two-folders {fa_1 in a short and a long run folder: the same elements, each value within 1e-5} -body {
+  set dir [test_dir extract-fa-1-two-folders]
+  set short [file join $dir a]
+  set long [file join $dir a_run_folder_whose_name_is_longer_by_forty_chars]
+  foreach run [list $short $long] {
+    vacap::cmd_extract fa_1 -out $run.spice -dir $run
+  }
+  same_but_digits $short.spice $long.spice
+} -result same
+
+test extract-two-folders-digit {a value 2e-5 off, in either file, is named} -body {
+  set dir [test_dir extract-two-folders-digit]
+  vacap::write_text [file join $dir a.spice] "R1 A A.t0 12.5\nC1 A.t0 VNB 0.0039017f\n"
+  vacap::write_text [file join $dir b.spice] "R1 A A.t0 12.5\nC1 A.t0 VNB 0.00390178f\n"
+  list [same_but_digits [file join $dir a.spice] [file join $dir b.spice]] \
+    [same_but_digits [file join $dir b.spice] [file join $dir a.spice]]
+} -result {{value differs: C1 A.t0 VNB 0.0039017f / C1 A.t0 VNB 0.00390178f} {value differs: C1 A.t0 VNB 0.00390178f / C1 A.t0 VNB 0.0039017f}}
+
+test extract-two-folders-line {a resistor that differs is named, not read as a digit} -body {
+  set dir [test_dir extract-two-folders-line]
+  vacap::write_text [file join $dir a.spice] "R1 A A.t0 12.5\n"
+  vacap::write_text [file join $dir b.spice] "R1 A A.t0 12.6\n"
+  same_but_digits [file join $dir a.spice] [file join $dir b.spice]
+} -result {line differs: R1 A A.t0 12.5 / R1 A A.t0 12.6}
+
 cleanupTests
