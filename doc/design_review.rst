@@ -36,7 +36,7 @@ fix or its part is not built), or no change (the finding needed none, and
 what keeps watch on it is named).
 
 The sections follow the review's rounds. The project's own findings come
-last: S1 to S3 from a second review of the plan, and F1 to F26 found while
+last: S1 to S3 from a second review of the plan, and F1 to F27 found while
 building. The design review has no S or F ids, so these ids name only the
 project's findings.
 
@@ -785,7 +785,9 @@ Found while building the extracted path
      - medium
      - ``vacap extract`` runs Magic under ``setarch -R``, and ``.ci/run``
        fails where that cannot run.
-     - Test ``extract-inv-1`` (two extractions, one file).
+     - Tests ``extract-inv-1`` (two extractions, one file) and
+       ``extract-fa-1-two-folders`` (two folders: the same elements, each
+       value within 1e-5).
      - built
    * - F4
      - On extracted netlists the kit median missed the 10 % bar at both
@@ -797,9 +799,9 @@ Found while building the extracted path
        stands on signoff/pending as NAME:liberty:CORNER/present with its
        median. No table is moved toward the kit's.
      - signoff ``reference`` on hd_extracted with the corners added back
-       (run X1). The pending rows of hd_extracted tt_025C_1v80 (13.556 %)
-       and sample_extracted ss_100C_1v60 (10.238 %), both from run P3 of
-       reports/run-all-cells.md.
+       (run X1). The pending rows of hd_extracted tt_025C_1v80 (12.888 %)
+       and sample_extracted ss_100C_1v60 (10.235 %), both from run M4 of
+       reports/run-extraction-once.md.
      - open. Two corners stand on signoff/pending.
    * - F5
      - ngspice 45 removes the blanks around "=" on any line that holds
@@ -850,7 +852,8 @@ Found while building the three-state cell
        side state. Where signoff's arcs check misses, ebufn_8 is left out of
        that library and listed with the measured error.
      - signoff ``arcs`` on sample_extracted and hd_extracted. The pending
-       rows of ebufn_8 at extracted ss_100C_1v60 and ss_125C_1v60.
+       rows of ebufn_8 at extracted ss_100C_1v60, ss_125C_1v60 and
+       ss_n40C_1v60.
      - no change
    * - F8
      - Under ``env -i``, as CI runs, Yosys 0.69's ABC hung when TMPDIR was a
@@ -1113,7 +1116,9 @@ Found while building the cold corner
      - None yet. The rounds stay as they are, and the cell stands on
        signoff/pending with the measured error.
      - Pending ``hd_extracted:liberty:sky130_fd_sc_hd__ebufn_8/ss_n40C_1v60/present``;
-       the merge fails while that row is missing.
+       the merge fails while that row is missing. On the mended extracted
+       netlist the rounds pass, and signoff arcs miss by 8.6 % instead (run
+       M5 of reports/run-extraction-once.md).
      - open
    * - F25
      - The test ``design-review-id-in-text-only`` named V6 in a row's text
@@ -1133,4 +1138,12 @@ Found while building the cold corner
      - The summary sets each hot corner and the cold one against tt.
      - Test ``miller-movement`` (a made-up cold corner's median difference
        and ratio, by hand).
+     - built
+   * - F27
+     - Extracted netlists held each port net's couplings twice, between
+       the nets and on VNB (inv_1 Y 681.69 against 388.90 aF).
+     - high
+     - ``vacap extract`` keeps each layout capacitor once; a net 1 % off
+       the .ext fails.
+     - Tests ``extract-capacitance-*``.
      - built

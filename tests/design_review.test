@@ -43,7 +43,7 @@ test design-review-docutils {the review table parses in docutils with no warning
 
 test design-review-ids {every id of the committed copy of the review's ids has its row} -body {
   review_check $table $ids_file
-} -output "*72 rows, every id of *design_review_ids.txt among them*" -match glob -result {}
+} -output "*73 rows, every id of *design_review_ids.txt among them*" -match glob -result {}
 
 test design-review-ids-made-by {the committed copy says which command made it and from what} -body {
   list [lindex [split [vacap::read_text $ids_file] \n] 0] \

@@ -59,7 +59,9 @@ HOME.
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed
   stands on signoff/pending, which is not a sign-off.
 - Magic 8.3 (`vacap extract`, run under `setarch -R`: with address
-  randomisation off Magic writes the same netlist every time), gnuplot (the
+  randomisation off Magic writes the same netlist every time in one run
+  folder; in another folder a value can differ in its sixth significant
+  digit, as seen on fa_1, mux4_2 and xnor3_1), gnuplot (the
   histograms' PNG), jemalloc (libjemalloc2), OpenSTA (`sta`) and Yosys.
 - python3 with docutils (Debian's python3-docutils), which parses the
   review table in the tests.
@@ -70,7 +72,7 @@ HOME.
 | output | what it is |
 |---|---|
 | `build/netlists/plain/CELL.spice` | the cell's subcircuit, copied from the kit's SPICE (CELL: the full name, as signoff's `{cell}`) |
-| `build/netlists/extracted/CELL.spice` | Magic's R and C extraction (extresist) of the kit's .mag view, flat, in the kit's port order; its ports and devices compared with the kit's subcircuit |
+| `build/netlists/extracted/CELL.spice` | Magic's R and C extraction (extresist) of the kit's .mag view, flat, in the kit's port order, with each capacitor of the layout once: each coupling grounded on both its nets, as extresist spreads it over their pieces; its ports and devices compared with the kit's subcircuit, and each net's capacitance but the substrate's held within 1 % of Magic's capacitance-only extraction (the .ext) |
 | `build/extract/CELL/` | the one Magic run of a cell: its driver, log and .ext files |
 | `build/arcs/CELL.tcl` | for each input pin: every side state, those that switch an output (with the sense) and those that hold every output, from the shipped function only |
 | `build/run/KIND/CORNER/CELL/` | the capacitance run of a cell, corner and netlist kind: one ngspice control script, `char.cir`, that loops over every pin, edge and side state for method 1, the Miller report's clamped and driver-on runs, the driver-off runs of a three-state output and the second method; `loadmatchN.cir` are the second method's stages that `vacap loadmatch` writes while it runs |
@@ -88,7 +90,7 @@ HOME.
 | `build/map/LIBRARY/` | `vacap map`: sta/map_small.v mapped by Yosys with that library alone (`make map` for every library, `make test` for the CI sample's), the proof against the library's own functions, and OpenSTA's link. ABC maps onto one-output cells only and warns on any other, so each cell with more than one output (fa_1) is passed to ABC as `-dont_use` and named on the map's result line; signoff's logic check remains the proof of fa_1's function |
 | `build/paths/KIND/CORNER/`, `build/paths/sample/KIND/CORNER/` | `vacap paths`: the map of sta/map_small.v with that library alone (`map/`), OpenSTA's script and report (`sta.tcl`, `sta.log`), and the one deck of the library's paths (`deck/`) with `paths.cir`, `ngspice.log`, `vacap.log` and `cpu.txt`; the result lines are in `CORNER.txt` beside the folder (`make paths` for every library, `make sample-paths` in `make test` for the CI sample's) |
 | `build/study/` | `vacap study`: the STA study's prefixed load copy `study_loads.lib`, its design of rungs `study.v`, and the OpenSTA and Yosys scripts and logs, one folder a run (the two searches, the Yosys check of the design, the two check runs) |
-| `reports/sta-study.md` | the STA study's report, written by `make study` and committed; it says that it is generated and names its run. The committed one comes from run M1 of reports/run-search-cost.md |
+| `reports/sta-study.md` | the STA study's report, written by `make study` and committed; it says that it is generated and names its run. The committed one comes from run M6 of reports/run-extraction-once.md |
 | `build/reports/findings.csv`, `histograms.md`, `histograms/*.png` | the findings table of every run and its error histograms (`make findings`; `make reports` copies the first two into reports/) |
 | `build/reports/miller.csv`, `miller.md` | the Miller report of every run (`make miller`; `make reports` copies miller.md into reports/): C_switch, C_held and the Miller part of each pin, edge, corner and kind, with each proof's verdict |
 | `build/reports/method2.md` | both capacitance methods side by side (`make method2`; `make reports` copies it into reports/): C1, C2, their difference and verdict at every pin, edge and side state of every run, with the reference driver, its input ramp, and each run's cost of both methods |
@@ -98,7 +100,7 @@ HOME.
 | `build/screen_interior/KIND/CORNER/CELL/PIN/OUTPUT/SENSE/EDGE/` | `vacap screen-interior`: the deck `interior.cir` that runs every side state of one table at every centre of its index, its point scripts, `vacap.log` and `cpu.txt` |
 | `build/reports/screen_interior/KIND_CORNER_CELL_PIN_OUTPUT_SENSE_EDGE.md` | its report, which names the run folder and the deck |
 | `samples/vacap_hd_KIND_CORNER.lib` | the CI sample's libraries (plain tt_025C_1v80, extracted ss_100C_1v60 and ss_125C_1v60), committed; signoff checks that each equals the one just built |
-| `reports/findings.csv`, `histograms.md`, `miller.md`, `method2.md` | the findings table, its histograms, the Miller report and both capacitance methods side by side, copied from build/reports/ by `make reports` after a main job; each names its run (REPORTS_RUN). The committed ones come from run M2 of reports/run-cold-corner.md, all nine cells, both kinds and four corners |
+| `reports/findings.csv`, `histograms.md`, `miller.md`, `method2.md` | the findings table, its histograms, the Miller report and both capacitance methods side by side, copied from build/reports/ by `make reports` after a main job; each names its run (REPORTS_RUN). The committed ones come from run M6 of reports/run-extraction-once.md, all nine cells, both kinds and four corners |
 | `reports/run-*.md` | the run records: each lever, check and measurement with the runs that made its figures |
 
 A cell is written only when all its runs are in and each passed its corner

@@ -5,6 +5,13 @@ What was run, what it measured, and what it does not establish. Five cells
 corners; ebufn_8, o2bb2ai_4, fa_1 and mux4_2 are not built yet
 (signoff/pending).
 
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
+
 ## The runs
 
 | run | what | where | wall |
@@ -17,7 +24,7 @@ corners; ebufn_8, o2bb2ai_4, fa_1 and mux4_2 are not built yet
 
 X2 and X3 ran side by side on separate cores. The figures of the findings
 table (reports/findings.csv) and its histograms (reports/histograms.md)
-are run X2's, copied by `make reports`.
+were run X2's, copied by `make reports`.
 
 ## Extract with Magic, resistance and capacitance, flat, in the kit's port order
 

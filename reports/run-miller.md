@@ -1,8 +1,15 @@
 # The Miller report, its proof and the non-sensitising fault: run record
 
-What was run, what it measured, and what it does not establish. The
-report itself is reports/miller.md (run N1), written by `vacap miller`;
-every row with both proofs and its deck is in build/reports/miller.csv.
+What was run, what it measured, and what it does not establish. Run N1
+wrote the report, reports/miller.md, with `vacap miller`; every row with
+both proofs and its deck is in build/reports/miller.csv.
+
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
 
 ## The runs
 

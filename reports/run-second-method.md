@@ -1,9 +1,16 @@
 # The second method and the delay window: run record
 
 What was run, what it measured, and what it does not establish. Every
-pin, edge and side state of every run, with both methods side by side, is
-in reports/method2.md (run K2); the findings table, its histograms and the
+pin, edge and side state of every run, with both methods side by side, was
+in reports/method2.md after run K2; the findings table, its histograms and the
 Miller report were made again from the same runs.
+
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
 
 ## The runs
 

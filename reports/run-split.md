@@ -8,6 +8,13 @@ phase of the work costs, what the split and each lever saved, which
 figures moved, and the main job and CI before and after. It also says what
 its evidence does not establish.
 
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
+
 ## The runs
 
 | run | what | where | wall |

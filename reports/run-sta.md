@@ -8,6 +8,13 @@ ones. The record also gives what each costs and what its evidence does not
 establish. Both parts ran on the libraries, runs and findings of run P4 of
 the run record of all nine cells, which were not characterised again.
 
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
+
 ## The runs
 
 | run | what | where | wall |

@@ -11,6 +11,13 @@ distance from a reference run at a finer step, the CI sample's phase
 profile before and after, and `.ci/run` before and after. It also says what
 its evidence does not establish.
 
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
+
 ## The runs
 
 All ran on this machine on 2026-12-21, in clean clones or worktrees of the

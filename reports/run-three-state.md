@@ -5,6 +5,13 @@ joins the five cells of reports/run-extracted.md in both netlist kinds at
 the three corners; o2bb2ai_4, fa_1 and mux4_2 are not built yet
 (signoff/pending).
 
+The extracted netlists of this record's runs held each port net's
+coupling capacitance twice, and each net that extresist kills lacked its
+own capacitance to the substrate. Its extracted figures are those of the
+netlists as they were then, not of the layout. The run record "Each
+capacitor of the layout once" gives the mended extraction, and the
+committed reports now come from its run M6.
+
 ## The runs
 
 | run | what | where | wall |
@@ -17,7 +24,7 @@ the three corners; o2bb2ai_4, fa_1 and mux4_2 are not built yet
 
 Figures below are T1's unless named otherwise. The findings table
 (reports/findings.csv) and its histograms (reports/histograms.md) were
-T1's when this record was written; they now hold run N1 of
+T1's when this record was written, and then run N1's of
 reports/run-miller.md, whose capacitances differ from T1's by a few in ten
 thousand.
 
