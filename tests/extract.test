@@ -111,10 +111,10 @@ test extract-inv-1 {inv_1 from the kit's layout: the kit's ports, resistors and 
     [string equal $text [vacap::read_text [file join $dir inv_1.2.spice]]]
 } -result {{A VGND VNB VPB VPWR Y} 1 1 1}
 
-# Check one cell in two run folders: even under setarch -R, Magic's
-# extresist can write a value of fa_1 that differs in its sixth significant
-# digit from one folder to another. Hold the two netlists to the same
-# elements, each value within 1e-5 of the other.
+# Compare two netlists of one cell from two run folders: even under
+# setarch -R, Magic's extresist can write a value of fa_1 that differs in
+# its sixth significant digit from one folder to another. Hold them to the
+# same elements, each value within 1e-5 of the other.
 proc same_but_digits { a b } {
   set la [split [string trim [vacap::read_text $a]] \n]
   set lb [split [string trim [vacap::read_text $b]] \n]
@@ -142,7 +142,7 @@ proc same_but_digits { a b } {
 test extract-fa-1-two-folders {fa_1 in a short and a long run folder: the same elements, each value within 1e-5} -body {
   set dir [test_dir extract-fa-1-two-folders]
   set short [file join $dir a]
-  set long [file join $dir a_run_folder_whose_name_is_longer_by_forty_chars]
+  set long [file join $dir a_much_longer_run_folder_name]
   foreach run [list $short $long] {
     vacap::cmd_extract fa_1 -out $run.spice -dir $run
   }

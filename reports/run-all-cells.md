@@ -19,10 +19,10 @@ committed reports now come from its run M6.
 
 | run | what | where | wall |
 |---|---|---|---|
-| P1 | `make -k -j8 all` from an empty build/, at 0ccf46e with the three cells added to the built list (its later steps ran the map of 1cf86d5); stopped in signoff's faults of sample_plain | 2026-12-20, /work/main, 8 cores; a helper ran on two cores beside it, with a tcltest suite and the four runs of P2 | libraries 58 min 43 s |
+| P1 | `make -k -j8 all` from an empty build/, at 0ccf46e with the three cells added to the built list (its later steps ran the map of 1cf86d5); stopped in signoff's faults of sample_plain | 2026-12-20, the main checkout, 8 cores; a helper ran on two cores beside it, with a tcltest suite and the four runs of P2 | libraries 58 min 43 s |
 | P2 | the capacitance runs of xnor3_1 and nand4b_2 at tt_025C_1v80 plain, each twice side by side, once at a longest step of 1/400 of the ramp and once at 1/200 (a scratch copy of the deck) | 2026-12-20, beside P1 | 1 min |
-| P3 | `make -k -j8 all` from an empty build/ at b3bd4e0 (P1, the step of 1/200, start_first, the clamp of F11); its signoff target stopped at hd_plain on the pending rows of the three cells, then maxcap-check-all was stopped after 26 minutes in three extracted libraries' runs. signoff of its libraries was then run by hand with the rows removed, and `signoff run --only reference` and `--only arcs` on scratch configurations with every corner | 2026-12-20, /work/main, 8 cores; the helper's screen-interior runs (I1) and a tcltest suite pinned to two cores ran beside it | libraries 55 min 28 s |
-| P4 | `make -k -j8` from an empty build/, a clean clone of a11d46d (P3, the other cells held until mux4_2's max_capacitance records were in, maxcap-check by cell group) | 2026-12-20 and 21, /work/p4 beside ../shared, 8 cores; signoff of P3's libraries ran beside it for its first 11 minutes; from its 44th minute it was pinned to six cores, and from its 61st to four, so that P5 and P6 had two of their own | 66 min 37 s in all, libraries 59 min 40 s |
+| P3 | `make -k -j8 all` from an empty build/ at b3bd4e0 (P1, the step of 1/200, start_first, the clamp of F11); its signoff target stopped at hd_plain on the pending rows of the three cells, then maxcap-check-all was stopped after 26 minutes in three extracted libraries' runs. signoff of its libraries was then run by hand with the rows removed, and `signoff run --only reference` and `--only arcs` on scratch configurations with every corner | 2026-12-20, the main checkout, 8 cores; the helper's screen-interior runs (I1) and a tcltest suite pinned to two cores ran beside it | libraries 55 min 28 s |
+| P4 | `make -k -j8` from an empty build/, a clean clone of a11d46d (P3, the other cells held until mux4_2's max_capacitance records were in, maxcap-check by cell group) | 2026-12-20 and 21, a clean clone beside ../shared, 8 cores; signoff of P3's libraries ran beside it for its first 11 minutes; from its 44th minute it was pinned to six cores, and from its 61st to four, so that P5 and P6 had two of their own | 66 min 37 s in all, libraries 59 min 40 s |
 | P5 | `.ci/run` on a clean clone of 6cfb5b3 under `env -i`, pinned to two cores (`taskset -c 0,1`); stopped in its build of the CI sample once later commits had changed the code, with no result | 2026-12-21 | none |
 | P6 | the same on a clean clone of 34b9d36 (the two start orders taken out again, the left-out check's folder mended), pinned to two other cores (`taskset -c 2,3`) | 2026-12-21, beside P4's last 5 minutes, P5, P7 and P8 | 46 min 23 s |
 | P7 | the same on a clean clone of 1eb04b7 (`taskset -c 4,5`); stopped after a minute, once the restyle of 07ae2a3 had changed the code, with no result | 2026-12-21 | none |

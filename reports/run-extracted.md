@@ -18,7 +18,7 @@ committed reports now come from its run M6.
 |---|---|---|---|
 | X1 | `signoff run signoff/hd_extracted.toml --only reference,arcs` on run X2's libraries, with the tt_025C_1v80 and ss_100C_1v60 libs added back to the configuration for that run only | 2026-12-20, commit 3dbbf37, this machine | 5 s |
 | X2 | `make -j6` from an empty build/ (netlists, extraction, runs, libraries, findings, signoff of the four configurations) | 2026-12-20, commit 3dbbf37, pinned to 6 of the machine's 8 cores (`taskset -c 2-7`) | 3 min 35 s |
-| X3 | `.ci/run` on a clean clone (`git clone . /tmp/x`, ../shared beside it) | 2026-12-20, commit 3dbbf37, pinned to 2 cores (`taskset -c 0,1`), `make -j2` | 6 min 18 s (`make test`: 378 s) |
+| X3 | `.ci/run` on a clean clone (`git clone .` into a new folder, ../shared beside it) | 2026-12-20, commit 3dbbf37, pinned to 2 cores (`taskset -c 0,1`), `make -j2` | 6 min 18 s (`make test`: 378 s) |
 | X4 | `vacap extract` of each of the nine cells of the brief, one at a time, under `/usr/bin/time` | 2026-12-20, this machine | 0.3 to 0.5 s a cell |
 | X5 | the model load alone: a deck that loads sky130.lib.spice (tt, then ss) with one cell and quits, three times each, on one core | 2026-12-20, this machine | 2.8 to 3.1 CPU s a run |
 

@@ -6,7 +6,7 @@ extresist's copies, and puts back on its pieces the capacitance to the
 substrate of each net that extresist kills. Each coupling is then grounded
 on both its nets once, and each net's total but the substrate's is held
 within 1 % of Magic's capacitance-only extraction (the .ext). Everything
-ran on this machine on 2026-12-22.
+ran on 2026-12-22, on machines of one kind with 8 cores.
 
 ## The runs
 
@@ -99,9 +99,15 @@ input capacitances lie above the layout's, not below. At ss_100C_1v60 the
 extracted rows now read WITHIN 39, DEVIATES 39 and METHODS_DISAGREE 3.
 
 The Miller report's extracted median ratios against tt_025C_1v80 moved
-from 0.872, 0.838 and 0.971 to 0.876 (ss_125C_1v60), 0.861 (ss_100C_1v60)
-and 0.975 (ss_n40C_1v60). The STA study at ss_100C_1v60 now finds 52 of
-66 flip fanouts that move and 161 checks that change.
+from run M2's 0.872, 0.838 and 0.971 to 0.876 (ss_125C_1v60), 0.861
+(ss_100C_1v60) and 0.975 (ss_n40C_1v60).
+
+The STA study at ss_100C_1v60 turns round. Before the mend, vacap's loads
+gave a lower flip fanout than the kit's on 33 of 66 drivers and pins and a
+higher one on 17, and 145 checks changed on 276 rungs, 108 of them from
+MET to VIOLATED. Now the flip fanout is lower on 4 and higher on 48, and
+161 checks change on 285 rungs, 8 from MET to VIOLATED and 153 from
+VIOLATED to MET.
 
 ## M5, ebufn_8 at the extracted ss corners
 
@@ -116,8 +122,9 @@ TE_B to Z three_state_enable:
 | ss_125C_1v60 | rising, between points | 16.53 ps, 8.271 fF | 123.5 ps | 115.9 ps | +6.6 % (5.79 ps) |
 | ss_n40C_1v60 | rising | 23.05 ps, 3.77 fF | 138 ps | 127.1 ps | +8.6 % (6.36 ps) |
 
-These are the items and sizes that missed on the earlier netlists (runs
-T1 and T4 of the three-state record), moved by a few picoseconds. Each
+At the hot corners these are the items that missed on the earlier
+netlists (runs T1 and T4 of the three-state record), moved by a few
+picoseconds; at ss_n40C_1v60 it is M3's miss again. Each
 stands on signoff/pending with M5's figure, and the two hot corners with
 M4's disagreement of the methods too.
 

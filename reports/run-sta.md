@@ -19,14 +19,14 @@ committed reports now come from its run M6.
 
 | run | what | where | wall |
 |---|---|---|---|
-| R0 | `vacap paths` on P4's plain tt_025C_1v80 library, five paths, with a longest step of 0.5 ps and a stop at four times OpenSTA's arrival and 1 ns more; then path 1's deck again at 1 ps and 2 ps with a stop of 1.6 ns | 2026-12-21, /work/scratch, one core | 90 s |
-| R1 | a clean clone of 7e0e8f3 with P4's build/ copied in, `make -t libraries sample` so that make takes P4's libraries as built, then `make -j6 paths sample-paths` (seven paths a library, nine libraries) | 2026-12-21, /work/p4b, pinned to six cores beside C1 | 2 min 59 s |
-| Q1 | `make study STUDY_BUILD=/work/p4/build` at c791e85 (the study's code as merged) | 2026-12-21, the study's worktree, two cores | 21.1 s |
+| R0 | `vacap paths` on P4's plain tt_025C_1v80 library, five paths, with a longest step of 0.5 ps and a stop at four times OpenSTA's arrival and 1 ns more; then path 1's deck again at 1 ps and 2 ps with a stop of 1.6 ns | 2026-12-21, a scratch folder, one core | 90 s |
+| R1 | a clean clone of 7e0e8f3 with P4's build/ copied in, `make -t libraries sample` so that make takes P4's libraries as built, then `make -j6 paths sample-paths` (seven paths a library, nine libraries) | 2026-12-21, a second clean clone, pinned to six cores beside C1 | 2 min 59 s |
+| Q1 | `make study` with STUDY_BUILD naming P4's build/ at c791e85 (the study's code as merged) | 2026-12-21, the study's worktree, two cores | 21.1 s |
 | Q2 | OpenSTA 3.1.0 on Q1's script of the check run with vacap's loads, cut after the loads are replaced, with `report_check_types -max_capacitance` once with `-max_count` over every pin and once with `-violators` | 2026-12-21, one core | 1 s |
 | D1 | stage _58_ of R1's path 2 (extracted ss_125C_1v60, nand2_1 A to Y, B high) alone, three decks: an ideal ramp of OpenSTA's transition (133.256 ps, 20 to 80 %) at A, and as load the next stage's nand2_1 B pin with A high and 5.95 fF on its output, an ideal capacitor of vacap's B fall_capacitance (2.24576 fF), or the nand2_1 B pin with A low | 2026-12-21, /tmp, one core | 30 s |
-| Q3 | `make study STUDY_BUILD=/work/p4/build` at 32e1068, where the study's two OpenSTA scripts share one proc file; the report equals Q1's in every line but its run and wall time (19.1 s); Q1's report stayed committed until Q4 | 2026-12-21, /work/p4b, one core | 20.6 s |
-| Q4 | `make study STUDY_BUILD=/work/p4/build` once the review table had moved to doc/design_review.rst, whose path the left-out reason of ebufn_8 carries into the report; the report equals Q1's in every other line but its wall time (22.7 s), and it is the one committed since | 2026-12-21, /work/wt-23, one core | 24.9 s |
-| P9 | `make -k -j6` (all) from an empty build/ on a clean clone of 32e1068 under `env -i`, pinned to six cores (`taskset -c 2-7`): every cell characterised again, then maxcap-check-all, the map, `make paths`, the findings, the Miller and method-2 reports, `make study` and signoff of the four configurations | 2026-12-21, /work/p9, beside C1, C2 and the fault's runs F1 and F2 | 80 min 8 s |
+| Q3 | `make study` with STUDY_BUILD naming P4's build/ at 32e1068, where the study's two OpenSTA scripts share one proc file; the report equals Q1's in every line but its run and wall time (19.1 s); Q1's report stayed committed until Q4 | 2026-12-21, R1's clean clone, one core | 20.6 s |
+| Q4 | `make study` with STUDY_BUILD naming P4's build/ once the review table had moved to doc/design_review.rst, whose path the left-out reason of ebufn_8 carries into the report; the report equals Q1's in every other line but its wall time (22.7 s), and it is the one committed since | 2026-12-21, a worktree of the review's move, one core | 24.9 s |
+| P9 | `make -k -j6` (all) from an empty build/ on a clean clone of 32e1068 under `env -i`, pinned to six cores (`taskset -c 2-7`): every cell characterised again, then maxcap-check-all, the map, `make paths`, the findings, the Miller and method-2 reports, `make study` and signoff of the four configurations | 2026-12-21, a clean clone, beside C1, C2 and the fault's runs F1 and F2 | 80 min 8 s |
 | C1 | `.ci/run` on a clean clone of 32e1068 under `env -i` with PATH and PDK_ROOT only, pinned to two cores (`taskset -c 0,1`), ../shared beside it | 2026-12-21, beside P9 and the fault runs on the other six cores | 48 min 37 s |
 
 ## The timed-path gate
