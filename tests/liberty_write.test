@@ -177,7 +177,7 @@ test write-left-out {a cell on config's left_out list is not written at that kin
     checks {{name deck/temp expected 125 found 125 verdict PASS}}]]
   vacap::cmd_liberty [file join $dir meas.tcl] -out [file join $dir cells ebufn_8.lib]
   list [file exists [file join $dir cells ebufn_8.lib]] \
-    [string match "left out of this library (config/cells.tcl): signoff arcs (run *" \
+    [string match "left out of this library (config/cells.tcl): signoff arcs (run M5 of reports/run-extraction-once.md, *" \
        [string trim [vacap::read_text [file join $dir cells ebufn_8.missing]]]] \
     [vacap::config::left_out plain ss_125C_1v60 ebufn_8] \
     [expr {[vacap::config::left_out extracted ss_125C_1v60 sky130_fd_sc_hd__ebufn_8] ne ""}]
