@@ -130,8 +130,8 @@ proc same_but_digits { a b } {
     if { [lrange $wx 0 end-1] ne [lrange $wy 0 end-1] || ![string match C* $x] } {
       return "line differs: $x / $y"
     }
-    set vx [vacap::netlist::spice_number [string trimright [lindex $wx end] f]]
-    set vy [vacap::netlist::spice_number [string trimright [lindex $wy end] f]]
+    set vx [vacap::netlist::spice_number [lindex $wx end]]
+    set vy [vacap::netlist::spice_number [lindex $wy end]]
     if { abs($vx - $vy) > 1e-5 * max(abs($vx), abs($vy)) } {
       return "value differs: $x / $y"
     }
